@@ -1,0 +1,112 @@
+bq_bias start-up from a supply ramp
+
+.param vdd=1.8
+.param tramp=1u
+
+.include cells/bq_bias.spice
+
+* SUPPLY
+* DC value for the live operating point, PWL for the ramp
+vsupply vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+vground vss 0 0
+
+* CONTROLS
+* code 8, trim3 high from the ramping supply, test low
+rtrim3 vdd trim3 1k
+rtrim2 vss trim2 1k
+rtrim1 vss trim1 1k
+rtrim0 vss trim0 1k
+rtest vss test 1k
+
+xdut trim0 trim1 trim2 trim3 test vbn vbt vpt vdd vss bq_bias
+
+* REFERENCE COPY
+* one U_n on vbn, drain held at 0.6 V near the diode's own Vds
+vcopy copy vss 0.6
+xcopy copy vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* FILTER LOAD
+* gates of 20 U_n on vbn, drains on vss for the full gate capacitance
+xln1 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xln2 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xln3 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xln4 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xln5 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xln6 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xln7 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xln8 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xln9 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xln10 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xln11 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xln12 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xln13 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xln14 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xln15 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xln16 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xln17 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xln18 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xln19 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xln20 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* gates of 10 U_n on vbt
+xlt1 vss vbt vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlt2 vss vbt vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlt3 vss vbt vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlt4 vss vbt vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlt5 vss vbt vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlt6 vss vbt vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlt7 vss vbt vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlt8 vss vbt vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlt9 vss vbt vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlt10 vss vbt vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* gates of 10 U_p on vpt
+xlp1 vdd vpt vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlp2 vdd vpt vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlp3 vdd vpt vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlp4 vdd vpt vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlp5 vdd vpt vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlp6 vdd vpt vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlp7 vdd vpt vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlp8 vdd vpt vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlp9 vdd vpt vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlp10 vdd vpt vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* RUN LENGTH
+* the control block reads tramp from this source
+vramp ramp 0 {tramp}
+
+.control
+save i(vcopy) v(ramp)
+
+* LIVE STATE
+op
+let ramp_end = v(ramp)
+let live = -i(vcopy)
+let bias_ua = live*1e6
+print bias_ua
+set live = "$&live"
+set ramp_end = "$&ramp_end"
+
+* RAMPED START
+let stop = ramp_end + 20u
+let step_max = ramp_end/200
+if step_max > 20n
+  let step_max = 20n
+end
+tran 1n $&stop 0 $&step_max
+let error = abs(-i(vcopy) - $live)/$live
+* Time before the ramp end reads 0, so a copy that settles on the ramp gives 0.
+let after_us = (time - $ramp_end)*1e6*(time gt $ramp_end)
+let band = 0.02
+
+* A copy that ends outside the band has not settled, so the level is moved to one that the
+* error never crosses and the measure fails.
+let level = band
+if error[length(error) - 1] >= band
+  let level = -1
+end
+meas tran settle_us find after_us when error=$&level cross=last
+.endc
+
+.end

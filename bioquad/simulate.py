@@ -1,0 +1,90 @@
+"""ngspice runs for the command benches, inside the folder and with the corner that signoff gives."""
+
+import dataclasses
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from .measure import MeasureError, read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
+                    r"singular matrix|unable to open|too (few|many) parameters", re.I | re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass
+class Corner:
+    """What signoff sets for a command bench: its files, the supply and the corner's parameters."""
+
+    header: Path
+    netlist: Path
+    folder: Path
+    name: str
+    vdd: float
+    vcm: float
+    vicm: float
+
+    @classmethod
+    def from_environment(cls):
+        try:
+            header, netlist, folder = (Path(os.environ[f"SIGNOFF_{key}"]) for key in ("HEADER", "NETLIST", "DIR"))
+            vdd, vcm = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VCM"])
+        except KeyError as missing:
+            raise SimulationError(f"{missing.args[0]} is not set: run this bench through signoff") from None
+        vicm = float(os.environ.get("SIGNOFF_VICM") or vcm)
+        for path in (header, netlist):
+            if not path.is_file():
+                raise SimulationError(f"{path} does not exist")
+        return cls(header, netlist, folder, os.environ.get("SIGNOFF_CORNER", "?"), vdd, vcm, vicm)
+
+
+def cells(corner):
+    """The include lines for the leaf cells that signoff hands over and for the levels above them."""
+    return "\n".join([f'.include "{corner.header}"', f'.include "{corner.netlist}"',
+                      *(f'.include "{ROOT / "cells" / name}"' for name in ("bq_core.spice", "bioquad.spice")),
+                      f'.include "{ROOT / "benches" / "adc.spice"}"'])
+
+
+def fixture(corner, sources, supply="dc {vdd}", test="dc {vdd*testlevel}", track="dc {vdd}"):
+    """The testbench around the top level. sources holds the lines that drive the nodes sp and sn around {vicm}."""
+    return "\n".join([f'.include "{ROOT / "benches" / "fixture.spice"}"', f".param vicm={corner.vicm} testlevel=0",
+                      f"vdd vdd 0 {supply}", f"vtest tests 0 {test}", f"vtrack track 0 {track}", sources, ""])
+
+
+def tones(*terms):
+    """Source lines for sp and sn: a DC level of vicm and a series stack of sine terms (frequency, differential peak)."""
+    lines = []
+    for side, sign, start in (("p", 1, "sp"), ("n", -1, "sn")):
+        node = start
+        for index, (frequency, peak) in enumerate(terms):
+            lines.append(f"vs{side}{index} {node} {side}{index} sin(0 {sign * peak / 2:g} {frequency:g})")
+            node = f"{side}{index}"
+        lines.append(f"vs{side}dc {node} 0 dc {{vicm}}")
+    return "\n".join(lines)
+
+
+def run(corner, name, body, control):
+    """Write and run one deck; return its log. Any ngspice error or a missing output file raises."""
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    deck = corner.folder / f"{name}.sp"
+    log = corner.folder / f"{name}.log"
+    deck.write_text(f"* {name} at {corner.name}\n{cells(corner)}\n{body}\n.control\nset wr_singlescale\nset wr_vecnames\n"
+                    f"{control}\n.endc\n.end\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True)
+    log.write_text(done.stdout + done.stderr)
+    found = ERRORS.search(done.stdout + done.stderr)
+    if done.returncode != 0 or found:
+        raise SimulationError(f"ngspice failed on {deck}: {found[0].strip() if found else f'exit code {done.returncode}'}")
+    return log.read_text()
+
+
+def table(corner, filename, vectors):
+    try:
+        return read_wrdata(corner.folder / filename, vectors)
+    except MeasureError as error:
+        raise SimulationError(f"{filename}: {error}") from None

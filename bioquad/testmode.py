@@ -1,0 +1,79 @@
+"""Test-mode bench: f3db at the best code, then test asserted with a 20 mV differential input step."""
+
+import dataclasses
+import sys
+
+import numpy as np
+
+from . import measure
+from .search import sweep
+from .simulate import Corner, SimulationError, fixture, run, table
+
+STEP_S, RUN_S = 1e-6, 25e-6
+STEP = 0.02
+DEVICE = "msky130_fd_pr__nfet_01v8"
+
+# TAILS WATCHED FOR HEADROOM
+TAILS = {
+    "in": "xcore.xloop.xin.xt1", "fb": "xcore.xloop.xfb.xt1",
+    "g2p": "xcore.xloop.xg2p.xt1", "g2n": "xcore.xloop.xg2n.xt1",
+    "boost_in": "xcore.xloop.xin.xbt1", "boost_fb": "xcore.xloop.xfb.xbt1",
+    "cmx": "xcore.xloop.xcmx.xt1", "cmy": "xcore.xloop.xcmy.xt1",
+    "negx": "xnegx.xtail_a", "negy": "xnegy.xtail_a",
+}
+
+
+def step_sources():
+    ramp = f"pwl(0 0 {STEP_S:g} 0 {STEP_S + 1e-9:g} {{sign}})"
+    return "\n".join(f"vs{side} sp{side}0 0 {ramp.format(sign=sign * STEP / 2)}\nvs{side}dc {node} sp{side}0 dc {{vicm}}"
+                     for side, node, sign in (("p", "sp", 1), ("n", "sn", -1)))
+
+
+def main():
+    corner = Corner.from_environment()
+    search = sweep(dataclasses.replace(corner, vicm=corner.vcm))
+    code = search.best
+    f3db = search.figures[code].f3db_hz
+
+    test = f"pwl(0 0 {STEP_S:g} 0 {STEP_S + 1e-9:g} {{vdd}})"
+    body = fixture(corner, step_sources(), test=test) + f".param code={code}\n"
+    saves = ["v(tmout)", "v(outp)", "v(outn)", "v(xdut.xp)", "v(xdut.xn)"]
+    lets = []
+    for name, path in TAILS.items():
+        device = f"@m.xdut.{path}.{DEVICE}"
+        saves += [f"{device}[vds]", f"{device}[vdsat]"]
+        lets.append(f"let margin_{name} = {device}[vds] - {device}[vdsat]")
+    control = "\n".join([f"save {' '.join(saves)}", f"tran 1n {RUN_S * 1e6:g}u 0 2n",
+                         "let ycm = (v(outp)+v(outn))/2", "let xcm = (v(xdut.xp)+v(xdut.xn))/2",
+                         "let ydiff = v(outp)-v(outn)", "let xdiff = v(xdut.xp)-v(xdut.xn)", "let comp = v(tmout)", *lets,
+                         "wrdata testmode.txt comp xcm ycm xdiff ydiff " + " ".join(f"margin_{name}" for name in TAILS)])
+    run(corner, "testmode", body, control)
+    data = table(corner, "testmode.txt", ["comp", "xcm", "ycm", "xdiff", "ydiff", *(f"margin_{name}" for name in TAILS)])
+    time = data["time"]
+
+    oscillation = measure.oscillation(time, data["comp"], corner.vdd / 2, STEP_S)
+    window = time >= time[-1] - 16 / oscillation.frequency_hz
+    before = (time > 0.5e-6) & (time < STEP_S)
+    if not before.any() or not window.any():
+        raise SimulationError("the run holds no samples before the step or in the last periods")
+    margins = {name: float(np.min(data[f"margin_{name}"][time > STEP_S])) for name in TAILS}
+    least = min(margins, key=margins.get)
+
+    print(f"code = {code}")
+    print(f"f3db_mhz = {f3db / 1e6:.5f}")
+    print(f"fosc_mhz = {oscillation.frequency_hz / 1e6:.5f}")
+    print(f"start_us = {oscillation.start_s * 1e6:.4f}")
+    print(f"freq_err_pct = {measure.freq_error_pct(oscillation.frequency_hz, f3db):.4f}")
+    print(f"x_peak_mv = {np.max(np.abs(data['xdiff'][window])) / 2 * 1e3:.3f}")
+    print(f"y_peak_mv = {np.max(np.abs(data['ydiff'][window])) / 2 * 1e3:.3f}")
+    print(f"x_cm_shift_mv = {(np.mean(data['xcm'][window]) - np.mean(data['xcm'][before])) * 1e3:.3f}")
+    print(f"y_cm_shift_mv = {(np.mean(data['ycm'][window]) - np.mean(data['ycm'][before])) * 1e3:.3f}")
+    print(f"tail_margin_mv = {margins[least] * 1e3:.3f}")
+    print(f"* least tail headroom in {least}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, ValueError) as error:
+        sys.exit(f"testmode: {error}")

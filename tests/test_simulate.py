@@ -1,0 +1,59 @@
+import re
+
+import pytest
+
+from bioquad import simulate
+
+
+@pytest.fixture
+def corner(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    return simulate.Corner(header, netlist, tmp_path, "tt", 1.8, 1.0, 1.0)
+
+
+def test_environment_missing_fails(monkeypatch):
+    for key in ("HEADER", "NETLIST", "DIR", "VDD", "VCM"):
+        monkeypatch.delenv(f"SIGNOFF_{key}", raising=False)
+    with pytest.raises(simulate.SimulationError, match="not set"):
+        simulate.Corner.from_environment()
+
+
+def test_environment_missing_file_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "absent.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_VCM", "1.0")
+    with pytest.raises(simulate.SimulationError, match="does not exist"):
+        simulate.Corner.from_environment()
+
+
+def test_input_common_mode_defaults_to_vcm(monkeypatch, corner):
+    for key, value in (("HEADER", corner.header), ("NETLIST", corner.netlist), ("DIR", corner.folder),
+                       ("VDD", "1.62"), ("VCM", "1.0")):
+        monkeypatch.setenv(f"SIGNOFF_{key}", str(value))
+    monkeypatch.delenv("SIGNOFF_VICM", raising=False)
+    assert simulate.Corner.from_environment().vicm == 1.0
+    monkeypatch.setenv("SIGNOFF_VICM", "0.95")
+    assert simulate.Corner.from_environment().vicm == 0.95
+
+
+def test_tones_drive_the_sides_in_antiphase():
+    lines = simulate.tones((0.5e6, 0.1), (16e6, 0.04)).split("\n")
+    amplitudes = {line.split()[0]: float(re.search(r"sin\(0 (\S+) ", line)[1]) for line in lines if "sin(" in line}
+    assert amplitudes == {"vsp0": 0.05, "vsp1": 0.02, "vsn0": -0.05, "vsn1": -0.02}
+    assert "vspdc p1 0 dc {vicm}" in lines and "vsndc n1 0 dc {vicm}" in lines
+
+
+def test_fixture_names_every_driven_node(corner):
+    text = simulate.fixture(corner, "vsp sp 0 dc 1\nvsn sn 0 dc 1", supply="pwl(0 0 1u {vdd})")
+    assert "vdd vdd 0 pwl(0 0 1u {vdd})" in text
+    assert re.search(r"(?m)^vtest tests 0 ", text) and re.search(r"(?m)^vtrack track 0 ", text)
+    assert "fixture.spice" in text
+
+
+def test_failed_run_raises(corner, tmp_path):
+    with pytest.raises(simulate.SimulationError):
+        simulate.run(corner, "broken", "xnothing a b no_such_subcircuit", "op")
