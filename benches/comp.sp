@@ -1,7 +1,7 @@
 bq_comp hysteresis, delay, toggling and test-low output
 .include cells/bq_comp.spice
 
-.param iu=6u
+.param iu=3.1u
 
 * SUPPLY
 vdd vdd 0 {vdd}

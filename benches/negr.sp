@@ -1,7 +1,8 @@
 bq_negr conductance with test high and low
 .include cells/bq_negr.spice
+.include cells/bq_ota.spice
 
-.param iu=6u
+.param iu=3.1u
 
 * SUPPLY
 vdd vdd 0 {vdd}
@@ -24,16 +25,17 @@ vn_off n_off 0 dc {vcm} ac 0.5 180
 xoff p_off n_off 0 vdd vdd 0 bq_negr
 
 * G2 REFERENCE
-* OTA pair device as a diode at 2 I_u with its source held where the OTA tail
-* sits, so gm + gds of the two units over two is g2.
-vref_source ref_source 0 0.35
-iref vdd ref {2*iu} ac 1
-xref_a ref ref ref_source 0 sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xref_b ref ref ref_source 0 sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* One transconductor cell, self-connected between nodes a and b as in the core. Its loads are
+* off and the sources carry the pair current, so the AC current into b is g2 times va.
+ibn vdd vbn {iu}
+xbn_diode vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+va a 0 dc {vcm} ac 1
+vb b 0 dc {vcm}
+xg2 a b a b vdd vdd vbn 0 vdd vdd 0 bq_ota
 
 .control
 set num_threads=1
-save vp#branch vn#branch vp_off#branch ref
+save vp#branch vn#branch vp_off#branch vb#branch
 
 * NET DC CURRENT
 op
@@ -46,7 +48,7 @@ print idc_na
 ac lin 1 4meg 4meg
 let g_negr_us = real(i(vp)) / 0.5 * 1e6
 let g_off_us = -real(i(vp_off)) / 0.5 * 1e6
-let g2_us = real(1 / v(ref)) / 2 * 1e6
+let g2_us = real(i(vb)) * 1e6
 let negr_ratio = g_negr_us / g2_us
 print g_negr_us g2_us negr_ratio g_off_us
 .endc

@@ -35,7 +35,7 @@ xbias trim0 trim1 trim2 trim3 test vbn vbt vpt vdd vss bq_bias
 xcore inp inn xp xn outp outn vcm ldxo ldx ldyo ldy vbn vbt vpt vdd vss bq_core_loops
 xnegx xp xn vbt vpt vdd vss bq_negr
 xnegy outp outn vbt vpt vdd vss bq_negr
-xcomp outp outn vbt test tmout vdd vss bq_comp
+xcomp xp xn vbt test tmout vdd vss bq_comp
 ctmout tmout vss 10f
 vtrack track 0 dc {vdd}
 xadcp outp vcm track vdd vss adc_sample

@@ -15,11 +15,13 @@ DEVICE = "msky130_fd_pr__nfet_01v8"
 
 # TAILS WATCHED FOR HEADROOM
 TAILS = {
-    "in": "xcore.xloop.xin.xt1", "fb": "xcore.xloop.xfb.xt1",
-    "g2p": "xcore.xloop.xg2p.xt1", "g2n": "xcore.xloop.xg2n.xt1",
-    "boost_in": "xcore.xloop.xin.xbt1", "boost_fb": "xcore.xloop.xfb.xbt1",
+    "in_a": "xcore.xloop.xin.xat1", "in_b": "xcore.xloop.xin.xbt1",
+    "fb_a": "xcore.xloop.xfb.xat1", "fb_b": "xcore.xloop.xfb.xbt1",
+    "g2p_a": "xcore.xloop.xg2p.xat1", "g2p_b": "xcore.xloop.xg2p.xbt1",
+    "g2n_a": "xcore.xloop.xg2n.xat1", "g2n_b": "xcore.xloop.xg2n.xbt1",
+    "boost_in": "xcore.xloop.xin.xct1", "boost_fb": "xcore.xloop.xfb.xct1", "boost_fb_d": "xcore.xloop.xfb.xdt1",
     "cmx": "xcore.xloop.xcmx.xt1", "cmy": "xcore.xloop.xcmy.xt1",
-    "negx": "xnegx.xtail_a", "negy": "xnegy.xtail_a",
+    "negx": "xnegx.xtail_a", "negy": "xnegy.xtail_a", "comp": "xcomp.xtail_a",
 }
 
 

@@ -3,8 +3,12 @@ xbias trim0 trim1 trim2 trim3 test vbn vbt vpt vdd vss bq_bias
 xcore inp inn xp xn outp outn vcm vbn vbt vpt vdd vss bq_core
 
 * TEST MODE
-* one negative conductance on each node pair, then the comparator on the output pair
+* one negative conductance on each node pair
 xnegx xp xn vbt vpt vdd vss bq_negr
 xnegy outp outn vbt vpt vdd vss bq_negr
-xcomp outp outn vbt test tmout vdd vss bq_comp
+
+* The comparator reads X, not the outputs. With both nodes at -g2 the input step leaves
+* 1.5 times itself as a DC offset on Y and none on X, and on Y that offset can hold the
+* comparator on one side of a small oscillation.
+xcomp xp xn vbt test tmout vdd vss bq_comp
 .ends bioquad

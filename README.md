@@ -10,8 +10,11 @@ The filter is the single-amplifier lowpass of Deliyannis, Sun and Fidler, *Conti
 Filter Design*, section 8.2.2, in the gm-C form of section 8.6.1. One transconductor cell is used
 four times at one current. Two of them make gm (an input cell on inp/inn and a feedback cell on
 outp/outn), and two self-connected cells make the floating conductance g2 = gm/2, so Q = 1/sqrt(2)
-comes from the wiring and from matching. The bias is a constant-gm reference whose resistor is
-trimmed in binary segments, so f0 follows 1/(R*C) and the code moves it in steps of at most 7%.
+comes from the wiring and from matching. The cell is a multi-tanh doublet (two NMOS pairs of six
+units against one, leaning opposite ways), which keeps its incremental gm within a few percent
+over a 100 mV differential swing. The bias is a constant-gm reference whose resistor is trimmed in
+binary segments, so f0 follows 1/(R*C) and the code moves it in steps of at most 7%. Every device
+of the cells is a copy of one NMOS unit or one PMOS unit at the reference's current density.
 
 ```
                  trim0..3   test
@@ -27,10 +30,12 @@ trimmed in binary segments, so f0 follows 1/(R*C) and the code moves it in steps
                  |  bq_cmfb on X, bq_cmfb on Y, C3 = 5 pF on Y   |---+--> outp, outn
                  +-----------------------------------------------+   |    (ADC: 300 ohm,
                       | X                         | Y                |     0.5 pF)
-                 +----v----+                 +----v----+        +----v----+
-                 | bq_negr |                 | bq_negr |        | bq_comp |--> tmout
-                 +---------+                 +---------+        +---------+
-                  test mode only              test mode only      forced low unless test
+                      +-----------+               |
+                 +----v----+ +----v----+     +----v----+
+                 | bq_negr | | bq_comp |     | bq_negr |
+                 +---------+ +----+----+     +---------+
+                                  +--> tmout
+                 negr cells and comparator run in test mode only; tmout is low otherwise
 ```
 
 ## Results
