@@ -1,10 +1,8 @@
 """Main bench: the whole circuit from a 1 us supply ramp, a 0.5 MHz and a 16 MHz tone, into the sampling ADC."""
 
-import sys
-
 from . import measure
 from .search import best_code
-from .simulate import Corner, SimulationError, fixture, run, table, tones
+from .simulate import Corner, command, fixture, report, run, table, tones
 
 PASS_HZ, STOP_HZ, PEAK = 0.5e6, 16e6, 0.1
 START, STOP = 8e-6, 12e-6
@@ -19,12 +17,8 @@ def main():
     run(corner, "main", body, f"save v(outp) v(outn)\ntran 1n {STOP * 1e6:g}u 0 2n\nlet out = v(outp)-v(outn)\nwrdata main.txt out")
     data = table(corner, "main.txt", ["out"])
     reject = measure.rejection_db(data["time"], data["out"], PASS_HZ, STOP_HZ, START, STOP)
-    print(f"code = {code}")
-    print(f"reject_db = {reject:.4f}")
+    report({"code": code, "reject_db": reject})
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, ValueError) as error:
-        sys.exit(f"main: {error}")
+    command("main", main)

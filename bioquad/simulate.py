@@ -4,6 +4,7 @@ import dataclasses
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 from .measure import MeasureError, read_wrdata
@@ -88,3 +89,17 @@ def table(corner, filename, vectors):
         return read_wrdata(corner.folder / filename, vectors)
     except MeasureError as error:
         raise SimulationError(f"{filename}: {error}") from None
+
+
+def report(figures):
+    """Print each figure as 'name = value', the form that signoff reads."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def command(name, main):
+    """Run a bench's main; any failed simulation or measurement ends the bench with a non-zero exit."""
+    try:
+        main()
+    except (SimulationError, ValueError) as error:
+        sys.exit(f"{name}: {error}")

@@ -1,13 +1,12 @@
 """Test-mode bench: f3db at the best code, then test asserted with a 20 mV differential input step."""
 
 import dataclasses
-import sys
 
 import numpy as np
 
 from . import measure
 from .search import sweep
-from .simulate import Corner, SimulationError, fixture, run, table
+from .simulate import Corner, SimulationError, command, fixture, report, run, table
 
 STEP_S, RUN_S = 1e-6, 25e-6
 STEP = 0.02
@@ -61,21 +60,15 @@ def main():
     margins = {name: float(np.min(data[f"margin_{name}"][time > STEP_S])) for name in TAILS}
     least = min(margins, key=margins.get)
 
-    print(f"code = {code}")
-    print(f"f3db_mhz = {f3db / 1e6:.5f}")
-    print(f"fosc_mhz = {oscillation.frequency_hz / 1e6:.5f}")
-    print(f"start_us = {oscillation.start_s * 1e6:.4f}")
-    print(f"freq_err_pct = {measure.freq_error_pct(oscillation.frequency_hz, f3db):.4f}")
-    print(f"x_peak_mv = {np.max(np.abs(data['xdiff'][window])) / 2 * 1e3:.3f}")
-    print(f"y_peak_mv = {np.max(np.abs(data['ydiff'][window])) / 2 * 1e3:.3f}")
-    print(f"x_cm_shift_mv = {(np.mean(data['xcm'][window]) - np.mean(data['xcm'][before])) * 1e3:.3f}")
-    print(f"y_cm_shift_mv = {(np.mean(data['ycm'][window]) - np.mean(data['ycm'][before])) * 1e3:.3f}")
-    print(f"tail_margin_mv = {margins[least] * 1e3:.3f}")
+    report({"code": code, "f3db_mhz": f3db / 1e6, "fosc_mhz": oscillation.frequency_hz / 1e6,
+            "start_us": oscillation.start_s * 1e6, "freq_err_pct": measure.freq_error_pct(oscillation.frequency_hz, f3db),
+            "x_peak_mv": np.max(np.abs(data["xdiff"][window])) / 2 * 1e3,
+            "y_peak_mv": np.max(np.abs(data["ydiff"][window])) / 2 * 1e3,
+            "x_cm_shift_mv": (np.mean(data["xcm"][window]) - np.mean(data["xcm"][before])) * 1e3,
+            "y_cm_shift_mv": (np.mean(data["ycm"][window]) - np.mean(data["ycm"][before])) * 1e3,
+            "tail_margin_mv": margins[least] * 1e3})
     print(f"* least tail headroom in {least}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, ValueError) as error:
-        sys.exit(f"testmode: {error}")
+    command("testmode", main)

@@ -1,10 +1,8 @@
 """THD bench: 200 mV pp differential at 400 kHz, at the best code, harmonics 2 to 10."""
 
-import sys
-
 from . import measure
 from .search import best_code
-from .simulate import Corner, SimulationError, fixture, run, table, tones
+from .simulate import Corner, command, fixture, report, run, table, tones
 
 TONE_HZ, PEAK = 400e3, 0.2
 START, PERIODS = 5e-6, 2
@@ -19,12 +17,8 @@ def main():
     run(corner, "thd", body, f"save v(outp) v(outn)\ntran 1n {stop * 1e6:g}u 0 2n\nlet out = v(outp)-v(outn)\nwrdata thd.txt out")
     data = table(corner, "thd.txt", ["out"])
     thd = measure.thd_dbc(data["time"], data["out"], TONE_HZ, START, PERIODS)
-    print(f"code = {code}")
-    print(f"thd_dbc = {thd:.3f}")
+    report({"code": code, "thd_dbc": thd})
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, ValueError) as error:
-        sys.exit(f"thd: {error}")
+    command("thd", main)

@@ -1,10 +1,9 @@
 """Trim bench: f3db, peaking and DC gain at the best of the 16 codes, and the production procedure's code."""
 
 import dataclasses
-import sys
 
-from .search import best_code, sweep
-from .simulate import Corner, SimulationError
+from .search import sweep
+from .simulate import Corner, command, report
 
 
 def main():
@@ -18,18 +17,11 @@ def main():
     if abs(corner.vicm - corner.vcm) > 1e-6:
         figures = sweep(corner, [best], name="offcm").figures[best]
 
-    print(f"best_code = {best}")
-    print(f"f3db_mhz = {figures.f3db_hz / 1e6:.5f}")
-    print(f"peak_db = {figures.peak_db:.5f}")
-    print(f"dc_gain_db = {figures.dc_gain_db:.5f}")
-    print(f"f3db_code0_mhz = {search.figures[0].f3db_hz / 1e6:.5f}")
-    print(f"f3db_code15_mhz = {search.figures[15].f3db_hz / 1e6:.5f}")
-    print(f"proc_code = {procedure}")
-    print(f"proc_f3db_mhz = {search.figures[procedure].f3db_hz / 1e6:.5f}")
+    report({"best_code": best, "f3db_mhz": figures.f3db_hz / 1e6, "peak_db": figures.peak_db,
+            "dc_gain_db": figures.dc_gain_db, "f3db_code0_mhz": search.figures[0].f3db_hz / 1e6,
+            "f3db_code15_mhz": search.figures[15].f3db_hz / 1e6, "proc_code": procedure,
+            "proc_f3db_mhz": search.figures[procedure].f3db_hz / 1e6})
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, ValueError) as error:
-        sys.exit(f"trim: {error}")
+    command("trim", main)

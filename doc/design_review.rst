@@ -114,3 +114,15 @@ A second reading of the plan found two cases that held for it.
      - The procedure is the gain ratio: the code whose gain at 4 MHz is nearest 3 dB below its
        gain at 400 kHz. The trim bench runs it on the 16 responses.
      - row ``trim_procedure``
+
+Changes since the review
+------------------------
+
+Three changes to the plan came out of the first simulations, and no independent reviewer has
+read them yet. Each is in doc/design_notes.rst with the runs that led to it.
+
+- The transconductor cell is a multi-tanh doublet, not a single pair, because the single pair
+  missed the THD limit by 6 dB at tt. The boost is a half-size doublet.
+- The unit current is about 3 uA, not 6 uA, to keep f0 with the doublet's larger gm.
+- The comparator reads X, not the outputs, because the 20 mV test step leaves a 30 mV
+  differential DC level on the outputs while the filter oscillates.

@@ -57,3 +57,17 @@ def test_fixture_names_every_driven_node(corner):
 def test_failed_run_raises(corner, tmp_path):
     with pytest.raises(simulate.SimulationError):
         simulate.run(corner, "broken", "xnothing a b no_such_subcircuit", "op")
+
+
+def test_report_prints_in_the_form_signoff_reads(capsys):
+    simulate.report({"f3db_mhz": 3.98731, "best_code": 8, "dc_gain_db": -0.27})
+    assert capsys.readouterr().out.split("\n")[:3] == ["f3db_mhz = 3.98731", "best_code = 8", "dc_gain_db = -0.27"]
+
+
+def test_command_exits_non_zero_on_a_failed_measurement():
+    def main():
+        raise simulate.MeasureError("gain never falls 3 dB")
+
+    with pytest.raises(SystemExit) as stop:
+        simulate.command("trim", main)
+    assert stop.value.code == "trim: gain never falls 3 dB"

@@ -40,29 +40,35 @@ of the cells is a copy of one NMOS unit or one PMOS unit at the reference's curr
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from one run of
-`signoff run signoff/bioquad.toml` on this tree, at the five corners of
-`signoff/bioquad.limits.toml` (tt, ss_cold, ff_hot, ss_hot, ff_cold). Worst is the worst corner
-against the limit.
+Every figure below is from the schematic (no block is drawn yet), from the
+`signoff run signoff/bioquad.toml` inside `bash .ci/run` on a clean clone of this tree, at the five
+corners of `signoff/bioquad.limits.toml`. Rows at typical only, or with their own conditions, give
+their single value under tt.
 
-| Figure | Limit | Worst (corner) | Range over corners | Status |
-|---|---|---|---|---|
-| -3 dB frequency at the best code | 3.8 to 4.2 MHz | 3.898 MHz (ss_hot) | 3.898 to 4.049 MHz | met |
-| Passband peaking | at most 1 dB | 0 dB | 0 dB | met |
-| DC gain | -1.0 to +0.3 dB | -0.327 dB (ss_hot) | -0.327 to -0.253 dB | met |
-| Output offset, sigma of 30 samples at tt | at most 8 mV | 3.24 mV | | met |
-| THD, 200 mV pp differential at 400 kHz | at most -38 dBc | -28.1 dBc (ff_cold) | -35.8 to -28.1 dBc | missed |
-| Test mode, step to toggling | at most 20 us | 0.049 us (ff_cold) | 0.030 to 0.049 us | met |
-| Test mode, frequency against f3db | within 10% | -19.2% (ss_cold) | -19.2 to -16.3% | missed |
-| Supply power, tt, code 8 | at most 0.6 mW | 0.327 mW | | met |
-| 16 MHz rejection against 0.5 MHz from power-up | at least 20 dB | 24.50 dB (ff_hot) | 24.50 to 25.03 dB | met |
-| CM loop phase margin, X and Y, test low and high | at least 45 deg | 117.7 deg (X, ff_cold) | 117.7 to 131.9 deg | met |
-| Bias start-up after 1 us and 100 us ramps | at most 5 us | 0.076 us (ss_cold) | 0 to 0.076 us | met |
+| Figure | Limit | tt | ss_cold | ff_hot | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| -3 dB frequency at the best code (MHz) | 3.8 to 4.2 | 4.083 | 3.999 | 4.008 | 3.891 | 4.058 |
+| Best code | 1 to 14 (own row) | 9 | 14 | 1 | 13 | 2 |
+| Passband peaking (dB) | at most 1 | 0 | 0 | 0 | 0 | 0 |
+| DC gain (dB) | -1.0 to +0.3 | -0.410 | -0.422 | -0.412 | -0.464 | -0.398 |
+| THD, 200 mV pp differential at 400 kHz (dBc) | at most -38 | -61.4 | -55.7 | -59.4 | -66.2 | -52.5 |
+| 16 MHz rejection against 0.5 MHz from power-up (dB) | at least 20 | 23.59 | 23.93 | 23.82 | 24.40 | 23.56 |
+| Test mode, step to toggling (us) | at most 20 | 0.113 | 0.127 | 0.106 | 0.093 | 0.151 |
+| Test mode, frequency against f3db (%) | within 10 | -5.6 | -6.0 | -5.3 | -6.6 | -4.4 |
+| X CM loop phase margin, test low (deg) | at least 45 | 65.7 | 69.0 | 63.8 | 68.5 | 63.6 |
+| Y CM loop phase margin, test low (deg) | at least 45 | 84.6 | 92.9 | 78.9 | 88.9 | 80.8 |
+| Bias settling after a 1 us ramp (us) | at most 5 | 0 | 0.111 | 0 | 0.056 | 0 |
+| Output offset, sigma of 30 samples (mV) | at most 8 | 3.14 | | | | |
+| Supply power, code 8 (mW) | at most 0.6 | 0.375 | | | | |
 
-The two misses share one cause, the compression of the transconductor cells at the 100 mV
-differential peak, and stand in `signoff/pending` with the other open items: the Python model,
-the counter and its flow, and the core layout. doc/design_notes.rst keeps each design failure with
-its cause and fix, and doc/design_review.rst the review of the plan.
+The 100 us ramp settles before the ramp ends at every corner (0 us). With test mode on, the phase
+margins stay within 2 degrees of the figures above, and the X and Y common modes move by at most
+7.1 and 4.0 mV. At tt and ss_cold an input common mode of 0.95 or 1.10 V moves f3db by less than
+0.1%. Every locked row that has a bench is met. The rows of the model, the counter and its flow
+stand in `signoff/pending` with the other open items (the core layout and its fault, the model and
+logic faults, the runs at the crossings of the ranges, and the datasheet). doc/design_notes.rst
+keeps each design failure with its cause and fix, and doc/design_review.rst the review of the
+plan.
 
 ## Benches
 
