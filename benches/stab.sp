@@ -5,6 +5,7 @@
 .include ../cells/bq_negr.spice
 .include ../cells/bq_comp.spice
 .include ../cells/bq_core.spice
+.include ../cells/bioquad.spice
 .include adc.spice
 
 .param code=8 testlevel=0 vicm={vcm}
@@ -31,11 +32,7 @@ vtest tests 0 dc {vdd*testlevel}
 rtest tests test 1k
 
 * TOP LEVEL WITH THE LOOPS BROUGHT OUT
-xbias trim0 trim1 trim2 trim3 test vbn vbt vpt vdd vss bq_bias
-xcore inp inn xp xn outp outn vcm ldxo ldx ldyo ldy vbn vbt vpt vdd vss bq_core_loops
-xnegx xp xn vbt vpt vdd vss bq_negr
-xnegy outp outn vbt vpt vdd vss bq_negr
-xcomp xp xn vbt test tmout vdd vss bq_comp
+xdut inp inn outp outn vcm trim0 trim1 trim2 trim3 test tmout ldxo ldx ldyo ldy vdd vss bioquad_loops
 ctmout tmout vss 10f
 vtrack track 0 dc {vdd}
 xadcp outp vcm track vdd vss adc_sample

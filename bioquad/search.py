@@ -42,7 +42,10 @@ def sweep(corner, codes=CODES, name="search"):
     return Search(figures, low, high)
 
 
+def trimmed(corner):
+    """All 16 codes at the bench's own corner and at the nominal input common mode, where trimming is done."""
+    return sweep(dataclasses.replace(corner, vicm=corner.vcm))
+
+
 def best_code(corner):
-    """The best code at the bench's own corner and at the nominal input common mode."""
-    nominal = dataclasses.replace(corner, vicm=corner.vcm)
-    return sweep(nominal).best
+    return trimmed(corner).best

@@ -1,11 +1,9 @@
 """Test-mode bench: f3db at the best code, then test asserted with a 20 mV differential input step."""
 
-import dataclasses
-
 import numpy as np
 
 from . import measure
-from .search import sweep
+from .search import trimmed
 from .simulate import Corner, SimulationError, command, fixture, report, run, table
 
 STEP_S, RUN_S = 1e-6, 25e-6
@@ -14,13 +12,13 @@ DEVICE = "msky130_fd_pr__nfet_01v8"
 
 # TAILS WATCHED FOR HEADROOM
 TAILS = {
-    "in_a": "xcore.xloop.xin.xat1", "in_b": "xcore.xloop.xin.xbt1",
-    "fb_a": "xcore.xloop.xfb.xat1", "fb_b": "xcore.xloop.xfb.xbt1",
-    "g2p_a": "xcore.xloop.xg2p.xat1", "g2p_b": "xcore.xloop.xg2p.xbt1",
-    "g2n_a": "xcore.xloop.xg2n.xat1", "g2n_b": "xcore.xloop.xg2n.xbt1",
-    "boost_in": "xcore.xloop.xin.xct1", "boost_fb": "xcore.xloop.xfb.xct1", "boost_fb_d": "xcore.xloop.xfb.xdt1",
-    "cmx": "xcore.xloop.xcmx.xt1", "cmy": "xcore.xloop.xcmy.xt1",
-    "negx": "xnegx.xtail_a", "negy": "xnegy.xtail_a", "comp": "xcomp.xtail_a",
+    "in_a": "xloop.xcore.xin.xat1", "in_b": "xloop.xcore.xin.xbt1",
+    "fb_a": "xloop.xcore.xfb.xat1", "fb_b": "xloop.xcore.xfb.xbt1",
+    "g2p_a": "xloop.xcore.xg2p.xat1", "g2p_b": "xloop.xcore.xg2p.xbt1",
+    "g2n_a": "xloop.xcore.xg2n.xat1", "g2n_b": "xloop.xcore.xg2n.xbt1",
+    "boost_in": "xloop.xcore.xin.xct1", "boost_fb": "xloop.xcore.xfb.xct1", "boost_fb_d": "xloop.xcore.xfb.xdt1",
+    "cmx": "xloop.xcore.xcmx.xt1", "cmy": "xloop.xcore.xcmy.xt1",
+    "negx": "xloop.xnegx.xtail_a", "negy": "xloop.xnegy.xtail_a", "comp": "xloop.xcomp.xtail_a",
 }
 
 
@@ -32,21 +30,21 @@ def step_sources():
 
 def main():
     corner = Corner.from_environment()
-    search = sweep(dataclasses.replace(corner, vicm=corner.vcm))
+    search = trimmed(corner)
     code = search.best
     f3db = search.figures[code].f3db_hz
 
     test = f"pwl(0 0 {STEP_S:g} 0 {STEP_S + 1e-9:g} {{vdd}})"
     body = fixture(corner, step_sources(), test=test) + f".param code={code}\n"
-    saves = ["v(tmout)", "v(outp)", "v(outn)", "v(xdut.xp)", "v(xdut.xn)"]
+    saves = ["v(tmout)", "v(outp)", "v(outn)", "v(xdut.xloop.xp)", "v(xdut.xloop.xn)"]
     lets = []
     for name, path in TAILS.items():
         device = f"@m.xdut.{path}.{DEVICE}"
         saves += [f"{device}[vds]", f"{device}[vdsat]"]
         lets.append(f"let margin_{name} = {device}[vds] - {device}[vdsat]")
     control = "\n".join([f"save {' '.join(saves)}", f"tran 1n {RUN_S * 1e6:g}u 0 2n",
-                         "let ycm = (v(outp)+v(outn))/2", "let xcm = (v(xdut.xp)+v(xdut.xn))/2",
-                         "let ydiff = v(outp)-v(outn)", "let xdiff = v(xdut.xp)-v(xdut.xn)", "let comp = v(tmout)", *lets,
+                         "let ycm = (v(outp)+v(outn))/2", "let xcm = (v(xdut.xloop.xp)+v(xdut.xloop.xn))/2",
+                         "let ydiff = v(outp)-v(outn)", "let xdiff = v(xdut.xloop.xp)-v(xdut.xloop.xn)", "let comp = v(tmout)", *lets,
                          "wrdata testmode.txt comp xcm ycm xdiff ydiff " + " ".join(f"margin_{name}" for name in TAILS)])
     run(corner, "testmode", body, control)
     data = table(corner, "testmode.txt", ["comp", "xcm", "ycm", "xdiff", "ydiff", *(f"margin_{name}" for name in TAILS)])

@@ -1,15 +1,12 @@
 """Trim bench: f3db, peaking and DC gain at the best of the 16 codes, and the production procedure's code."""
 
-import dataclasses
-
-from .search import sweep
+from .search import sweep, trimmed
 from .simulate import Corner, command, report
 
 
 def main():
     corner = Corner.from_environment()
-    nominal = dataclasses.replace(corner, vicm=corner.vcm)
-    search = sweep(nominal)
+    search = trimmed(corner)
     best, procedure = search.best, search.procedure
     figures = search.figures[best]
 
