@@ -3,9 +3,17 @@ PYTHON ?= python3
 JOBS ?= 8
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit signoff pending main-tt bench
+VENV := build/venv
+WITH_VENV := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
-test: unit signoff pending
+.PHONY: test unit signoff pending main-tt bench layout venv
+
+test: unit layout signoff pending
+
+# the drawn core, from its script
+layout:
+	mkdir -p build/gds
+	$(PYTHON) layout/bq_core.py build/gds/bq_core.gds
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -17,9 +25,20 @@ signoff:
 pending:
 	@echo "Open items (signoff/pending):"; cat signoff/pending
 
-main-tt:
-	signoff sim signoff/bioquad.toml main --corner tt --out build/sim/main_tt
+# the Python environment of the benches, as CI makes it
+venv: $(VENV)/bin/python
+
+$(VENV)/bin/python: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --upgrade pip
+	$(VENV)/bin/python -m pip install --quiet -r requirements.txt
+	touch $@
+
+main-tt: venv
+	$(WITH_VENV) $(MAKE) layout
+	$(WITH_VENV) signoff sim signoff/bioquad.toml main --corner tt --out build/sim/main_tt
 
 # one bench at one corner: make bench BENCH=trim CORNER=ss_cold
-bench:
-	signoff sim signoff/bioquad.toml $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)_$(CORNER)
+bench: venv
+	$(WITH_VENV) $(MAKE) layout
+	$(WITH_VENV) signoff sim signoff/bioquad.toml $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)_$(CORNER)

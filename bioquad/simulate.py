@@ -44,10 +44,34 @@ class Corner:
         return cls(header, netlist, folder, os.environ.get("SIGNOFF_CORNER", "?"), vdd, vcm, vicm)
 
 
+SCHEMATICS = ("bq_ota", "bq_cmfb", "bq_bias", "bq_negr", "bq_comp", "bq_core", "bioquad")
+SUBCKT = re.compile(r"(?im)^\s*\.subckt\s+(\S+)")
+
+
+def defined(text):
+    return [name.lower() for name in SUBCKT.findall(text)]
+
+
 def cells(corner):
-    """The include lines for the leaf cells that signoff hands over and for the levels above them."""
-    return "\n".join([f'.include "{corner.header}"', f'.include "{corner.netlist}"',
-                      *(f'.include "{ROOT / "cells" / name}"' for name in ("bq_core.spice", "bioquad.spice")),
+    """Include lines for signoff's netlist and for each schematic in cells/ that it does not supply.
+
+    A drawn cell comes only from signoff's extraction: its schematic file is left out, and a
+    subcircuit that two files define stops the run, since ngspice would silently keep one.
+    """
+    files = [corner.netlist]
+    supplied = set(defined(corner.netlist.read_text()))
+    for name in SCHEMATICS:
+        path = ROOT / "cells" / f"{name}.spice"
+        own = set(defined(path.read_text()))
+        if not own & supplied:
+            files.append(path)
+        elif own - supplied:
+            raise SimulationError(f"{corner.netlist} defines only part of {path.name}: {sorted(own - supplied)} missing")
+    names = [name for path in files for name in defined(path.read_text())]
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise SimulationError(f"subcircuits defined twice in the deck: {twice}")
+    return "\n".join([f'.include "{corner.header}"', *(f'.include "{path}"' for path in files),
                       f'.include "{ROOT / "benches" / "adc.spice"}"'])
 
 

@@ -2,7 +2,7 @@
 * ldy) so that the stability bench opens them on the whole circuit; bioquad closes them.
 .subckt bioquad_loops inp inn outp outn vcm trim0 trim1 trim2 trim3 test tmout ldxo ldx ldyo ldy vdd vss
 xbias trim0 trim1 trim2 trim3 test vbn vbt vpt vdd vss bq_bias
-xcore inp inn xp xn outp outn vcm ldxo ldx ldyo ldy vbn vbt vpt vdd vss bq_core_loops
+xcore inp inn xp xn outp outn vcm ldxo ldx ldyo ldy vbn vbt vpt vdd vss bq_core
 
 * TEST MODE
 * one negative conductance on each node pair

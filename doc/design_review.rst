@@ -118,11 +118,88 @@ A second reading of the plan found two cases that held for it.
 Changes since the review
 ------------------------
 
-Three changes to the plan came out of the first simulations, and no independent reviewer has
-read them yet. Each is in doc/design_notes.rst with the runs that led to it.
+Three changes to the plan came out of the first simulations. Each is in doc/design_notes.rst with
+the runs that led to it. The reviewer of the revised plan (below) has read all three.
 
 - The transconductor cell is a multi-tanh doublet, not a single pair, because the single pair
   missed the THD limit by 6 dB at tt. The boost is a half-size doublet.
 - The unit current is about 3 uA, not 6 uA, to keep f0 with the doublet's larger gm.
 - The comparator reads X, not the outputs, because the 20 mV test step leaves a 30 mV
   differential DC level on the outputs while the filter oscillates.
+
+Review of the revised plan
+--------------------------
+
+After the first cut the circuit was run at the five corners, at four crossings and with
+fixed-seed mismatch (M1 to M3 come from those runs). One reviewer with no part in the design then
+read the revised plan and the cells, and found S1, S2 and the minor cases by reading and by hand
+calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 32 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Sixteen fixed-seed samples of the trim at ss_cold gave best codes 11 to 15, two of them at
+       3.758 MHz on code 15, and at ff_hot codes 0 to 4, one at 4.330 MHz on code 0. The
+       reference was one unit against four near gm/Id of 20, with one PMOS unit a side and a
+       one-unit vbn diode, so sigma(f0) before trim was about 6%.
+     - serious
+     - Reference and mirrors sized for sigma(f0) of at most 2.5% (which ones as in S1), trim
+       re-centred.
+     - locked row ``f3db_mismatch`` (30 samples at four corners)
+   * - M2
+     - Over the same 16 samples at ss_cold the DC gain spread from -0.83 to +0.03 dB against
+       -1.0 to +0.3 dB.
+     - minor
+     - Input and feedback tails matched better.
+     - row ``dc_gain_mismatch`` (30 samples at tt and ss_cold)
+   * - M3
+     - The test-mode row compared f_osc with f3db, where the specification names f0. At
+       Q = 0.694 f3db sits 2% below f0, so -5.6 to -6.6% against f3db were -7.5 to -8.7% against
+       f0, and a mismatch sample was expected near -10.6%.
+     - serious
+     - Row referred to f0 (phase of -90 degrees), f_osc brought within 5% of f0 with the boost
+       ratio or the negative-conductance margin.
+     - locked row ``testmode_freq``, row ``testmode_freq_mismatch`` (30 samples at tt)
+   * - S1
+     - Running every mirror at gm/Id of 10 or less to fix M1 takes the tails to about 0.19 V of
+       Vdsat, and the 97 mV of test-mode tail headroom at ss_cold falls to about 5 mV.
+     - serious
+     - Only the reference's PMOS mirror and the PMOS copy legs run long at low gm/Id. Tails,
+       diodes and the CMFB turn stay at the unit density, and the diode-to-tail match comes from
+       N diode units fed by N copy legs.
+     - row ``testmode_headroom`` at every corner
+   * - S2
+     - With bq_core drawn, the command benches would still include the schematic core after
+       signoff's netlist, and the top level used the schematic-only bq_core_loops, so rows would
+       simulate the schematic while the table said extracted. The testmode bench probed tail
+       devices by hierarchical name, which the flat extraction does not have.
+     - serious
+     - One bq_core with the loop lines as ports. A bench includes a schematic only where
+       signoff's netlist does not define that cell, and stops if any subcircuit is defined
+       twice. Device probes moved to a schematic-only bench.
+     - unit tests of ``bioquad.simulate``; bench ``headroom``
+
+Minor cases from the same review:
+
+- The 200 uA supply budget was already exceeded (208 uA), and a reference of N units adds
+  2(N-1) units of current and lowers R, so the trim switches' share of R_min rises unless they
+  widen. The budget is now 230 uA, the locked 0.6 mW limit is unchanged, and the row
+  ``trim_switches`` holds the switches' share.
+- A best code of 1 to 14 for every mismatch sample can't hold at ff_hot, where codes 0 and 1
+  lie within 1.4% of each other. The row ``best_code`` holds the nominal corners, and every
+  sample is held to the 5% window by ``f3db_mismatch``.
+- The start-up bench loaded vbn, vbt and vpt with only part of their gates. It now carries every
+  gate on those lines (row ``startup``).
+- Sixteen rising edges bound only 15 periods, 6.25% off at 3.8 MHz. The counter counts from the
+  first to the seventeenth edge.
+- With the cells in the order g2p, in, fb, g2n, one output runs about a cell pitch longer than
+  the other (about 8 fF), past the 5 fF budget for p against n. No row depends on it.
+- Only the flat core is extracted, so the model's block benches measure at the core's ports.
+- f0 moves about 4% from 1.62 to 1.98 V at a fixed code, so the datasheet names the trim supply.

@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 
 import pytest
 
@@ -71,3 +72,39 @@ def test_command_exits_non_zero_on_a_failed_measurement():
     with pytest.raises(SystemExit) as stop:
         simulate.command("trim", main)
     assert stop.value.code == "trim: gain never falls 3 dB"
+
+
+# SCHEMATICS AGAINST SIGNOFF'S NETLIST
+
+def included(text):
+    return [line.split('"')[1] for line in text.split("\n") if line.startswith(".include")]
+
+
+def test_every_schematic_is_included_where_signoff_supplies_none(corner):
+    files = [Path(path).name for path in included(simulate.cells(corner))]
+    assert files[:2] == ["header.spice", "cells.spice"]
+    assert {"bq_core.spice", "bioquad.spice", "bq_ota.spice", "bq_bias.spice"} <= set(files)
+
+
+def test_an_extracted_core_is_the_only_bq_core_in_the_deck(corner):
+    corner.netlist.write_text(".subckt bq_core inp inn xp xn\nc1 xp 0 1f\n.ends bq_core\n"
+                              ".subckt bq_bias trim0 vbn\n.ends bq_bias\n")
+    files = included(simulate.cells(corner))
+    assert str(corner.netlist) in files
+    names = [Path(path).name for path in files]
+    assert "bq_core.spice" not in names and "bq_bias.spice" not in names
+    assert "bioquad.spice" in names
+    definitions = [name for path in files for name in simulate.defined(Path(path).read_text())]
+    assert definitions.count("bq_core") == 1
+
+
+def test_a_core_defined_twice_stops_the_run(corner):
+    corner.netlist.write_text(".subckt bq_core a\n.ends\n.SUBCKT BQ_CORE a\n.ends\n")
+    with pytest.raises(simulate.SimulationError, match="defined twice"):
+        simulate.cells(corner)
+
+
+def test_a_netlist_with_part_of_a_file_stops_the_run(corner):
+    corner.netlist.write_text(".subckt bioquad a\n.ends\n")
+    with pytest.raises(simulate.SimulationError, match="bioquad_loops"):
+        simulate.cells(corner)
