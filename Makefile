@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV := build/venv
 WITH_VENV := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
-.PHONY: test unit signoff pending main-tt bench layout venv
+.PHONY: test unit signoff pending main-tt bench layout layout-png venv
 
 test: unit layout signoff pending
 
@@ -14,6 +14,10 @@ test: unit layout signoff pending
 layout:
 	mkdir -p build/gds
 	$(PYTHON) layout/bq_core.py build/gds/bq_core.gds
+
+# the picture in doc/, from the built GDS
+layout-png: layout
+	$(PYTHON) layout/render.py build/gds/bq_core.gds doc/bq_core_layout.png
 
 unit:
 	$(PYTHON) -m pytest -q tests
