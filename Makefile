@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV := build/venv
 WITH_VENV := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
-.PHONY: test unit signoff pending main-tt bench layout layout-png venv
+.PHONY: test unit signoff pending main-tt bench layout layout-png venv crossings
 
 test: unit layout signoff pending
 
@@ -46,3 +46,10 @@ main-tt: venv
 bench: venv
 	$(WITH_VENV) $(MAKE) layout
 	$(WITH_VENV) signoff sim signoff/bioquad.toml $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)_$(CORNER)
+
+# once, outside CI: each block's shortest bench at the crossings of the ranges, into doc/crossings.md
+# A missed row must not stop the table, which counts the misses itself.
+crossings: venv
+	$(WITH_VENV) $(MAKE) layout
+	-$(WITH_VENV) signoff run benches/crossings.toml --only spec -j $(JOBS)
+	$(WITH_VENV) python3 benches/crossings_table.py doc/crossings.md

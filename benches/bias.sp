@@ -43,33 +43,34 @@ rhitest vdd hitest 1k
 xbt hit0 hit1 hit2 hit3 hitest vbnt vbtt vptt vdd vss bq_bias
 
 * UNIT COPIES
-* On each vbn one U_n at the line and two for gm with the gate 2 mV either side, drains at 0.6 V.
+* On each vbn one U_t, the tail unit, at the line and two for gm with the gate 2 mV either
+* side, drains at 0.6 V.
 vd0 d0 vss 0.6
-xu0 d0 vbn0 vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xu0 d0 vbn0 vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 vg0up g0up vbn0 2m
 vg0down vbn0 g0down 2m
 vd0up d0up vss 0.6
 vd0down d0down vss 0.6
-xu0up d0up g0up vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xu0down d0down g0down vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xu0up d0up g0up vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xu0down d0down g0down vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 vd8 d8 vss 0.6
-xu8 d8 vbn8 vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xu8 d8 vbn8 vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 vg8up g8up vbn8 2m
 vg8down vbn8 g8down 2m
 vd8up d8up vss 0.6
 vd8down d8down vss 0.6
-xu8up d8up g8up vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xu8down d8down g8down vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xu8up d8up g8up vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xu8down d8down g8down vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 vd15 d15 vss 0.6
-xu15 d15 vbn15 vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xu15 d15 vbn15 vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 vg15up g15up vbn15 2m
 vg15down vbn15 g15down 2m
 vd15up d15up vss 0.6
 vd15down d15down vss 0.6
-xu15up d15up g15up vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xu15down d15down g15down vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xu15up d15up g15up vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xu15down d15down g15down vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * TEST LINE COPIES
 * a U_n on vbt and a U_p on vpt, drains at 1.0 V

@@ -18,6 +18,12 @@ class AcFigures:
 
 
 @dataclass(frozen=True)
+class Resonance:
+    f0_hz: float
+    q: float
+
+
+@dataclass(frozen=True)
 class Oscillation:
     start_s: float
     frequency_hz: float
@@ -162,6 +168,22 @@ def read_wrdata(path, vectors):
     return {name: data[:, names.index(name)].copy() for name in wanted}
 
 
+def read_printed(text, names):
+    """Values that an ngspice deck printed as 'name = value', the last of each name."""
+    if isinstance(names, str):
+        names = [names]
+    values = {}
+    for name in names:
+        found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text)
+        if not found:
+            raise MeasureError(f"{name} is not printed")
+        token = found[-1]
+        if token.lower() in _NON_FINITE or not _NUMBER.fullmatch(token):
+            raise MeasureError(f"{name} is printed as {token!r}, not a finite number")
+        values[name] = float(token)
+    return values
+
+
 # FREQUENCY RESPONSE
 
 def ac_figures(frequency, gain_db):
@@ -186,6 +208,34 @@ def ac_figures(frequency, gain_db):
 
     peak = max(float(np.max(gain_db[frequency < f3db])) - dc_gain, 0.0)
     return AcFigures(float(dc_gain), peak, float(f3db))
+
+
+def resonance(frequency, gain_db, phase_deg, dc_gain_db):
+    """f0 where the phase of a lowpass first passes -90 degrees, and Q as the gain there over dc_gain_db."""
+    frequency, gain_db = _sweep(frequency, gain_db)
+    _, phase_deg = _series("frequency", frequency, "phase_deg", phase_deg)
+    dc_gain_db = _number("dc_gain_db", dc_gain_db)
+
+    # Unwrap, then put the first point within +-180 degrees, since ngspice's phase may start a turn away.
+    phase = np.degrees(np.unwrap(np.radians(phase_deg)))
+    phase -= 360.0 * np.round(phase[0] / 360.0)
+    if phase[0] <= -90.0:
+        raise MeasureError(
+            f"phase is already {phase[0]:.1f} degrees at {frequency[0]:g} Hz, the sweep starts above f0")
+    if phase[0] > 45.0:
+        raise MeasureError(f"phase starts at {phase[0]:.1f} degrees, not a non-inverting lowpass")
+
+    past = np.nonzero(phase <= -90.0)[0]
+    if past.size == 0:
+        raise MeasureError(
+            f"phase never passes -90 degrees up to {frequency[-1]:g} Hz (it ends at {phase[-1]:.1f})")
+    i = past[0]
+
+    log_low, log_high = np.log10(frequency[i - 1]), np.log10(frequency[i])
+    fraction = (-90.0 - phase[i - 1]) / (phase[i] - phase[i - 1])
+    log_f0 = log_low + fraction * (log_high - log_low)
+    gain = gain_db[i - 1] + fraction * (gain_db[i] - gain_db[i - 1])
+    return Resonance(float(10.0 ** log_f0), float(10.0 ** ((gain - dc_gain_db) / 20.0)))
 
 
 def gain_at(frequency, gain_db, f):

@@ -9,12 +9,17 @@ CODES = range(16)
 SWEEP = "ac dec 40 10k 100meg"
 LOW_HZ, HIGH_HZ = 400e3, 4e6
 
+# DENSE SWEEP AROUND F0
+SPAN = 0.1            # either side of the coarse estimate, as a fraction of it
+POINTS = 401          # 0.05% apart
+
 
 @dataclasses.dataclass
 class Search:
     figures: dict         # AcFigures by code
     low_db: dict          # gain at 400 kHz by code
     high_db: dict         # gain at 4 MHz by code
+    responses: dict       # (frequency, gain_db, phase_deg) by code
 
     @property
     def best(self):
@@ -26,25 +31,42 @@ class Search:
 
 
 AC_INPUT = "vsp sp 0 dc {vicm} ac 0.5\nvsn sn 0 dc {vicm} ac -0.5"
+RESPONSE = "let gain = db(v(outp)-v(outn))\nlet phase = 180/pi*cph(v(outp)-v(outn))"
 
 
 def sweep(corner, codes=CODES, name="search"):
-    loop = "\n".join(f"alterparam code={code}\nreset\n{SWEEP}\nlet gain = db(v(outp)-v(outn))\nwrdata {name}{code}.txt gain\n"
-                     for code in codes)
+    loop = "\n".join(f"alterparam code={code}\nreset\n{SWEEP}\n{RESPONSE}\nwrdata {name}{code}.txt gain phase\n"
+                      for code in codes)
     run(corner, name, fixture(corner, AC_INPUT), loop)
-    figures, low, high = {}, {}, {}
+    figures, low, high, responses = {}, {}, {}, {}
     for code in codes:
-        data = table(corner, f"{name}{code}.txt", ["gain"])
+        data = table(corner, f"{name}{code}.txt", ["gain", "phase"])
         frequency, gain = data["frequency"], data["gain"]
         figures[code] = measure.ac_figures(frequency, gain)
         low[code] = measure.gain_at(frequency, gain, LOW_HZ)
         high[code] = measure.gain_at(frequency, gain, HIGH_HZ)
-    return Search(figures, low, high)
+        responses[code] = (frequency, gain, data["phase"])
+    return Search(figures, low, high, responses)
+
+
+def resonance(corner, search, code, name="resonance"):
+    """f0 and Q at one code of a sweep, from a dense sweep around the coarse estimate and the sweep's DC gain."""
+    dc_gain = search.figures[code].dc_gain_db
+    centre = measure.resonance(*search.responses[code], dc_gain).f0_hz
+    control = (f"alterparam code={code}\nreset\n"
+               f"ac lin {POINTS} {centre * (1 - SPAN):g} {centre * (1 + SPAN):g}\n{RESPONSE}\nwrdata {name}.txt gain phase\n")
+    run(corner, name, fixture(corner, AC_INPUT), control)
+    data = table(corner, f"{name}.txt", ["gain", "phase"])
+    return measure.resonance(data["frequency"], data["gain"], data["phase"], dc_gain)
+
+
+def at_vcm(corner):
+    """The bench's own corner at the nominal input common mode, where trimming is done."""
+    return dataclasses.replace(corner, vicm=corner.vcm)
 
 
 def trimmed(corner):
-    """All 16 codes at the bench's own corner and at the nominal input common mode, where trimming is done."""
-    return sweep(dataclasses.replace(corner, vicm=corner.vcm))
+    return sweep(at_vcm(corner))
 
 
 def best_code(corner):

@@ -98,7 +98,7 @@ def run(corner, name, body, control):
     corner.folder.mkdir(parents=True, exist_ok=True)
     deck = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
-    deck.write_text(f"* {name} at {corner.name}\n{cells(corner)}\n{body}\n.control\nset wr_singlescale\nset wr_vecnames\n"
+    deck.write_text(f"* {name} at {corner.name}\n{cells(corner)}\n{body}\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
                     f"{control}\n.endc\n.end\n")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True)
     log.write_text(done.stdout + done.stderr)

@@ -1,6 +1,6 @@
-"""Trim bench: f3db, peaking and DC gain at the best of the 16 codes, and the production procedure's code."""
+"""Trim bench: f3db, peaking, DC gain, f0 and Q at the best of the 16 codes, and the production procedure's code."""
 
-from .search import sweep, trimmed
+from .search import at_vcm, resonance, sweep, trimmed
 from .simulate import Corner, command, report
 
 
@@ -8,16 +8,18 @@ def main():
     corner = Corner.from_environment()
     search = trimmed(corner)
     best, procedure = search.best, search.procedure
-    figures = search.figures[best]
 
     # The code is trimmed at vcm; an input common mode elsewhere is then applied at that code.
     if abs(corner.vicm - corner.vcm) > 1e-6:
-        figures = sweep(corner, [best], name="offcm").figures[best]
+        offcm = sweep(corner, [best], name="offcm")
+        figures, peak = offcm.figures[best], resonance(corner, offcm, best, name="offcm_resonance")
+    else:
+        figures, peak = search.figures[best], resonance(at_vcm(corner), search, best)
 
     report({"best_code": best, "f3db_mhz": figures.f3db_hz / 1e6, "peak_db": figures.peak_db,
-            "dc_gain_db": figures.dc_gain_db, "f3db_code0_mhz": search.figures[0].f3db_hz / 1e6,
-            "f3db_code15_mhz": search.figures[15].f3db_hz / 1e6, "proc_code": procedure,
-            "proc_f3db_mhz": search.figures[procedure].f3db_hz / 1e6})
+            "dc_gain_db": figures.dc_gain_db, "f0_mhz": peak.f0_hz / 1e6, "q": peak.q,
+            "f3db_code0_mhz": search.figures[0].f3db_hz / 1e6, "f3db_code15_mhz": search.figures[15].f3db_hz / 1e6,
+            "proc_code": procedure, "proc_f3db_mhz": search.figures[procedure].f3db_hz / 1e6})
 
 
 if __name__ == "__main__":

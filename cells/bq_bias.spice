@@ -1,18 +1,72 @@
 .subckt bq_bias trim0 trim1 trim2 trim3 test vbn vbt vpt vdd vss
 
 * CONSTANT-GM CORE
-* M1, one U_n at I_u, the current density of every OTA pair device
-xm1 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* M1, three U_n at 3*I_u, the current density of every OTA pair device
+xm1a ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm1b ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm1c ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* M2, four U_n, K = 4
-xm2a pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2b pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2c pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2d pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* M2, 48 U_n, K = 16
+* K = 16 puts about 100 mV across R at tt, so the offset between M1 and M2 moves I_u by
+* only about 1% (one sigma).
+xm2_1 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_2 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_3 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_4 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_5 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_6 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_7 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_8 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_9 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_10 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_11 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_12 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_13 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_14 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_15 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_16 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_17 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_18 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_19 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_20 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_21 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_22 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_23 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_24 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_25 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_26 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_27 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_28 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_29 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_30 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_31 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_32 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_33 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_34 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_35 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_36 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_37 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_38 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_39 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_40 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_41 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_42 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_43 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_44 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_45 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_46 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_47 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_48 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* PMOS mirror, one U_p a side
-xp1 ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xp2 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* PMOS mirror, three U_pm a side
+* U_pm (w=6 l=6) runs at gm/Id of 6.6 at tt and 8.8 at ss_cold, which holds each mirror leg
+* to about 0.7% (one sigma) and still leaves M2 0.12 V of Vds at ss_cold and code 15.
+xp1a ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xp1b ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xp1c ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xp2a pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xp2b pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xp2c pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * START-UP
 * pull-up, four in series, 0.2 to 0.6 uA
@@ -29,99 +83,111 @@ xsk pgate kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 p
 
 * TRIM RESISTOR
 * R = R_min + (15 - code)*dR with R_min = 29 units and dR = 2 units, so dR = 0.069*R_min
-* and R at code 0 is 2.03*R_min. The unit is w=2.85 l=2.46, about 425 ohm at tt, because
+* and R at code 0 is 2.03*R_min. The unit is w=2.85 l=1.10, about 270 ohm at tt, because
 * the contact head of a narrow unit is already larger than dR.
 * R_min, 29 units
-xrf_1 rtop f_1 vss sky130_fd_pr__res_high_po w=2.85 l=2.46
-xrf_2 f_1 f_2 vss sky130_fd_pr__res_high_po w=2.85 l=2.46
-xrf_3 f_2 f_3 vss sky130_fd_pr__res_high_po w=2.85 l=2.46
-xrf_4 f_3 f_4 vss sky130_fd_pr__res_high_po w=2.85 l=2.46
-xrf_5 f_4 f_5 vss sky130_fd_pr__res_high_po w=2.85 l=2.46
-xrf_6 f_5 f_6 vss sky130_fd_pr__res_high_po w=2.85 l=2.46
-xrf_7 f_6 f_7 vss sky130_fd_pr__res_high_po w=2.85 l=2.46
-xrf_8 f_7 f_8 vss sky130_fd_pr__res_high_po w=2.85 l=2.46
-xrf_9 f_8 f_9 vss sky130_fd_pr__res_high_po w=2.85 l=2.46
-xrf_10 f_9 f_10 vss sky130_fd_pr__res_high_po w=2.85 l=2.46
-xrf_11 f_10 f_11 vss sky130_fd_pr__res_high_po w=2.85 l=2.46
-xrf_12 f_11 f_12 vss sky130_fd_pr__res_high_po w=2.85 l=2.46
-xrf_13 f_12 f_13 vss sky130_fd_pr__res_high_po w=2.85 l=2.46
-xrf_14 f_13 f_14 vss sky130_fd_pr__res_high_po w=2.85 l=2.46
-xrf_15 f_14 f_15 vss sky130_fd_pr__res_high_po w=2.85 l=2.46
-xrf_16 f_15 f_16 vss sky130_fd_pr__res_high_po w=2.85 l=2.46
-xrf_17 f_16 f_17 vss sky130_fd_pr__res_high_po w=2.85 l=2.46
-xrf_18 f_17 f_18 vss sky130_fd_pr__res_high_po w=2.85 l=2.46
-xrf_19 f_18 f_19 vss sky130_fd_pr__res_high_po w=2.85 l=2.46
-xrf_20 f_19 f_20 vss sky130_fd_pr__res_high_po w=2.85 l=2.46
-xrf_21 f_20 f_21 vss sky130_fd_pr__res_high_po w=2.85 l=2.46
-xrf_22 f_21 f_22 vss sky130_fd_pr__res_high_po w=2.85 l=2.46
-xrf_23 f_22 f_23 vss sky130_fd_pr__res_high_po w=2.85 l=2.46
-xrf_24 f_23 f_24 vss sky130_fd_pr__res_high_po w=2.85 l=2.46
-xrf_25 f_24 f_25 vss sky130_fd_pr__res_high_po w=2.85 l=2.46
-xrf_26 f_25 f_26 vss sky130_fd_pr__res_high_po w=2.85 l=2.46
-xrf_27 f_26 f_27 vss sky130_fd_pr__res_high_po w=2.85 l=2.46
-xrf_28 f_27 f_28 vss sky130_fd_pr__res_high_po w=2.85 l=2.46
-xrf_29 f_28 tap3 vss sky130_fd_pr__res_high_po w=2.85 l=2.46
+xrf_1 rtop f_1 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
+xrf_2 f_1 f_2 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
+xrf_3 f_2 f_3 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
+xrf_4 f_3 f_4 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
+xrf_5 f_4 f_5 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
+xrf_6 f_5 f_6 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
+xrf_7 f_6 f_7 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
+xrf_8 f_7 f_8 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
+xrf_9 f_8 f_9 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
+xrf_10 f_9 f_10 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
+xrf_11 f_10 f_11 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
+xrf_12 f_11 f_12 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
+xrf_13 f_12 f_13 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
+xrf_14 f_13 f_14 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
+xrf_15 f_14 f_15 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
+xrf_16 f_15 f_16 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
+xrf_17 f_16 f_17 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
+xrf_18 f_17 f_18 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
+xrf_19 f_18 f_19 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
+xrf_20 f_19 f_20 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
+xrf_21 f_20 f_21 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
+xrf_22 f_21 f_22 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
+xrf_23 f_22 f_23 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
+xrf_24 f_23 f_24 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
+xrf_25 f_24 f_25 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
+xrf_26 f_25 f_26 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
+xrf_27 f_26 f_27 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
+xrf_28 f_27 f_28 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
+xrf_29 f_28 tap3 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
 
 * bit 3, 16 units
-xrb3_1 tap3 b3_1 vss sky130_fd_pr__res_high_po w=2.85 l=2.46
-xrb3_2 b3_1 b3_2 vss sky130_fd_pr__res_high_po w=2.85 l=2.46
-xrb3_3 b3_2 b3_3 vss sky130_fd_pr__res_high_po w=2.85 l=2.46
-xrb3_4 b3_3 b3_4 vss sky130_fd_pr__res_high_po w=2.85 l=2.46
-xrb3_5 b3_4 b3_5 vss sky130_fd_pr__res_high_po w=2.85 l=2.46
-xrb3_6 b3_5 b3_6 vss sky130_fd_pr__res_high_po w=2.85 l=2.46
-xrb3_7 b3_6 b3_7 vss sky130_fd_pr__res_high_po w=2.85 l=2.46
-xrb3_8 b3_7 b3_8 vss sky130_fd_pr__res_high_po w=2.85 l=2.46
-xrb3_9 b3_8 b3_9 vss sky130_fd_pr__res_high_po w=2.85 l=2.46
-xrb3_10 b3_9 b3_10 vss sky130_fd_pr__res_high_po w=2.85 l=2.46
-xrb3_11 b3_10 b3_11 vss sky130_fd_pr__res_high_po w=2.85 l=2.46
-xrb3_12 b3_11 b3_12 vss sky130_fd_pr__res_high_po w=2.85 l=2.46
-xrb3_13 b3_12 b3_13 vss sky130_fd_pr__res_high_po w=2.85 l=2.46
-xrb3_14 b3_13 b3_14 vss sky130_fd_pr__res_high_po w=2.85 l=2.46
-xrb3_15 b3_14 b3_15 vss sky130_fd_pr__res_high_po w=2.85 l=2.46
-xrb3_16 b3_15 tap2 vss sky130_fd_pr__res_high_po w=2.85 l=2.46
+xrb3_1 tap3 b3_1 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
+xrb3_2 b3_1 b3_2 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
+xrb3_3 b3_2 b3_3 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
+xrb3_4 b3_3 b3_4 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
+xrb3_5 b3_4 b3_5 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
+xrb3_6 b3_5 b3_6 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
+xrb3_7 b3_6 b3_7 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
+xrb3_8 b3_7 b3_8 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
+xrb3_9 b3_8 b3_9 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
+xrb3_10 b3_9 b3_10 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
+xrb3_11 b3_10 b3_11 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
+xrb3_12 b3_11 b3_12 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
+xrb3_13 b3_12 b3_13 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
+xrb3_14 b3_13 b3_14 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
+xrb3_15 b3_14 b3_15 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
+xrb3_16 b3_15 tap2 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
 
 * bit 2, 8 units
-xrb2_1 tap2 b2_1 vss sky130_fd_pr__res_high_po w=2.85 l=2.46
-xrb2_2 b2_1 b2_2 vss sky130_fd_pr__res_high_po w=2.85 l=2.46
-xrb2_3 b2_2 b2_3 vss sky130_fd_pr__res_high_po w=2.85 l=2.46
-xrb2_4 b2_3 b2_4 vss sky130_fd_pr__res_high_po w=2.85 l=2.46
-xrb2_5 b2_4 b2_5 vss sky130_fd_pr__res_high_po w=2.85 l=2.46
-xrb2_6 b2_5 b2_6 vss sky130_fd_pr__res_high_po w=2.85 l=2.46
-xrb2_7 b2_6 b2_7 vss sky130_fd_pr__res_high_po w=2.85 l=2.46
-xrb2_8 b2_7 tap1 vss sky130_fd_pr__res_high_po w=2.85 l=2.46
+xrb2_1 tap2 b2_1 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
+xrb2_2 b2_1 b2_2 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
+xrb2_3 b2_2 b2_3 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
+xrb2_4 b2_3 b2_4 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
+xrb2_5 b2_4 b2_5 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
+xrb2_6 b2_5 b2_6 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
+xrb2_7 b2_6 b2_7 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
+xrb2_8 b2_7 tap1 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
 
 * bit 1, 4 units
-xrb1_1 tap1 b1_1 vss sky130_fd_pr__res_high_po w=2.85 l=2.46
-xrb1_2 b1_1 b1_2 vss sky130_fd_pr__res_high_po w=2.85 l=2.46
-xrb1_3 b1_2 b1_3 vss sky130_fd_pr__res_high_po w=2.85 l=2.46
-xrb1_4 b1_3 tap0 vss sky130_fd_pr__res_high_po w=2.85 l=2.46
+xrb1_1 tap1 b1_1 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
+xrb1_2 b1_1 b1_2 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
+xrb1_3 b1_2 b1_3 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
+xrb1_4 b1_3 tap0 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
 
 * bit 0, 2 units
-xrb0_1 tap0 b0_1 vss sky130_fd_pr__res_high_po w=2.85 l=2.46
-xrb0_2 b0_1 vss vss sky130_fd_pr__res_high_po w=2.85 l=2.46
+xrb0_1 tap0 b0_1 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
+xrb0_2 b0_1 vss vss sky130_fd_pr__res_high_po w=2.85 l=1.10
 
 * TRIM SWITCHES
-* 8 ohm each at tt, four in series under 0.75% of R_min at every corner
-xsw3 tap3 trim3 tap2 vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xsw2 tap2 trim2 tap1 vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xsw1 tap1 trim1 tap0 vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xsw0 tap0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* about 6 ohm each at tt, four in series under 0.4% of R_min at every corner
+xsw3 tap3 trim3 tap2 vss sky130_fd_pr__nfet_01v8 w=130 l=0.15 ad=37.7 as=37.7 pd=260.58 ps=260.58
+xsw2 tap2 trim2 tap1 vss sky130_fd_pr__nfet_01v8 w=130 l=0.15 ad=37.7 as=37.7 pd=260.58 ps=260.58
+xsw1 tap1 trim1 tap0 vss sky130_fd_pr__nfet_01v8 w=130 l=0.15 ad=37.7 as=37.7 pd=260.58 ps=260.58
+xsw0 tap0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=130 l=0.15 ad=37.7 as=37.7 pd=260.58 ps=260.58
 
 * VBN OUTPUT
-* separate diode, so the filter's tails never load the core gates
-xpn vbn pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xdn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* Three U_pm legs feed three diode units at 3*I_u. The diode unit is U_t (w=12 l=2), the
+* unit of every tail on vbn, so the mirror ratio to the filter's tails holds by matching.
+* The diodes are apart from the core, so the filter's tails never load the core gates.
+xpn1 vbn pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpn2 vbn pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpn3 vbn pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdn1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xdn2 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xdn3 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * TEST INVERTER
 xip testb test vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xin testb test vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * VBT OUTPUT
-* copy leg, opened by the series switch while test is low
-xpt tsource pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xst vbt testb tsource vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* diode, one U_n
-xdt vbt vbt vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* four U_pm legs, opened by the series switch while test is low
+xpt1 tsource pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpt2 tsource pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpt3 tsource pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpt4 tsource pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xst vbt testb tsource vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* diodes, four U_n, the unit of every test tail
+xdt1 vbt vbt vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdt2 vbt vbt vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdt3 vbt vbt vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdt4 vbt vbt vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * clamp to vss
 xct vbt testb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -134,8 +200,8 @@ xdp vpt vpt vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=
 xcp vpt test vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * WIRE LOAD ESTIMATES
-cwp pgate vss 15f $ wire load estimate, gate line to four mirror legs
-cwn ngate vss 10f $ wire load estimate, core gate line
+cwp pgate vss 30f $ wire load estimate, gate line to thirteen mirror legs
+cwn ngate vss 20f $ wire load estimate, core gate line
 cwr rtop vss 10f $ wire load estimate, run to the resistor array
 cwt tsource vss 5f $ wire load estimate
 .ends bq_bias

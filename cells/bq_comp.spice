@@ -5,7 +5,7 @@ xin_p drain_p inp tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=2
 xin_n drain_n inn tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * TAIL
-* Four U_n slew the load nodes fast enough for a delay under 10 ns.
+* Four U_n slew the load nodes fast enough for a delay near 13 ns, a twentieth of a period at 4 MHz.
 xtail_a tail vbt vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ U_n
 xtail_b tail vbt vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ U_n
 xtail_c tail vbt vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ U_n
@@ -14,7 +14,7 @@ xtail_d tail vbt vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.5
 * LOAD
 * Short PMOS have a lower threshold, which keeps the pair saturated at 1.62 V
 * and -40 C, and little gate area, which keeps the load nodes fast. Cross
-* devices 20% over the diodes give 4 to 10 mV of hysteresis.
+* devices 20% over the diodes give 3 to 10 mV of hysteresis.
 xdiode_p drain_p drain_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdiode_n drain_n drain_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcross_p drain_p drain_n vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.25 ad=1.392 as=1.392 pd=10.18 ps=10.18

@@ -14,7 +14,9 @@ from bioquad.measure import (
     gain_at,
     oscillation,
     procedure_code,
+    read_printed,
     read_wrdata,
+    resonance,
     rejection_db,
     settle_time,
     thd_dbc,
@@ -35,6 +37,11 @@ def uneven_time(stop, points, seed=1):
 def lowpass_db(frequency, f0, q, dc_db=0.0):
     x = frequency / f0
     return dc_db - 10.0 * np.log10((1.0 - x**2) ** 2 + (x / q) ** 2)
+
+
+def lowpass_phase_deg(frequency, f0, q):
+    x = frequency / f0
+    return -np.degrees(np.arctan2(x / q, 1.0 - x**2))
 
 
 def f3db_exact(f0, q):
@@ -112,6 +119,21 @@ def test_read_wrdata_missing_file(tmp_path):
         read_wrdata(tmp_path / "absent.txt", ["v(out)"])
 
 
+# READ_PRINTED
+
+def test_read_printed_last_value():
+    text = "Note: no compatibility mode\nhyst_mv = 5.0\n  hyst_mv = 7.204e+00\ndelay_ns = 3.1e+00\n"
+    assert read_printed(text, ["hyst_mv", "delay_ns"]) == {"hyst_mv": 7.204, "delay_ns": 3.1}
+    assert read_printed(text, "delay_ns") == {"delay_ns": 3.1}
+
+
+@pytest.mark.parametrize("text", ["", "hyst = 5\n", "hyst_mv = nan\n", "hyst_mv = 5mV\n", "hyst_mv =\n",
+                                  "old_hyst_mv = 5\n"])
+def test_read_printed_missing_or_garbled(text):
+    with pytest.raises(MeasureError):
+        read_printed(text, ["hyst_mv"])
+
+
 # AC_FIGURES
 
 def test_ac_figures_butterworth():
@@ -156,6 +178,54 @@ def test_ac_figures_rejects():
     gain[10] = np.nan
     with pytest.raises(MeasureError):
         ac_figures(frequency, gain)
+
+
+# RESONANCE
+
+@pytest.mark.parametrize("q", [0.5, 1.0 / math.sqrt(2.0), 2.0])
+def test_resonance_second_order(q):
+    frequency = np.logspace(4, 8, 161)
+    result = resonance(frequency, lowpass_db(frequency, 4e6, q, -0.4), lowpass_phase_deg(frequency, 4e6, q), -0.4)
+    assert result.f0_hz == pytest.approx(4e6, rel=2e-3)
+
+    # A coarse sweep reads a sharp peak a little low.
+    assert result.q == pytest.approx(q, rel=5e-3)
+
+
+def test_resonance_dense_sweep_near_f0():
+    frequency = np.linspace(3.6e6, 4.4e6, 401)
+    q = 0.694
+    result = resonance(frequency, lowpass_db(frequency, 4.03e6, q), lowpass_phase_deg(frequency, 4.03e6, q), 0.0)
+    assert result.f0_hz == pytest.approx(4.03e6, rel=1e-5)
+    assert result.q == pytest.approx(q, rel=1e-4)
+
+
+def test_resonance_phase_a_turn_away():
+    frequency = np.logspace(4, 8, 161)
+    gain, phase = lowpass_db(frequency, 4e6, 0.7), lowpass_phase_deg(frequency, 4e6, 0.7)
+    assert resonance(frequency, gain, phase - 360.0, 0.0).f0_hz == pytest.approx(4e6, rel=2e-3)
+
+
+def test_resonance_rejects():
+    frequency = np.logspace(4, 8, 161)
+    gain, phase = lowpass_db(frequency, 4e6, 0.7), lowpass_phase_deg(frequency, 4e6, 0.7)
+    with pytest.raises(MeasureError, match="non-inverting"):
+        resonance(frequency, gain, phase + 180.0, 0.0)
+    with pytest.raises(MeasureError, match="never passes"):
+        resonance(frequency, gain, -phase, 0.0)
+    with pytest.raises(MeasureError, match="never passes"):
+        resonance(frequency[frequency < 3e6], gain[frequency < 3e6], phase[frequency < 3e6], 0.0)
+    with pytest.raises(MeasureError, match="above f0"):
+        resonance(frequency[frequency > 5e6], gain[frequency > 5e6], phase[frequency > 5e6], 0.0)
+    with pytest.raises(MeasureError):
+        resonance(frequency, gain, phase[:-1], 0.0)
+    with pytest.raises(MeasureError):
+        resonance(frequency, gain, phase, float("nan"))
+    with pytest.raises(MeasureError):
+        resonance(frequency, gain, None, 0.0)
+    phase[40] = np.nan
+    with pytest.raises(MeasureError):
+        resonance(frequency, gain, phase, 0.0)
 
 
 # GAIN_AT

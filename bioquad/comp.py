@@ -1,0 +1,56 @@
+"""comp bench: bq_comp biased from bq_bias at the corner's best code."""
+
+from . import measure
+from .search import trimmed
+from .simulate import ROOT, Corner, command, report, run
+
+FIGURES = ["hyst_mv", "delay_ns", "toggles", "out_off_mv"]
+
+CONTROL = """save out wave half
+tran 0.5n 14.6u 0 0.5n
+
+* TEST LOW
+let off_window = (time gt 0.1u) * (time lt 1u)
+let out_off_mv = vecmax(v(out) * off_window) * 1000
+
+* HYSTERESIS
+meas tran trip_rise find v(wave) when v(out)=v(half) rise=1 from=2u to=4u
+meas tran trip_fall find v(wave) when v(out)=v(half) fall=1 from=4u to=6u
+let hyst_mv = (trip_rise - trip_fall) * 1000
+
+* DELAY, THE SLOWER EDGE
+meas tran step_up when v(wave)=0 rise=1 from=6.9u
+meas tran out_up when v(out)=v(half) rise=1 from=6.9u
+meas tran step_down when v(wave)=0 fall=1 from=7.9u
+meas tran out_down when v(out)=v(half) fall=1 from=7.9u
+let delay_rise = out_up - step_up
+let delay_fall = out_down - step_down
+let delay_ns = (delay_rise + delay_fall + abs(delay_rise - delay_fall)) / 2 * 1e9
+
+* TOGGLES
+* Rising edges of out between 9.5 and 14.5 us, as low-to-high steps of the thresholded output.
+let high = v(out) gt v(half)
+let count = length(high)
+let edges = high[1,count-1] - high[0,count-2]
+let inside = (time[1,count-1] gt 9.5u) * (time[1,count-1] lt 14.5u)
+let rising = (edges gt 0.5) * inside
+let toggles = mean(rising) * length(rising)
+
+print hyst_mv delay_ns toggles out_off_mv
+"""
+
+
+def main():
+    corner = Corner.from_environment()
+    code = trimmed(corner).best
+    body = f'.param code={code}\n.include "{ROOT / "benches" / "comp.sp"}"\n'
+    log = run(corner, "comp", body, CONTROL)
+
+    # A failed meas keeps an old value in ngspice, so each one must have printed its own result.
+    for name in ("trip_rise", "trip_fall", "step_up", "out_up", "step_down", "out_down"):
+        measure.read_printed(log, name)
+    report({"code": code, **measure.read_printed(log, FIGURES)})
+
+
+if __name__ == "__main__":
+    command("comp", main)

@@ -1,0 +1,33 @@
+"""negr bench: one bq_negr cell against g2, biased from bq_bias at the corner's best code."""
+
+from . import measure
+from .search import trimmed
+from .simulate import ROOT, Corner, command, report, run
+
+FIGURES = ["negr_ratio", "g_negr_us", "g2_us", "idc_na", "g_off_us"]
+
+# Conductances per half circuit at 4 MHz, each from the current of a node over its own voltage,
+# so that the 1 kohm source resistors drop out.
+CONTROL = """save vp#branch vn#branch vp_off#branch vn_off#branch vb#branch p n p_off n_off a b
+op
+let idc_na = -(i(vp) + i(vn)) * 1e9
+print idc_na
+ac lin 1 4meg 4meg
+let g_negr_us = real((i(vp) - i(vn)) / (v(p) - v(n))) * 1e6
+let g_off_us = -real((i(vp_off) - i(vn_off)) / (v(p_off) - v(n_off))) * 1e6
+let g2_us = real(i(vb) / (v(a) - v(b))) * 1e6
+let negr_ratio = g_negr_us / g2_us
+print g_negr_us g2_us negr_ratio g_off_us
+"""
+
+
+def main():
+    corner = Corner.from_environment()
+    code = trimmed(corner).best
+    body = f'.param code={code}\n.include "{ROOT / "benches" / "negr.sp"}"\n'
+    log = run(corner, "negr", body, CONTROL)
+    report({"code": code, **measure.read_printed(log, FIGURES)})
+
+
+if __name__ == "__main__":
+    command("negr", main)
