@@ -14,7 +14,15 @@ comes from the wiring and from matching. The cell is a multi-tanh doublet (two N
 units against one, leaning opposite ways), which keeps its incremental gm within a few percent
 over a 100 mV differential swing. The bias is a constant-gm reference whose resistor is trimmed in
 binary segments, so f0 follows 1/(R*C) and the code moves it in steps of at most 7%. Every device
-of the cells is a copy of one NMOS unit or one PMOS unit at the reference's current density.
+of the cells is a copy of one NMOS pair unit, one NMOS tail unit of the same density, or one PMOS
+unit, at the reference's current density. The reference (three units against 48, with long PMOS
+mirror legs) holds f0 before trim to a sigma of 2.5% or less, so every mismatch sample trims into
+the 5% window.
+
+The core (the four cells, both CMFB amplifiers and the filter capacitors) is drawn by
+`layout/bq_core.py`, and every row below that names it simulates its extraction.
+
+![Core layout](doc/bq_core_layout.png)
 
 ```
                  trim0..3   test
@@ -24,7 +32,7 @@ of the cells is a copy of one NMOS unit or one PMOS unit at the reference's curr
               +---------------------+                              |
                                                                    |
   inp  --1k--+   +-----------------------------------------------+ |
-             +-->|  bq_core                                      |<+
+             +-->|  bq_core (drawn)                              |<+
   inn  --1k--+   |  gm: bq_ota (in) + bq_ota (fb) -> X, C1 = 5 pF |
                  |  g2: 2 x bq_ota self-connected  X <-> Y       |
                  |  bq_cmfb on X, bq_cmfb on Y, C3 = 5 pF on Y   |---+--> outp, outn
@@ -35,76 +43,121 @@ of the cells is a copy of one NMOS unit or one PMOS unit at the reference's curr
                  | bq_negr | | bq_comp |     | bq_negr |
                  +---------+ +----+----+     +---------+
                                   +--> tmout
-                 negr cells and comparator run in test mode only; tmout is low otherwise
+                 negr cells, the feedback cell's boost and the comparator run in test mode only;
+                 tmout is low otherwise
 ```
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from the
-`signoff run signoff/bioquad.toml` inside `bash .ci/run` on a clean clone of this tree, at the five
-corners of `signoff/bioquad.limits.toml`. Rows at typical only, or with their own conditions, give
-their single value under tt.
+Every figure below is from the `signoff run` of both configurations inside `bash .ci/run` on a
+clean clone of this tree, at the corners of the locked limits files. Rows marked extracted
+simulate Magic's extraction of the drawn core (C only) with the bias, the negative-conductance
+cells and the comparator on the schematic. Rows marked schematic simulate schematics alone.
+Rows at typical only give their single value under tt, and mismatch rows give the range of 30
+fixed-seed samples.
 
-| Figure | Limit | tt | ss_cold | ff_hot | ss_hot | ff_cold |
-|---|---|---|---|---|---|---|
-| -3 dB frequency at the best code (MHz) | 3.8 to 4.2 | 4.083 | 3.999 | 4.008 | 3.891 | 4.058 |
-| Best code | 1 to 14 (own row) | 9 | 14 | 1 | 13 | 2 |
-| Passband peaking (dB) | at most 1 | 0 | 0 | 0 | 0 | 0 |
-| DC gain (dB) | -1.0 to +0.3 | -0.410 | -0.422 | -0.412 | -0.464 | -0.398 |
-| THD, 200 mV pp differential at 400 kHz (dBc) | at most -38 | -61.4 | -55.7 | -59.4 | -66.2 | -52.5 |
-| 16 MHz rejection against 0.5 MHz from power-up (dB) | at least 20 | 23.59 | 23.93 | 23.82 | 24.40 | 23.56 |
-| Test mode, step to toggling (us) | at most 20 | 0.113 | 0.127 | 0.106 | 0.093 | 0.151 |
-| Test mode, frequency against f3db (%) | within 10 | -5.6 | -6.0 | -5.3 | -6.6 | -4.4 |
-| X CM loop phase margin, test low (deg) | at least 45 | 65.7 | 69.0 | 63.8 | 68.5 | 63.6 |
-| Y CM loop phase margin, test low (deg) | at least 45 | 84.6 | 92.9 | 78.9 | 88.9 | 80.8 |
-| Bias settling after a 1 us ramp (us) | at most 5 | 0 | 0.111 | 0 | 0.056 | 0 |
-| Output offset, sigma of 30 samples (mV) | at most 8 | 3.14 | | | | |
-| Supply power, code 8 (mW) | at most 0.6 | 0.375 | | | | |
+| Figure | Netlist | Limit | tt | ss_cold | ff_hot | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|---|
+| -3 dB frequency at the best code (MHz) | extracted | 3.8 to 4.2 | 3.998 | 3.932 | 4.025 | 4.063 | 4.030 |
+| Best code | extracted | 1 to 14 (own row) | 9 | 14 | 2 | 14 | 3 |
+| -3 dB frequency, 30 samples (MHz) | extracted | 3.8 to 4.2 | | 3.884 to 4.118 | 3.939 to 4.064 | 3.901 to 4.107 | 3.934 to 4.062 |
+| Passband peaking (dB) | extracted | at most 1 | 0 | 0 | 0 | 0 | 0 |
+| DC gain (dB) | extracted | -1.0 to +0.3 | -0.390 | -0.402 | -0.391 | -0.443 | -0.384 |
+| DC gain, 30 samples (dB) | extracted | -1.0 to +0.3 (own row) | -0.799 to +0.227 | -0.870 to **+0.304** | | | |
+| THD, 200 mV pp differential at 400 kHz (dBc) | extracted | at most -38 | -61.5 | -55.9 | -60.2 | -64.6 | -52.8 |
+| 16 MHz rejection against 0.5 MHz from power-up (dB) | extracted | at least 20 | 23.92 | 24.17 | 23.71 | 23.65 | 23.64 |
+| Test mode, step to toggling (us) | extracted | at most 20 | 0.026 | 0.031 | 0.026 | 0.022 | 0.035 |
+| Test mode, frequency against f0 (%) | extracted | within 10 | -0.14 | -0.56 | +0.14 | -1.06 | +0.38 |
+| Test mode against f0, 30 samples (%) | extracted | within 10 (own row) | -1.74 to +0.72 | | | | |
+| X CM loop phase margin, test low / high (deg) | extracted | at least 45 | 66.5 / 67.7 | 69.9 / 71.3 | 64.4 / 65.6 | 69.6 / 70.9 | 63.9 / 65.1 |
+| Y CM loop phase margin, test low / high (deg) | extracted | at least 45 | 84.0 / 85.0 | 92.6 / 93.9 | 77.9 / 79.0 | 88.5 / 89.6 | 80.1 / 81.1 |
+| Least tail headroom in the oscillation / at turn-on (mV) | schematic | at least 50 (own rows) | 210 / 138 | 165 / 101 | 254 / 176 | 182 / 100 | 231 / 171 |
+| Bias settling after a 1 us ramp (us) | schematic | at most 5 | 0.43 | 0.70 | 0.25 | 0.60 | 0.29 |
+| Unit current at code 8 (uA) | schematic | 1.5 to 5 (own row) | 2.86 | 2.04 | 3.88 | 2.84 | 2.85 |
+| Negative conductance over g2 | schematic | 1.10 to 1.25 (own row) | 1.222 | 1.222 | 1.210 | 1.228 | 1.208 |
+| Output offset, sigma of 30 samples (mV) | extracted | at most 8 | 3.45 | | | | |
+| Supply power, code 8 (mW) | extracted | at most 0.6 | 0.404 | | | | |
+| Core f3db at its best code, core.toml (MHz) | extracted | 3.8 to 4.2 | 3.998 | 3.932 | 4.025 | | |
 
-The 100 us ramp settles before the ramp ends at every corner (0 us). With test mode on, the phase
-margins stay within 2 degrees of the figures above, and the X and Y common modes move by at most
-7.1 and 4.0 mV. At tt and ss_cold an input common mode of 0.95 or 1.10 V moves f3db by less than
-0.1%. Every locked row that has a bench is met. The rows of the model, the counter and its flow
-stand in `signoff/pending` with the other open items (the core layout and its fault, the model and
-logic faults, the runs at the crossings of the ranges, and the datasheet). doc/design_notes.rst
-keeps each design failure with its cause and fix, and doc/design_review.rst the review of the
-plan.
+The 100 us ramp settles before the ramp ends at every corner (0 us). In test mode the X and Y
+common modes move by at most 2.6 and 2.4 mV, the comparator's hysteresis is 3.3 to 9.6 mV, and it
+gives 20 edges for a 25 mV, 4 MHz sine at every corner. At tt and ss_cold an input common mode of
+0.95 or 1.10 V moves f3db by less than 0.1%. The trim switches take 0.19 to 0.37% of R_min. f0
+sits 2.4 to 2.6% above f3db on the extracted core, with Q of 0.691 to 0.692.
+
+The drawn core measures 290.9 by 136.6 um (39,728 um2) and passes DRC in KLayout and Magic with no
+error and LVS with a unique match. Extraction adds 1411 fF of wiring in all, and on the filter
+nodes 96.2 fF (xp), 98.1 fF (xn), 90.4 fF (outp) and 91.8 fF (outn), within the budget of 100 fF
+a node, 20 fF between X and Y and 5 fF between p and n. Each block's shortest bench was also run
+once at five crossings of the ranges, with no row missed (doc/crossings.md).
+
+One own row is not met. One of the 30 mismatch samples of the DC gain at ss_cold reads +0.304 dB
+against +0.3 dB, and the DC gain over mismatch is outside the design budget of -0.6 to 0 dB
+(doc/design_notes.rst keeps the two attempts). It stands in `signoff/pending` with the rows of the
+model, the counter and its flow, and the other open items (the model and logic faults and the
+datasheet). doc/design_notes.rst keeps each design failure with its cause and fix, and
+doc/design_review.rst the reviews of the plan.
 
 ## Benches
 
 Inputs come from a 1 kohm source per side around the input common mode. Each output drives the
 ADC model: a 300 ohm sampling switch into a 0.5 pF MIM capacitor, reset to vcm while it holds.
 The switch is an ngspice voltage-controlled switch, an ideal element that stands for the ADC's own
-switch outside the IP; the source resistors are ideal resistors for the same reason. AC benches
-hold the ADC in track, and transient benches sample at 10 MS/s with 1 ns edges. The trim and test
-pins are driven as static levels through 1 kohm.
+switch outside the IP, and the source resistors are ideal resistors for the same reason. AC
+benches hold the ADC in track, and transient benches sample at 10 MS/s with 1 ns edges. The trim
+and test pins are driven as static levels through 1 kohm.
+
+The trim bench sweeps the 16 codes and reports the best code's f3db, peaking and DC gain, and f0
+(where the differential phase passes -90 degrees, from a second sweep of 0.05% steps around it)
+with Q. The test-mode bench runs the same search, asserts test with a 20 mV differential step,
+and compares the oscillation with that f0. It fails a run whose swing on X decays over its last
+periods. The negr and comp block benches bias their cell from bq_bias at the corner's best code
+and feed it through 1 kohm per side.
+
+Every bench that lists bq_core simulates signoff's extraction of it. The Python benches include a
+schematic from `cells/` only where signoff's netlist does not define that cell, and stop if any
+subcircuit is defined twice. The one exception is `headroom`, which probes the tails' Vds and
+Vdsat by device name and so runs the schematic core (the extraction is flat and renumbered).
 
 ## Use
 
 Two commands cover normal work:
 
 ```
-make main-tt        # the whole circuit from power-up at tt, printing the rejection figure
+make main-tt        # builds the environment and the core, then the whole circuit from power-up at tt
 bash .ci/run        # installs what is needed, runs the unit tests, then signoff on every configuration
 ```
 
-`make bench BENCH=trim CORNER=ss_cold` runs any one bench at one corner.
+`make bench BENCH=trim CORNER=ss_cold` runs any one bench at one corner, `make layout` writes
+build/gds/bq_core.gds, and `make layout-png` redraws doc/bq_core_layout.png from it. `make
+crossings` runs each block's shortest bench once at the crossings of the ranges and writes
+doc/crossings.md. Both make targets and `.ci/run` build the same Python environment in build/venv
+(numpy, pytest and klayout from PyPI); `.ci/run` also installs make, patch and python3-venv where
+they are missing.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on the machine (`signoff help`). It runs
-the benches of `signoff/bioquad.toml` at every corner, with fixed-seed mismatch where a row asks,
-and holds each figure to the locked limits in `signoff/bioquad.limits.toml`, which is an unchanged
-copy of the specification's locked file. Only a last line of SIGNOFF PASS is signed off. While
-items stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
+The project needs `signoff`, the sign-off tool installed on the machine (`signoff help`). Two
+configurations are signed off:
+
+- `signoff/bioquad.toml` (kind models) runs the benches at every corner of the locked
+  `signoff/bioquad.limits.toml`, with fixed-seed mismatch where a row asks, and holds each figure
+  to its limit. The drawn core is extracted for every row that simulates it.
+- `signoff/core.toml` (kind analog) holds the drawn core to zero DRC errors in KLayout and Magic,
+  an LVS match and its locked row (f3db of the extracted core at its best code, with the bias on
+  the schematic), and holds the extracted wiring of the filter nodes to its budget.
+
+Both limits files are unchanged copies of the specification's locked files. Only a last line of
+SIGNOFF PASS is signed off. While items stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| `cells/` | hand-written SPICE, one block a file: bq_ota, bq_cmfb, bq_bias, bq_negr, bq_comp, bq_core, bioquad |
-| `benches/` | plain ngspice decks (offset, power, stab, startup, bias, negr, comp), the shared fixture and the ADC load |
-| `bioquad/` | the command benches (trim, main, thd, testmode) and the measurement code |
-| `tests/` | unit tests of the measurement code, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review and design notes |
+| `cells/` | SPICE, one block a file: bq_ota, bq_cmfb, bq_bias, bq_negr, bq_comp, bq_core, bioquad |
+| `layout/` | the core's drawing script, the PNG script and the wiring measurement |
+| `benches/` | plain ngspice decks (offset, power, stab, startup, bias, negr, comp), the shared fixture, the ADC load, and the crossings configuration with its table script |
+| `bioquad/` | the command benches (trim, main, thd, testmode, headroom, negr, comp) and the measurement code |
+| `tests/` | unit tests, test inputs in `tests/cases/` (with `rc.sp`, the ngspice deck that wrote `rc_ac.txt` and `rc_tran.txt`), planted faults in `tests/faults/` |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `doc/` | design review, design notes, the crossings table and the layout picture |
