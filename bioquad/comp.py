@@ -1,8 +1,8 @@
 """comp bench: bq_comp biased from bq_bias at the corner's best code."""
 
 from . import measure
-from .search import trimmed
-from .simulate import ROOT, Corner, command, report, run
+from .search import block_at_best_code
+from .simulate import Corner, command, report
 
 FIGURES = ["hyst_mv", "delay_ns", "toggles", "out_off_mv"]
 
@@ -42,9 +42,7 @@ print hyst_mv delay_ns toggles out_off_mv
 
 def main():
     corner = Corner.from_environment()
-    code = trimmed(corner).best
-    body = f'.param code={code}\n.include "{ROOT / "benches" / "comp.sp"}"\n'
-    log = run(corner, "comp", body, CONTROL)
+    code, log = block_at_best_code(corner, "comp", CONTROL)
 
     # A failed meas keeps an old value in ngspice, so each one must have printed its own result.
     for name in ("trip_rise", "trip_fall", "step_up", "out_up", "step_down", "out_down"):

@@ -14,7 +14,7 @@ TAILS = {
     "fb_a": "xloop.xcore.xfb.xat1", "fb_b": "xloop.xcore.xfb.xbt1",
     "g2p_a": "xloop.xcore.xg2p.xat1", "g2p_b": "xloop.xcore.xg2p.xbt1",
     "g2n_a": "xloop.xcore.xg2n.xat1", "g2n_b": "xloop.xcore.xg2n.xbt1",
-    "boost_in": "xloop.xcore.xin.xct1", "boost_fb": "xloop.xcore.xfb.xct1", "boost_fb_d": "xloop.xcore.xfb.xdt1",
+    "boost_fb": "xloop.xcore.xfb.xct1", "boost_fb_d": "xloop.xcore.xfb.xdt1",
     "cmx": "xloop.xcore.xcmx.xt1", "cmy": "xloop.xcore.xcmy.xt1",
     "negx": "xloop.xnegx.xtail_a", "negy": "xloop.xnegy.xtail_a", "comp": "xloop.xcomp.xtail_a",
 }

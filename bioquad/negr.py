@@ -1,8 +1,8 @@
 """negr bench: one bq_negr cell against g2, biased from bq_bias at the corner's best code."""
 
 from . import measure
-from .search import trimmed
-from .simulate import ROOT, Corner, command, report, run
+from .search import block_at_best_code
+from .simulate import Corner, command, report
 
 FIGURES = ["negr_ratio", "g_negr_us", "g2_us", "idc_na", "g_off_us"]
 
@@ -23,9 +23,7 @@ print g_negr_us g2_us negr_ratio g_off_us
 
 def main():
     corner = Corner.from_environment()
-    code = trimmed(corner).best
-    body = f'.param code={code}\n.include "{ROOT / "benches" / "negr.sp"}"\n'
-    log = run(corner, "negr", body, CONTROL)
+    code, log = block_at_best_code(corner, "negr", CONTROL)
     report({"code": code, **measure.read_printed(log, FIGURES)})
 
 

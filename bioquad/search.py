@@ -3,7 +3,7 @@
 import dataclasses
 
 from . import measure
-from .simulate import fixture, run, table
+from .simulate import ROOT, fixture, run, table
 
 CODES = range(16)
 SWEEP = "ac dec 40 10k 100meg"
@@ -71,3 +71,10 @@ def trimmed(corner):
 
 def best_code(corner):
     return trimmed(corner).best
+
+
+def block_at_best_code(corner, name, control):
+    """Run the block deck benches/NAME.sp, biased from bq_bias at the corner's best code; return the code and the log."""
+    code = trimmed(corner).best
+    body = f'.param code={code}\n.include "{ROOT / "benches" / f"{name}.sp"}"\n'
+    return code, run(corner, name, body, control)

@@ -6,14 +6,6 @@ import pytest
 from bioquad import simulate
 
 
-@pytest.fixture
-def corner(tmp_path):
-    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    header.write_text("* header\n")
-    netlist.write_text("* cells\n")
-    return simulate.Corner(header, netlist, tmp_path, "tt", 1.8, 1.0, 1.0)
-
-
 def test_environment_missing_fails(monkeypatch):
     for key in ("HEADER", "NETLIST", "DIR", "VDD", "VCM"):
         monkeypatch.delenv(f"SIGNOFF_{key}", raising=False)

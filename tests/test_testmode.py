@@ -6,14 +6,6 @@ import pytest
 from bioquad import headroom, simulate, testmode
 
 
-@pytest.fixture
-def corner(tmp_path):
-    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    header.write_text("* header\n")
-    netlist.write_text("* cells\n")
-    return simulate.Corner(header, netlist, tmp_path, "tt", 1.8, 1.0, 1.0)
-
-
 def fake_run(monkeypatch, decay_per_s):
     # X swings 60 mV pp at 4 MHz from just after the step, and tmout follows it.
     time = np.arange(0.0, testmode.RUN_S, 2e-9)
