@@ -158,7 +158,7 @@ calculation.
        -1.0 to +0.3 dB.
      - minor
      - Input and feedback tails matched better.
-     - row ``dc_gain_mismatch`` (30 samples at tt and ss_cold)
+     - row ``dc_gain_mismatch`` (30 samples at every corner)
    * - M3
      - The test-mode row compared f_osc with f3db, where the specification names f0. At
        Q = 0.694 f3db sits 2% below f0, so -5.6 to -6.6% against f3db were -7.5 to -8.7% against

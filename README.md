@@ -63,7 +63,7 @@ fixed-seed samples.
 | -3 dB frequency, 30 samples (MHz) | extracted | 3.8 to 4.2 | | 3.884 to 4.118 | 3.939 to 4.064 | 3.901 to 4.107 | 3.934 to 4.062 |
 | Passband peaking (dB) | extracted | at most 1 | 0 | 0 | 0 | 0 | 0 |
 | DC gain (dB) | extracted | -1.0 to +0.3 | -0.390 | -0.402 | -0.391 | -0.443 | -0.384 |
-| DC gain, 30 samples (dB) | extracted | -1.0 to +0.3 (own row) | -0.799 to +0.227 | -0.870 to **+0.304** | | | |
+| DC gain, 30 samples (dB) | extracted | -1.0 to +0.3 (own row) | -0.799 to +0.227 | -0.870 to **+0.304** | -0.762 to +0.174 | -0.779 to +0.076 | -0.889 to **+0.382** |
 | THD, 200 mV pp differential at 400 kHz (dBc) | extracted | at most -38 | -61.5 | -55.9 | -60.2 | -64.6 | -52.8 |
 | 16 MHz rejection against 0.5 MHz from power-up (dB) | extracted | at least 20 | 23.92 | 24.17 | 23.71 | 23.65 | 23.64 |
 | Test mode, step to toggling (us) | extracted | at most 20 | 0.026 | 0.031 | 0.026 | 0.022 | 0.035 |
@@ -91,9 +91,9 @@ nodes 96.2 fF (xp), 98.1 fF (xn), 90.4 fF (outp) and 91.8 fF (outn), within the 
 a node, 20 fF between X and Y and 5 fF between p and n. Each block's shortest bench was also run
 once at five crossings of the ranges, with no row missed (doc/crossings.md).
 
-One own row is not met. One of the 30 mismatch samples of the DC gain at ss_cold reads +0.304 dB
-against +0.3 dB, and the DC gain over mismatch is outside the design budget of -0.6 to 0 dB
-(doc/design_notes.rst keeps the two attempts). It stands in `signoff/pending` with the rows of the
+One own row is not met. Of the 30 mismatch samples of the DC gain, one at ss_cold reads
++0.304 dB and one at ff_cold +0.382 dB, against +0.3 dB, and four or five samples at every corner
+fall outside the design budget of -0.6 to 0 dB (doc/design_notes.rst keeps the two attempts). It stands in `signoff/pending` with the rows of the
 model, the counter and its flow, and the other open items (the model and logic faults and the
 datasheet). doc/design_notes.rst keeps each design failure with its cause and fix, and
 doc/design_review.rst the reviews of the plan.
