@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from .search import trimmed
+from .search import best_code
 from .simulate import Corner, SimulationError, command, defined, report
 from .testmode import oscillate
 
@@ -27,7 +27,7 @@ def main():
     if "bq_core" in defined(corner.netlist.read_text()):
         raise SimulationError("the netlist supplies an extracted bq_core; this bench probes the schematic's devices")
 
-    code = trimmed(corner).best
+    code = best_code(corner)
     saves, probes = [], {}
     for name, path in TAILS.items():
         device = f"@m.xdut.{path}.{DEVICE}"

@@ -75,6 +75,6 @@ def best_code(corner):
 
 def block_at_best_code(corner, name, control):
     """Run the block deck benches/NAME.sp, biased from bq_bias at the corner's best code; return the code and the log."""
-    code = trimmed(corner).best
+    code = best_code(corner)
     body = f'.param code={code}\n.include "{ROOT / "benches" / f"{name}.sp"}"\n'
     return code, run(corner, name, body, control)

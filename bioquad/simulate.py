@@ -58,16 +58,16 @@ def cells(corner):
     A drawn cell comes only from signoff's extraction: its schematic file is left out, and a
     subcircuit that two files define stops the run, since ngspice would silently keep one.
     """
-    files = [corner.netlist]
-    supplied = set(defined(corner.netlist.read_text()))
+    supplied = defined(corner.netlist.read_text())
+    files, names = [corner.netlist], list(supplied)
     for name in SCHEMATICS:
         path = ROOT / "cells" / f"{name}.spice"
-        own = set(defined(path.read_text()))
-        if not own & supplied:
+        own = defined(path.read_text())
+        if not set(own) & set(supplied):
             files.append(path)
-        elif own - supplied:
-            raise SimulationError(f"{corner.netlist} defines only part of {path.name}: {sorted(own - supplied)} missing")
-    names = [name for path in files for name in defined(path.read_text())]
+            names += own
+        elif set(own) - set(supplied):
+            raise SimulationError(f"{corner.netlist} defines only part of {path.name}: {sorted(set(own) - set(supplied))} missing")
     twice = sorted({name for name in names if names.count(name) > 1})
     if twice:
         raise SimulationError(f"subcircuits defined twice in the deck: {twice}")
