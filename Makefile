@@ -53,3 +53,44 @@ crossings: venv
 	$(WITH_VENV) $(MAKE) layout
 	-$(WITH_VENV) signoff run benches/crossings.toml --only spec -j $(JOBS)
 	$(WITH_VENV) python3 benches/crossings_table.py doc/crossings.md
+
+.PHONY: plots supply
+
+# the datasheet's plots from a results folder: make plots RESULTS=... RUN="CI run of commit ..."
+RESULTS ?= build/signoff/bioquad/spec
+plots: venv
+	$(WITH_VENV) python3 doc/plots.py $(RESULTS) $(if $(RUN),--run "$(RUN)")
+
+# once, outside CI: f0 against supply at the code trimmed at 1.80 V, into doc/supply.md
+# A missed row must not stop the table, which gives the f3db of every run.
+SUPPLY_RUN ?= build/sim/supply
+SUPPLIES ?= 1.62,1.71,1.80,1.89,1.98
+supply: venv
+	$(WITH_VENV) $(MAKE) layout
+	-$(WITH_VENV) signoff sim benches/supply.toml supply --corner tt,ss_cold,ff_hot,ss_hot,ff_cold --at vdd=$(SUPPLIES) -j $(JOBS) --out $(SUPPLY_RUN)
+	$(WITH_VENV) python3 benches/supply_table.py $(SUPPLY_RUN) doc/supply.md
+
+.PHONY: counter flow
+
+# the test-mode counter's bench and reset test in Icarus
+counter: venv
+	$(WITH_VENV) signoff sim signoff/bioquad.toml counter --corner tt --out build/sim/counter
+
+# the counter through the stock OpenROAD flow, timed at the slow and fast corners
+flow: venv
+	$(WITH_VENV) signoff sim signoff/bioquad.toml flow --corner tt --out build/sim/flow
+
+.PHONY: model-records model-codes model-thd model-mismatch
+
+# once, outside CI: long records on the model, each into doc/records/
+# A failed corner must not stop its table, which lists the failure.
+MODEL_CORNERS ?= tt,ss_cold,ff_hot,ss_hot,ff_cold
+MODEL_JOBS ?= 3
+MODEL_SAMPLES ?= 16
+model-records: model-codes model-thd model-mismatch
+
+model-codes model-thd model-mismatch: model-%: venv
+	$(WITH_VENV) $(MAKE) layout
+	-$(WITH_VENV) signoff sim benches/model_records.toml model_$* --corner $(MODEL_CORNERS) \
+		--samples $(if $(filter mismatch,$*),$(MODEL_SAMPLES),0) -j $(MODEL_JOBS) --out build/sim/model_$*
+	$(WITH_VENV) python3 -m bioquad.model_records table $* build/sim/model_$* doc/records/model_$*.md --command "make model-$*"

@@ -395,6 +395,43 @@ def freq_error_pct(f_measured, f_reference):
     return 100.0 * (f_measured / f_reference - 1.0)
 
 
+# COUNTER
+
+def clock_count(edges, t_from, periods, clock_period):
+    """Clock periods spanned by the given number of signal periods, from the first edge after t_from."""
+    edges = _vector("edges", edges)
+    t_from = _number("t_from", t_from)
+    periods = _count("periods", periods, 1)
+    clock_period = _positive("clock_period", clock_period)
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError("edges are not strictly increasing")
+    later = edges[edges > t_from]
+    if later.size < periods + 1:
+        raise MeasureError(f"{later.size} edges after {t_from:g} s, {periods + 1} are needed")
+    return float((later[periods] - later[0]) / clock_period)
+
+
+def serial_word(time, signal, level, sample_times):
+    """The word that a serial line shows at sample_times, most significant bit first."""
+    time, signal = _series("time", time, "signal", signal)
+    level = _positive("level", level)
+    samples = _vector("sample_times", sample_times)
+    if samples.size == 0:
+        raise MeasureError("no sample times")
+    if samples[0] < time[0] or samples[-1] > time[-1]:
+        raise MeasureError(f"sample times [{samples[0]:g}, {samples[-1]:g}] fall outside the data")
+
+    # A bit read within a quarter of the swing of the threshold is caught on an edge.
+    values = np.interp(samples, time, signal)
+    unresolved = np.nonzero(np.abs(values - level) < level / 2)[0]
+    if unresolved.size:
+        raise MeasureError(f"bit {unresolved[0]} reads {values[unresolved[0]]:g}, too near {level:g}")
+    word = 0
+    for value in values:
+        word = 2 * word + int(value > level)
+    return word
+
+
 def settle_time(time, signal, final, band, t_from):
     """Seconds after t_from from which signal stays within band*|final| of final."""
     time, signal = _series("time", time, "signal", signal)

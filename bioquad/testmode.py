@@ -1,17 +1,43 @@
 """Test-mode bench: f0 at the best code, then test asserted with a 20 mV differential input step."""
 
 import dataclasses
+import subprocess
 
 import numpy as np
 
 from . import measure
 from .search import at_vcm, resonance, trimmed
-from .simulate import Corner, SimulationError, command, fixture, report, run, table
+from .simulate import ROOT, Corner, SimulationError, command, fixture, report, run, table
 
 STEP_S, RUN_S = 1e-6, 25e-6
 STEP = 0.02
 PERIODS = 16
 DECAY = 0.9           # least ratio of the last periods' X swing to that of earlier periods
+
+# COUNTER TIMING
+# Edges sit half a clock away from the bench clock's own, so that no input changes at a sampling edge.
+CLOCK_S = 10e-9
+COUNTER_FROM_S = 15e-6    # clock starts, reset still held
+RELEASE_S = 15.105e-6
+START_S = 16.005e-6
+READ_S = 21.055e-6        # first rising edge of sclk
+BIT_S = 100e-9
+BITS = 16
+ARMED_S = 30e-9           # start's synchroniser and edge detector
+
+COUNTER = f"""* COUNTER THROUGH D_COSIM
+vclock clock 0 pulse(0 {{vdd}} {COUNTER_FROM_S:g} 1n 1n {CLOCK_S / 2 - 1e-9:g} {CLOCK_S:g})
+vreset reset_n 0 pwl(0 0 {RELEASE_S:g} 0 {RELEASE_S + 1e-9:g} {{vdd}})
+vstart start 0 pwl(0 0 {START_S:g} 0 {START_S + 1e-9:g} {{vdd}})
+vsclk sclk 0 pulse(0 {{vdd}} {READ_S:g} 1n 1n {BIT_S / 2 - 1e-9:g} {BIT_S:g})
+.model counter_in adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}})
+.model counter_out dac_bridge(out_low=0 out_high={{vdd}})
+.model counter_logic d_cosim simulation="ivlng" sim_args=["bq_counter.vvp"]
+acounter_in [clock reset_n start tmout sclk] [clock_d reset_n_d start_d tmout_d sclk_d] counter_in
+acounter [clock_d reset_n_d start_d tmout_d sclk_d] [sdo_d done_d timeout_d] counter_logic
+acounter_out [sdo_d done_d timeout_d] [counter_sdo counter_done counter_timeout] counter_out
+"""
+COUNTER_VECTORS = {"sdo": "v(counter_sdo)", "done": "v(counter_done)", "timeout": "v(counter_timeout)"}
 
 NODES = ["v(tmout)", "v(outp)", "v(outn)", "v(xdut.xloop.xp)", "v(xdut.xloop.xn)"]
 VECTORS = {"comp": "v(tmout)", "xcm": "(v(xdut.xloop.xp)+v(xdut.xloop.xn))/2", "ycm": "(v(outp)+v(outn))/2",
@@ -33,11 +59,31 @@ def step_sources():
                      for side, node, sign in (("p", "sp", 1), ("n", "sn", -1)))
 
 
-def oscillate(corner, code, name="testmode", saves=(), probes=None):
-    """Test mode at one code. probes maps extra vector names to expressions over the extra saved vectors."""
-    vectors = {**VECTORS, **(probes or {})}
+def compile_counter(corner):
+    """bq_counter for d_cosim, built into the run's folder."""
+    sources = [ROOT / "rtl" / "bq_counter.sv", ROOT / "benches" / "counter_cosim.sv"]
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    try:
+        done = subprocess.run(["iverilog", "-g2012", "-o", "bq_counter.vvp", *map(str, sources)],
+                              cwd=corner.folder, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise SimulationError("iverilog is not installed") from None
+    if done.returncode != 0:
+        raise SimulationError(f"iverilog failed on bq_counter: {(done.stdout + done.stderr).strip()}")
+
+
+def oscillate(corner, code, name="testmode", saves=(), probes=None, counter=False):
+    """Test mode at one code. probes maps extra vector names to expressions over the extra saved vectors.
+
+    With counter set, bq_counter runs in the deck through d_cosim and reads tmout.
+    """
+    vectors = {**VECTORS, **(COUNTER_VECTORS if counter else {}), **(probes or {})}
     test = f"pwl(0 0 {STEP_S:g} 0 {STEP_S + 1e-9:g} {{vdd}})"
     body = fixture(corner, step_sources(), test=test) + f".param code={code}\n"
+    if counter:
+        compile_counter(corner)
+        body += COUNTER
+        saves = [*saves, *COUNTER_VECTORS.values()]
     control = "\n".join([f"save {' '.join([*NODES, *saves])}", f"tran 1n {RUN_S * 1e6:g}u 0 2n",
                          *(f"let {vector} = {expression}" for vector, expression in vectors.items()),
                          f"wrdata {name}.txt {' '.join(vectors)}"])
@@ -61,14 +107,32 @@ def oscillate(corner, code, name="testmode", saves=(), probes=None):
     return Run(data, oscillation, before, time > STEP_S, window)
 
 
+def read_counter(corner, data):
+    """The count shifted out after the window, and the count that the measured tmout edges call for."""
+    time, level = data["time"], corner.vdd / 2
+    at_read = np.interp(READ_S - BIT_S / 2, time, data["done"]) > level
+    timed_out = np.interp(READ_S - BIT_S / 2, time, data["timeout"]) > level
+    if not at_read or timed_out:
+        raise SimulationError(f"the counter is not done with a count at {READ_S * 1e6:g} us "
+                              f"(done {at_read}, timeout {timed_out})")
+
+    # Each bit is read just before the sclk edge that shifts it out.
+    samples = READ_S - 10e-9 + BIT_S * np.arange(BITS)
+    count = measure.serial_word(time, data["sdo"], level, samples)
+    edges = measure.crossings(time, data["comp"], level)
+    expected = measure.clock_count(edges, START_S + ARMED_S, PERIODS, CLOCK_S)
+    return count, expected
+
+
 def main():
     corner = Corner.from_environment()
     search = trimmed(corner)
     code = search.best
     f0 = resonance(at_vcm(corner), search, code).f0_hz
-    result = oscillate(corner, code)
+    result = oscillate(corner, code, counter=True)
     data, window, before = result.data, result.window, result.before
     frequency = result.oscillation.frequency_hz
+    count, expected = read_counter(corner, data)
 
     report({"code": code, "f0_mhz": f0 / 1e6, "f3db_mhz": search.figures[code].f3db_hz / 1e6,
             "fosc_mhz": frequency / 1e6, "start_us": result.oscillation.start_s * 1e6,
@@ -76,7 +140,8 @@ def main():
             "x_peak_mv": np.max(np.abs(data["xdiff"][window])) / 2 * 1e3,
             "y_peak_mv": np.max(np.abs(data["ydiff"][window])) / 2 * 1e3,
             "x_cm_shift_mv": (np.mean(data["xcm"][window]) - np.mean(data["xcm"][before])) * 1e3,
-            "y_cm_shift_mv": (np.mean(data["ycm"][window]) - np.mean(data["ycm"][before])) * 1e3})
+            "y_cm_shift_mv": (np.mean(data["ycm"][window]) - np.mean(data["ycm"][before])) * 1e3,
+            "count": count, "count_err": count - expected})
 
 
 if __name__ == "__main__":

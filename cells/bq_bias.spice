@@ -86,73 +86,73 @@ xsk pgate kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 p
 * and R at code 0 is 2.03*R_min. The unit is w=2.85 l=1.10, about 270 ohm at tt, because
 * the contact head of a narrow unit is already larger than dR.
 * R_min, 29 units
-xrf_1 rtop f_1 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
-xrf_2 f_1 f_2 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
-xrf_3 f_2 f_3 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
-xrf_4 f_3 f_4 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
-xrf_5 f_4 f_5 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
-xrf_6 f_5 f_6 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
-xrf_7 f_6 f_7 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
-xrf_8 f_7 f_8 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
-xrf_9 f_8 f_9 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
-xrf_10 f_9 f_10 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
-xrf_11 f_10 f_11 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
-xrf_12 f_11 f_12 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
-xrf_13 f_12 f_13 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
-xrf_14 f_13 f_14 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
-xrf_15 f_14 f_15 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
-xrf_16 f_15 f_16 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
-xrf_17 f_16 f_17 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
-xrf_18 f_17 f_18 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
-xrf_19 f_18 f_19 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
-xrf_20 f_19 f_20 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
-xrf_21 f_20 f_21 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
-xrf_22 f_21 f_22 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
-xrf_23 f_22 f_23 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
-xrf_24 f_23 f_24 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
-xrf_25 f_24 f_25 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
-xrf_26 f_25 f_26 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
-xrf_27 f_26 f_27 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
-xrf_28 f_27 f_28 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
-xrf_29 f_28 tap3 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
+xrf_1 rtop f_1 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xrf_2 f_1 f_2 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xrf_3 f_2 f_3 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xrf_4 f_3 f_4 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xrf_5 f_4 f_5 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xrf_6 f_5 f_6 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xrf_7 f_6 f_7 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xrf_8 f_7 f_8 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xrf_9 f_8 f_9 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xrf_10 f_9 f_10 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xrf_11 f_10 f_11 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xrf_12 f_11 f_12 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xrf_13 f_12 f_13 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xrf_14 f_13 f_14 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xrf_15 f_14 f_15 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xrf_16 f_15 f_16 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xrf_17 f_16 f_17 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xrf_18 f_17 f_18 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xrf_19 f_18 f_19 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xrf_20 f_19 f_20 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xrf_21 f_20 f_21 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xrf_22 f_21 f_22 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xrf_23 f_22 f_23 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xrf_24 f_23 f_24 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xrf_25 f_24 f_25 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xrf_26 f_25 f_26 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xrf_27 f_26 f_27 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xrf_28 f_27 f_28 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xrf_29 f_28 tap3 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
 
 * bit 3, 16 units
-xrb3_1 tap3 b3_1 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
-xrb3_2 b3_1 b3_2 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
-xrb3_3 b3_2 b3_3 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
-xrb3_4 b3_3 b3_4 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
-xrb3_5 b3_4 b3_5 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
-xrb3_6 b3_5 b3_6 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
-xrb3_7 b3_6 b3_7 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
-xrb3_8 b3_7 b3_8 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
-xrb3_9 b3_8 b3_9 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
-xrb3_10 b3_9 b3_10 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
-xrb3_11 b3_10 b3_11 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
-xrb3_12 b3_11 b3_12 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
-xrb3_13 b3_12 b3_13 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
-xrb3_14 b3_13 b3_14 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
-xrb3_15 b3_14 b3_15 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
-xrb3_16 b3_15 tap2 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
+xrb3_1 tap3 b3_1 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xrb3_2 b3_1 b3_2 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xrb3_3 b3_2 b3_3 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xrb3_4 b3_3 b3_4 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xrb3_5 b3_4 b3_5 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xrb3_6 b3_5 b3_6 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xrb3_7 b3_6 b3_7 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xrb3_8 b3_7 b3_8 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xrb3_9 b3_8 b3_9 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xrb3_10 b3_9 b3_10 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xrb3_11 b3_10 b3_11 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xrb3_12 b3_11 b3_12 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xrb3_13 b3_12 b3_13 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xrb3_14 b3_13 b3_14 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xrb3_15 b3_14 b3_15 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xrb3_16 b3_15 tap2 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
 
 * bit 2, 8 units
-xrb2_1 tap2 b2_1 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
-xrb2_2 b2_1 b2_2 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
-xrb2_3 b2_2 b2_3 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
-xrb2_4 b2_3 b2_4 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
-xrb2_5 b2_4 b2_5 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
-xrb2_6 b2_5 b2_6 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
-xrb2_7 b2_6 b2_7 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
-xrb2_8 b2_7 tap1 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
+xrb2_1 tap2 b2_1 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xrb2_2 b2_1 b2_2 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xrb2_3 b2_2 b2_3 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xrb2_4 b2_3 b2_4 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xrb2_5 b2_4 b2_5 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xrb2_6 b2_5 b2_6 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xrb2_7 b2_6 b2_7 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xrb2_8 b2_7 tap1 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
 
 * bit 1, 4 units
-xrb1_1 tap1 b1_1 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
-xrb1_2 b1_1 b1_2 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
-xrb1_3 b1_2 b1_3 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
-xrb1_4 b1_3 tap0 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
+xrb1_1 tap1 b1_1 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xrb1_2 b1_1 b1_2 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xrb1_3 b1_2 b1_3 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xrb1_4 b1_3 tap0 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
 
 * bit 0, 2 units
-xrb0_1 tap0 b0_1 vss sky130_fd_pr__res_high_po w=2.85 l=1.10
-xrb0_2 b0_1 vss vss sky130_fd_pr__res_high_po w=2.85 l=1.10
+xrb0_1 tap0 b0_1 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xrb0_2 b0_1 vss vss sky130_fd_pr__res_high_po w=2.85 l=0.99
 
 * TRIM SWITCHES
 * about 6 ohm each at tt, four in series under 0.4% of R_min at every corner

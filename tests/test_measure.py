@@ -9,6 +9,7 @@ from bioquad.measure import (
     MeasureError,
     ac_figures,
     best_code,
+    clock_count,
     crossings,
     freq_error_pct,
     gain_at,
@@ -18,6 +19,7 @@ from bioquad.measure import (
     read_wrdata,
     resonance,
     rejection_db,
+    serial_word,
     settle_time,
     thd_dbc,
     tone_amplitude,
@@ -412,6 +414,57 @@ def test_freq_error_pct_sign():
         freq_error_pct(4e6, 0.0)
     with pytest.raises(MeasureError):
         freq_error_pct(4e6, -4e6)
+
+
+# CLOCK_COUNT
+
+def test_clock_count_sixteen_whole_periods():
+    edges = 100e-9 + 250e-9 * np.arange(40)
+    assert clock_count(edges, 0.0, 16, 10e-9) == pytest.approx(400.0)
+    # The window opens on the first edge after t_from, not on the edge before it.
+    assert clock_count(edges + 1e-9 * np.arange(40) ** 2 / 40, 200e-9, 16, 10e-9) == pytest.approx(
+        (250e-9 * 16 + 1e-9 * (17 ** 2 - 1) / 40) / 10e-9)
+
+
+def test_clock_count_rejects():
+    edges = 250e-9 * np.arange(20)
+    with pytest.raises(MeasureError):
+        clock_count(edges, 1e-6, 16, 10e-9)
+    with pytest.raises(MeasureError):
+        clock_count(edges[::-1], 0.0, 16, 10e-9)
+    with pytest.raises(MeasureError):
+        clock_count([0.0, np.nan, 1e-6], -1.0, 1, 10e-9)
+    with pytest.raises(MeasureError):
+        clock_count(edges, 0.0, 16, 0.0)
+
+
+# SERIAL_WORD
+
+def serial_line(word, bits, bit_time, high):
+    time = np.arange(0.0, bits * bit_time, bit_time / 50)
+    index = np.minimum((time / bit_time).astype(int), bits - 1)
+    return time, np.where((word >> (bits - 1 - index)) & 1, high, 0.0)
+
+
+def test_serial_word_msb_first():
+    time, signal = serial_line(0xA5C3, 16, 100e-9, 1.8)
+    middles = 50e-9 + 100e-9 * np.arange(16)
+    assert serial_word(time, signal, 0.9, middles) == 0xA5C3
+    assert serial_word(time, signal, 0.9, middles[:4]) == 0xA
+
+
+def test_serial_word_rejects():
+    time, signal = serial_line(0x0190, 16, 100e-9, 1.8)
+    middles = 50e-9 + 100e-9 * np.arange(16)
+    ramped = np.convolve(signal, np.ones(25) / 25, mode="same")
+    with pytest.raises(MeasureError):
+        serial_word(time, ramped, 0.9, middles - 50e-9 + 1e-9)
+    with pytest.raises(MeasureError):
+        serial_word(time, signal, 0.9, middles + 1e-6)
+    with pytest.raises(MeasureError):
+        serial_word(time, np.where(time > 1e-6, np.nan, signal), 0.9, middles)
+    with pytest.raises(MeasureError):
+        serial_word(time, signal, 0.9, [])
 
 
 # SETTLE_TIME

@@ -1,0 +1,295 @@
+# Bioquad datasheet
+
+Bioquad is a fully differential gm-C lowpass that sits in front of the SAR ADC of a SKY130
+microcontroller as its anti-alias filter. It is a second-order Butterworth section whose -3 dB
+frequency is trimmed to 4 MHz by a 4-bit code, and it runs from 1.62 to 1.98 V over -40 to 85 C.
+A test mode turns the filter into an oscillator near f0, and a small counter (`bq_counter`) lets a
+production tester read that frequency in about 6 us.
+
+## Design
+
+The filter is the single-amplifier lowpass of Deliyannis, Sun and Fidler, *Continuous-Time Active
+Filter Design*, section 8.2.2, in the gm-C form of section 8.6.1. Each half circuit has two nodes,
+X (C1 = 5 pF to ground) and Y, the output (C3 = 5 pF to ground). A transconductor gm drives X with
+gm·(Vin - Vout), and a floating conductance g2 joins X to Y. For 4 MHz and Q = 1/sqrt(2) this
+needs g2 = 88.86 uS and gm = 177.72 uS.
+
+We build both from one transconductor cell, used four times at one current. Two cells make gm (an
+input cell on inp/inn and a feedback cell on outp/outn, outputs summed on X), and two
+self-connected cells make g2 = gm/2. Q therefore comes from the wiring and from matching, not from
+a ratio of currents. The cell is a multi-tanh doublet (two NMOS pairs of six units against one,
+leaning opposite ways), so its incremental gm holds within a few percent over a 100 mV
+differential swing. A continuous-time CMFB amplifier holds each node pair at vcm.
+
+Every cell device is a copy of one NMOS or PMOS unit at the current density of a constant-gm
+reference, so gm follows 1/R of the reference resistor and f0 follows 1/(R·C). The 4-bit code
+shorts binary segments of R, from 2.03·R_min at code 0 to R_min at code 15, so a higher code gives
+a higher f0.
+
+In test mode the `test` pin turns on two negative-conductance cells (one across X, one across Y),
+a boost on the feedback cell and a comparator on X. With both node pairs at about -g2 the loop
+oscillates near f0, and the comparator squares X into `tmout`. With `test` low, every test-mode
+tail is off and `tmout` is held low.
+
+```
+             trim0..3  test
+                 |       |
+            +----v-------v----+ vbn, vbt, vpt
+            |     bq_bias     |-----------------------------+
+            +-----------------+                             |
+  inp --+   +-------------------------------------------+   |
+  inn --+-->| bq_core: gm (in + fb cells) -> X, C1      |<--+
+            |          g2 (2 cells) X <-> Y, C3         |-------> outp, outn
+            |          CMFB on X and on Y, ref = vcm    |         (to the ADC)
+            +-------------------------------------------+
+                  X |                           | Y
+           +--------+--------+                  |
+           |                 |                  |
+      +----v----+       +----v----+        +----v----+
+      | bq_negr |       | bq_comp |        | bq_negr |
+      +---------+       +----+----+        +---------+
+                             |
+                             +--> tmout --> bq_counter (osc)
+```
+
+The core (four cells, both CMFB amplifiers and the capacitors) is drawn by `layout/bq_core.py`.
+It measures 290.9 by 136.6 um, and extraction adds 90 to 98 fF of wiring to each filter node
+(signoff/core.toml in the CI run of commit 3f204a5).
+
+![bq_core layout, from build/gds/bq_core.gds by `make layout-png`](bq_core_layout.png)
+
+## Pins
+
+### bioquad
+
+| Pin | Type | Direction | Allowed range | Function |
+|---|---|---|---|---|
+| inp, inn | analog | input | common mode 0.95 to 1.10 V, 200 mV pp differential for the THD figure | filter input, from a 1 kohm source a side |
+| outp, outn | analog | output | common mode = vcm | filter output, into the ADC's sampling switch and capacitor |
+| vcm | analog | input | 1.0 V | output common-mode reference, gate load only |
+| trim0..trim3 | digital | input | 0 or vdd, static | trim code, trim3 the MSB, code 0 the lowest f0 |
+| test | digital | input | 0 or vdd | test mode when high |
+| tmout | digital | output | 0 to vdd, one CMOS input load | comparator output in test mode, low otherwise |
+| vdd | supply | | 1.62 to 1.98 V | supply |
+| vss | ground | | 0 V | ground |
+
+### bq_counter
+
+The counter is a synchronous SystemVerilog block on the logic supply. Every input except `clk` and
+`rst_n` passes a two-flop synchroniser and an edge-detect flop, so an edge acts 20 to 30 ns after
+it arrives.
+
+| Pin | Type | Direction | Allowed range | Function |
+|---|---|---|---|---|
+| clk | digital | input | 100 MHz | count clock |
+| rst_n | digital | input | asynchronous, active low | clears the counter |
+| start | digital | input | asynchronous, high and low for at least 20 ns | a rising edge arms a measurement and clears done and timeout |
+| osc | digital | input | asynchronous, from `tmout` | the signal whose periods are counted |
+| sclk | digital | input | asynchronous, up to 25 MHz, high and low for at least 20 ns | each rising edge shifts the next bit onto sdo |
+| sdo | digital | output | | serial count, MSB first, low until done |
+| done | digital | output | | high when the count is ready |
+| timeout | digital | output | | high with done when 16 periods did not arrive |
+
+## Default conditions
+
+Unless a row says otherwise, every figure below is taken at:
+
+- supply 1.80 V, 27 C, process tt, no mismatch
+- inputs driven from a 1 kohm source a side at an input common mode of 1.0 V, and vcm = 1.0 V
+- each output loaded by the ADC model, 300 ohm into 0.5 pF, held in track for AC runs and sampled
+  at 10 MS/s (reset to vcm in hold) in transient runs
+- the trim code at its best value, the one of the 16 codes whose f3db lies nearest 4 MHz at that
+  corner
+- test low, with the trim and test pins driven to 0 or vdd through 1 kohm
+
+The corners are those of the specification. Each sets its own supply and temperature in place of
+the defaults.
+
+| Corner | Process | Supply (V) | Temperature (C) | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.80 | 27 | typical |
+| ss_cold | ss | 1.62 | -40 | high |
+| ff_hot | ff | 1.98 | 85 | low |
+| ss_hot | ss | 1.62 | 85 | high |
+| ff_cold | ff | 1.98 | -40 | low |
+
+## Electrical characteristics
+
+Source gives the netlist and the run behind each figure:
+
+- E: the drawn core as Magic extracts it (capacitance only), with the bias, the negative-conductance
+  cells and the comparator on the schematic.
+- S: schematic only.
+- M: the Python model.
+- R1: the CI run of commit 3f204a5 (`bash .ci/run`, which runs `signoff run` on signoff/bioquad.toml).
+- R2: the supply record in doc/supply.md, made by `make supply` on the circuit of commit 3f204a5.
+
+Min and Max are over the five corners, and over the samples where a row has them. Typ is tt.
+Limits are the specification's unless marked own.
+
+### Summary
+
+| Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source |
+|---|---|---|---|---|---|---|---|
+| -3 dB frequency | best code | 3.932 | 3.998 | 4.063 | 3.8 to 4.2 | MHz | E, R1 |
+| -3 dB frequency | 30 samples (1) | 3.884 | | 4.118 | 3.8 to 4.2 | MHz | E, R1 |
+| f0 (phase -90 degrees) | best code | 4.028 | 4.092 | 4.170 | | MHz | E, R1 |
+| Q | best code | 0.691 | 0.692 | 0.692 | | | E, R1 |
+| Passband peaking | best code | 0 | 0 | 0 | at most 1 | dB | E, R1 |
+| DC gain | | -0.443 | -0.390 | -0.384 | -1.0 to +0.3 | dB | E, R1 |
+| DC gain | 30 samples (2) | -0.889 | | **+0.382** (3) | -1.0 to +0.3 (own) | dB | E, R1 |
+| THD | 200 mV pp differential, 400 kHz | -64.6 | -61.5 | -52.8 | at most -38 | dBc | E, R1 |
+| Rejection of 16 MHz against 0.5 MHz | (4) | 23.64 | 23.92 | 24.17 | at least 20 | dB | E, R1 |
+| Output offset, sigma | 30 samples at tt, code 8 | | 3.45 | | at most 8 | mV | E, R1 |
+| Supply power | tt, code 8 | | 0.404 | | at most 0.6 | mW | E, R1 |
+| f0 against supply, fixed code | 1.62 to 1.98 V (5) | -2.11 | | +1.69 | | % | E, R2 |
+| Model f0 against transistors | same corner and code | pending (6) | | pending (6) | -3 to +3 | % | M |
+| Output noise to 10 MHz | estimate from .noise | | pending (6) | | at most 300 (stretch) | uVrms | M |
+| Test mode, step to toggling | 20 mV differential step | 0.022 | 0.026 | 0.035 | at most 20 | us | E, R1 |
+| Test mode frequency | best code | 4.006 | 4.086 | 4.142 | | MHz | E, R1 |
+| Test mode frequency against f0 | best code | -1.06 | -0.14 | +0.38 | -10 to +10 | % | E, R1 |
+| Test mode frequency against f0 | 30 samples at tt | -1.74 | | +0.72 | -10 to +10 (own) | % | E, R1 |
+| Counter count | cosim testmode run | pending (7) | | pending (7) | | | E |
+
+Notes:
+
+1. 30 fixed-seed samples at each of ss_cold, ff_hot, ss_hot and ff_cold, each at its own best
+   code.
+2. 30 fixed-seed samples at each of the five corners, each at its own best code.
+3. Unmet. One sample at ss_cold reads +0.304 dB and one at ff_cold +0.382 dB, against the own row's
+   +0.3 dB. The row stands open in signoff/pending, and doc/design_notes.rst keeps the two
+   attempts at closing it.
+4. Both tones at 200 mV pp differential, from a 1 us supply ramp, measured 8 to 12 us after
+   power-up.
+5. Trimmed at 1.80 V and held over the supply range, at each of the five corners' process and
+   temperature (see Trim).
+6. Placeholder: the model and its bench have not been run. The figures will come from the model
+   row of the final CI run.
+7. Placeholder: the counter reads `tmout` through d_cosim in the testmode bench, which has not
+   been run in CI yet. The expected count at each corner is 1.6e9 / f_osc, from 386 to 399 with
+   the frequencies above.
+
+### At each corner
+
+Every figure in this table is from run R1 (E, or S where the row says).
+
+| Parameter | Conditions | tt | ss_cold | ff_hot | ss_hot | ff_cold | Limit | Unit |
+|---|---|---|---|---|---|---|---|---|
+| Best code | | 9 | 14 | 2 | 14 | 3 | 1 to 14 (own) | |
+| -3 dB frequency | best code | 3.998 | 3.932 | 4.025 | 4.063 | 4.030 | 3.8 to 4.2 | MHz |
+| -3 dB frequency | code 0 / code 15 | 2.877 / 5.411 | 2.167 / 4.173 | 3.783 / 6.994 | 2.294 / 4.298 | 3.649 / 6.964 | | MHz |
+| -3 dB frequency | 30 samples | | 3.884 to 4.118 | 3.939 to 4.064 | 3.901 to 4.107 | 3.934 to 4.062 | 3.8 to 4.2 | MHz |
+| -3 dB frequency | input common mode 0.95 / 1.10 V | 3.998 / 3.997 | 3.932 / 3.932 | | | | 3.8 to 4.2 (own) | MHz |
+| f0 | best code | 4.092 | 4.028 | 4.123 | 4.170 | 4.126 | | MHz |
+| Q | best code | 0.692 | 0.692 | 0.692 | 0.691 | 0.692 | | |
+| DC gain | | -0.390 | -0.402 | -0.391 | -0.443 | -0.384 | -1.0 to +0.3 | dB |
+| DC gain | 30 samples | -0.799 to +0.227 | -0.870 to **+0.304** | -0.762 to +0.174 | -0.779 to +0.076 | -0.889 to **+0.382** | -1.0 to +0.3 (own) | dB |
+| THD | 200 mV pp, 400 kHz | -61.5 | -55.9 | -60.2 | -64.6 | -52.8 | at most -38 | dBc |
+| Rejection, 16 against 0.5 MHz | from power-up | 23.92 | 24.17 | 23.71 | 23.65 | 23.64 | at least 20 | dB |
+| X CM loop phase margin | test low / high | 66.5 / 67.7 | 69.9 / 71.3 | 64.4 / 65.6 | 69.6 / 70.9 | 63.9 / 65.1 | at least 45 | deg |
+| Y CM loop phase margin | test low / high | 84.0 / 85.0 | 92.6 / 93.9 | 77.9 / 79.0 | 88.5 / 89.6 | 80.1 / 81.1 | at least 45 | deg |
+| Bias settling after the supply ramp (S) | 1 us / 100 us ramp | 0.43 / 0 | 0.70 / 0 | 0.25 / 0 | 0.60 / 0 | 0.29 / 0 | at most 5 | us |
+| Unit current (S) | code 8 | 2.86 | 2.04 | 3.88 | 2.84 | 2.85 | 1.5 to 5 (own) | uA |
+| Trim switches, share of R_min (S) | four in series | 0.30 | 0.26 | 0.37 | 0.36 | 0.19 | at most 1 (own) | % |
+| Test mode, step to toggling | | 0.026 | 0.031 | 0.026 | 0.022 | 0.035 | at most 20 | us |
+| Test mode frequency | | 4.086 | 4.006 | 4.129 | 4.126 | 4.142 | | MHz |
+| Test mode frequency against f0 | | -0.14 | -0.56 | +0.14 | -1.06 | +0.38 | -10 to +10 | % |
+| X swing in test mode | peak, one node | 44.1 | 36.6 | 48.0 | 53.6 | 33.7 | | mV |
+| X / Y common-mode shift in test mode | | +0.75 / +1.05 | -2.27 / -0.95 | +2.62 / +2.36 | -0.68 / -0.00 | +1.73 / +1.87 | -20 to +20 (own) | mV |
+| Least tail headroom (S) | oscillating / at turn-on | 210 / 138 | 165 / 101 | 254 / 176 | 182 / 100 | 231 / 171 | at least 50 (own) | mV |
+| Negative conductance over g2 (S) | one cell | 1.222 | 1.222 | 1.210 | 1.228 | 1.208 | 1.10 to 1.25 (own) | |
+| Comparator hysteresis (S) | | 6.8 | 4.0 | 8.6 | 9.6 | 3.3 | at most 15 (own) | mV |
+
+The main curves from run R1 are below. They are drawn by `make plots` (doc/plots.py) from the
+run's results folder.
+
+![Response at the best code at every corner](response.png)
+
+![f3db against code at every corner](f3db_code.png)
+
+![Output spectrum at tt, 200 mV pp differential at 400 kHz](thd_spectrum.png)
+
+The tones near 10 MHz in the spectrum come from the ADC model's 10 MS/s sampling clock mixing with
+the 400 kHz tone. They are not harmonics and THD does not count them.
+
+## Trim
+
+The production trim is a gain-ratio search over the 16 codes. It needs two sine tones and an
+amplitude measurement, either through the ADC or at the tester.
+
+1. Power the part at vdd = 1.80 V with vcm = 1.0 V and test low. The trim supply must be 1.80 V,
+   because f0 at a fixed code moves with the supply (below).
+2. For each code from 0 to 15, measure the differential gain at 400 kHz and at 4 MHz with the same
+   input amplitude. At 200 mV pp differential THD at 400 kHz is -52.8 dBc or better at every
+   corner, so that level or less keeps the measurement linear.
+3. Take the code whose gain at 4 MHz lies nearest 3 dB below its own gain at 400 kHz, the lower
+   code on a tie, and hold it on trim3..trim0.
+
+The trim bench runs this procedure on the 16 simulated responses at each corner. In run R1 it picks
+the best code at all five corners, so its f3db is the one in the tables (3.932 to 4.063 MHz, row
+`trim_procedure`). One code step moves f3db by 3.2% at code 1 to 5.9% at code 15 (tt), so the
+trimmed f3db lands within about 3% of 4 MHz before supply and temperature move it.
+
+At the code trimmed at 1.80 V, f0 moves as follows (run R2, E, no mismatch):
+
+| Corner | Code | 1.62 V | 1.98 V | Span over 1.62 to 1.98 V |
+|---|---|---|---|---|
+| tt | 9 | -1.56% | +1.33% | 2.88% |
+| ss_cold | 14 | -2.11% | +1.65% | 3.76% |
+| ff_hot | 2 | -1.28% | +1.16% | 2.44% |
+| ss_hot | 13 | -1.37% | +1.13% | 2.50% |
+| ff_cold | 3 | -1.94% | +1.69% | 3.63% |
+
+f0 rises with the supply, by up to 3.76% over the range, and f3db at the held code stays between
+3.849 and 4.089 MHz in all 25 runs of the record (doc/supply.md has the 1.71 and 1.89 V points).
+
+Temperature moves f0 too. At a fixed code and supply, f3db rises by 0.4 to 5.9% from -40 to 85 C,
+and by 3.2 to 3.4% at the codes that those corners trim to (ss_cold against ss_hot and ff_cold
+against ff_hot in run R1, E, printed by doc/plots.py from the 16 responses).
+
+Note that the locked rows trim every corner at its own supply and temperature. A part trimmed once
+at 1.80 V and room temperature, then run at the far end of both ranges with mismatch on top, has
+not been simulated.
+
+## Test mode
+
+The tester reads f0 through the oscillation frequency. While test is high the outputs oscillate,
+so the ADC's samples are not valid, and `tmout` stays low whenever test is low.
+
+1. Assert `test` and apply a 20 mV differential step to the inputs. `tmout` starts toggling
+   22 to 35 ns after the step (`testmode.start_us`).
+2. Wait 1 us, then raise `start`. The oscillation grows for its first few periods, and the first
+   16 periods after the step read 0.44 to 0.61% fast against the settled frequency. Every 16-period
+   window that begins at the fourth edge (0.73 to 0.76 us after the step) or later is within 0.07%
+   of it. These figures are from run R1's testmode transients, printed by doc/plots.py.
+3. The counter arms 20 to 30 ns after `start` rises. It counts `clk` from the first rising edge of
+   `osc` after that to the seventeenth, which is 16 whole periods, and raises `done` 20 to 30 ns
+   after the seventeenth edge.
+4. When `done` rises, sdo shows bit 15. Each rising edge of `sclk` shifts the next bit out, and the
+   bit is valid 30 ns after the edge, so the tester reads each bit just before the next rising edge.
+   Fifteen edges read the 16 bits.
+
+The count is 16·f_clk/f_osc, so f_osc = 1.6e9/count Hz, with a resolution of one count (0.26% at
+4 MHz). If 16 periods have not arrived 65535 clock cycles (655 us) after `start`, the count
+saturates at 65535 and `done` and `timeout` rise together.
+
+| Step | Time | Source |
+|---|---|---|
+| test and step to toggling | 22 to 35 ns (inside the wait) | E, R1 |
+| settling wait before `start` | 1.00 us | recommended |
+| `start` synchroniser | 20 to 30 ns | counter RTL |
+| first `osc` edge after arming | up to one period, 0.25 us | 1/f_osc, E, R1 |
+| 16 periods | 3.86 to 3.99 us | 16/f_osc, E, R1 |
+| `osc` synchroniser to `done` | 20 to 30 ns | counter RTL |
+| readout at 25 MHz, first sclk edge 40 ns after done | 0.63 us | 15 edges of 40 ns, last bit valid 30 ns after its edge |
+| **Total, test to last bit** | **at most 5.93 us** | |
+
+Without the settling wait the total is 4.93 us and the count reads up to 0.6% fast. The
+synchroniser latencies are read from the counter's RTL. Its count in the full circuit is the
+pending figure of note 7.
+
+![Test mode at tt](testmode.png)
+
+The plot marks the bench's own window, the last 16 periods of the run, from which the test-mode
+frequency is taken. Once the testmode bench runs the counter, `doc/plots.py --start-us` moves the
+window to the counter's first to seventeenth edge after it is armed.
