@@ -187,8 +187,9 @@ def runs(folder):
 
 def provenance(folder, command_line):
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    tree = f"commit {head or 'unknown'}" + (" with uncommitted changes" if dirty else "")
+    dirty = subprocess.run(["git", "status", "--porcelain", "--", "cells", "layout", "benches", "bioquad"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    tree = f"commit {head or 'unknown'}" + (" with uncommitted changes to the circuit or the benches" if dirty else "")
     return (f"Every figure here comes from the model (bioquad/model.py) fitted to block benches of the extracted core, except the "
             f"columns marked transistors, which are the extracted core itself. Made by `{command_line}` into {folder}, on {tree}.\n")
 
