@@ -21,24 +21,24 @@ was missed, so no case was added to CI.
 
 | Row | Limit | Unit | ss_cold_lv | ss_cold_hv | ff_hot_lv | ff_rc_high | ss_rc_low |
 |---|---|---|---|---|---|---|---|
-| bias_current | at least 1.5, at most 5 | uA | 2.04 | 2.122 | 3.774 | 2.912 | 2.734 |
-| startup | at most 5 | us | 0.7006 / 0 | 0.4385 / 0 | 0.4318 / 0 | 0.3278 / 0 | 0.585 / 0 |
-| trim_switches | at most 1 | % | 0.2589 | 0.2177 | 0.4162 | 0.2848 | 0.3397 |
-| f3db | at least 3.8, at most 4.2 | MHz | 3.932 | 4.089 | 4.049 | 4.011 | 3.958 |
+| bias_current | at least 1.5, at most 5 | uA | 2.146 | 2.233 | 3.969 | 3.064 | 2.874 |
+| startup | at most 5 | us | 0.6787 / 0 | 0.4186 / 0 | 0.418 / 0 | 0.3121 / 0 | 0.5678 / 0 |
+| trim_switches | at most 1 | % | 0.2714 | 0.2282 | 0.4365 | 0.2989 | 0.3558 |
+| f3db | at least 3.8, at most 4.2 | MHz | 3.932 | 4.09 | 4.054 | 4.007 | 3.969 |
 | best_code | at least 1, at most 14 |  | 14 | 14 | 3 | 13 | 4 |
 | peaking | at most 1 | dB | 0 | 0 | 0 | 0 | 0 |
-| dc_gain | at least -1, at most 0.3 | dB | -0.4016 | -0.3915 | -0.4182 | -0.3966 | -0.3966 |
-| trim_procedure | at least 3.8, at most 4.2 | MHz | 3.932 | 4.089 | 4.049 | 4.011 | 3.958 |
-| cmfb_x_pm | at least 45 | deg | 69.92 | 66.39 | 67.3 | 68.07 | 66.29 |
-| cmfb_y_pm | at least 45 | deg | 92.58 | 86.89 | 82.09 | 84.27 | 86.73 |
-| negr_margin | at least 1.1, at most 1.25 |  | 1.222 | 1.222 | 1.21 | 1.228 | 1.209 |
-| comp_hysteresis | at most 15 | mV | 3.96 | 4.591 | 7.996 | 8.672 | 4.031 |
+| dc_gain | at least -1, at most 0.3 | dB | -0.4035 | -0.3926 | -0.4198 | -0.3982 | -0.3974 |
+| trim_procedure | at least 3.8, at most 4.2 | MHz | 3.932 | 4.09 | 4.054 | 4.007 | 3.969 |
+| cmfb_x_pm | at least 45 | deg | 71.25 | 67.73 | 68.67 | 69.46 | 67.59 |
+| cmfb_y_pm | at least 45 | deg | 93.81 | 88.28 | 83.39 | 85.63 | 88.05 |
+| negr_margin | at least 1.1, at most 1.25 |  | 1.225 | 1.225 | 1.213 | 1.232 | 1.211 |
+| comp_hysteresis | at most 15 | mV | 3.959 | 4.603 | 7.981 | 8.701 | 4.013 |
 | comp_toggles | at least 20, at most 20 |  | 20 | 20 | 20 | 20 | 20 |
-| testmode_start | at most 20 | us | 0.03085 | 0.02899 | 0.02502 | 0.02087 | 0.0385 |
-| testmode_freq | at least -10, at most 10 | % | -0.5559 | -0.3168 | -0.1392 | -0.2039 | -0.3486 |
-| testmode_x_cm | at least -20, at most 20 | mV | -2.269 | 1.654 | -0.3819 | 3.105 | -1.789 |
-| testmode_y_cm | at least -20, at most 20 | mV | -0.952 | 1.835 | 0.12 | 2.558 | -0.6947 |
-| testmode_headroom | at least 50 | mV | 164.5 | 185.5 | 237.9 | 230.3 | 183.3 |
-| testmode_turnon_headroom | at least 50 | mV | 100.7 | 122.4 | 159 | 145 | 123.2 |
+| testmode_start | at most 20 | us | 0.02862 | 0.02639 | 0.02287 | 0.01823 | 0.03532 |
+| testmode_freq | at least -10, at most 10 | % | 0.07572 | 0.3061 | 0.3092 | 0.3444 | 0.1771 |
+| testmode_x_cm | at least -20, at most 20 | mV | -1.173 | 2.482 | 0.3179 | 3.73 | -0.8845 |
+| testmode_y_cm | at least -20, at most 20 | mV | -0.5651 | 2.134 | 0.354 | 2.794 | -0.3888 |
+| testmode_headroom | at least 50 | mV | 161.6 | 182.8 | 233.9 | 226 | 180.8 |
+| testmode_turnon_headroom | at least 50 | mV | 100.4 | 121.5 | 158 | 143.9 | 122.4 |
 
 0 values missed their row, and 0 row and corner pairs gave no value.

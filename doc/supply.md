@@ -1,6 +1,6 @@
 # f0 against supply at a fixed code
 
-Written by benches/supply_table.py from the runs in build/sim/supply (`make supply`, which runs `signoff sim benches/supply.toml supply` at each corner with `--at vdd=...`), on the circuit of commit 3f204a5, with uncommitted changes to the circuit. Every run simulates Magic's extraction of the drawn core (C only) with the bias, the negative-conductance cells and the comparator on the schematic, into the ADC load, with no mismatch.
+Written by benches/supply_table.py from the runs in build/sim/supply (`make supply`, which runs `signoff sim benches/supply.toml supply` at each corner with `--at vdd=...`), on the circuit of commit 9890a59. Every run simulates Magic's extraction of the drawn core (C only) with the bias, the negative-conductance cells and the comparator on the schematic, into the ADC load, with no mismatch.
 
 Each run trims at 1.80 V with the production procedure (the code whose gain at 4 MHz lies nearest 3 dB below its gain at 400 kHz), holds that code, and measures f0 (phase of -90 degrees) and f3db at the run's own supply. The shift is against f0 at the trim supply. The span is the largest less the smallest shift over the supplies run. The corner's process, temperature, resistors and capacitors are those of the locked corners, whatever their own supply.
 

@@ -93,4 +93,4 @@
 
 The block benches run at every code, and the model is fitted at each code from 0.25 to 2 times the transistors' f0, where the transistors' f0 is read from the trim search's sweep of 40 points a decade. Both sides carry the ADC in track.
 
-Every figure here comes from the model (bioquad/model.py) fitted to block benches of the extracted core, except the columns marked transistors, which are the extracted core itself. Made by `make model-codes` into build/sim/model_codes, on commit 3f204a5 with uncommitted changes.
+Every figure here comes from the model (bioquad/model.py) fitted to block benches of the extracted core, except the columns marked transistors, which are the extracted core itself. Made by `make model-codes` into build/sim/model_codes, on commit a668fa6.
