@@ -13,14 +13,17 @@ outp/outn), and two self-connected cells make the floating conductance g2 = gm/2
 comes from the wiring and from matching. The cell is a multi-tanh doublet (two NMOS pairs of six
 units against one, leaning opposite ways), which keeps its incremental gm within a few percent
 over a 100 mV differential swing. The bias is a constant-gm reference whose resistor is trimmed in
-binary segments, so f0 follows 1/(R*C) and the code moves it in steps of at most 7%. Every device
-of the cells is a copy of one NMOS pair unit, one NMOS tail unit of the same density, or one PMOS
-unit, at the reference's current density. The reference (three units against 48, with long PMOS
+binary segments, so f0 follows 1/(R*C) and the code moves it in steps of at most 7%. Every main
+device of the cells is a copy of one NMOS pair unit, one NMOS tail unit of the same density, or one
+PMOS unit, at the reference's current density, and the test-mode boost is a 7/12 copy of the
+doublet at the same density. The reference (three units against 48, with long PMOS
 mirror legs) holds f0 before trim to a sigma of 2.5% or less, so every mismatch sample trims into
 the 5% window.
 
 The core (the four cells, both CMFB amplifiers and the filter capacitors) is drawn by
-`layout/bq_core.py`, and every row below that names it simulates its extraction.
+`layout/bq_core.py`, and every row below that names it simulates its extraction. The datasheet
+(doc/datasheet.md) gives the pins, the characteristics at every corner, the trim procedure and the
+test-mode timing.
 
 ![Core layout](doc/bq_core_layout.png)
 
@@ -46,6 +49,56 @@ The core (the four cells, both CMFB amplifiers and the filter capacitors) is dra
                  negr cells, the feedback cell's boost and the comparator run in test mode only;
                  tmout is low otherwise
 ```
+
+## Test mode and the counter
+
+With `test` high, two negative-conductance cells drive X and Y to about -g2, the feedback cell's
+boost raises its gm to 1.58 gm, and the filter oscillates near f0. The comparator squares X into
+`tmout`, and the reciprocal counter `bq_counter` (`rtl/bq_counter.sv`) times it for the tester.
+It counts the 100 MHz clock from the first to the seventeenth rising edge of `tmout` after a rising
+edge of `start`, which is 16 whole periods (about 390 counts at 4.1 MHz). `tmout`, `start` and
+`sclk` each pass a two-flop synchroniser, and the release of `rst_n` is synchronised the same way.
+If 16 periods have not arrived 65,535 cycles after `start`, `done` and `timeout` rise and the count
+reads 65535. When `done` rises the count is loaded into a shift register and `sdo` shows bit 15,
+and each rising edge of `sclk` (up to 25 MHz) shifts out the next bit within 30 ns. Before `done`,
+`sclk` is ignored and `sdo` stays low.
+
+- The self-checking testbench (`rtl/bq_counter_tb.sv`) runs a square-wave oscillator model at 3.6,
+  3.7, 3.9, 4, 4.17 and 4.4 MHz and at several phases against the clock, a dead or stuck and a
+  too-slow oscillator, a readout while counting, a restart while counting and after a time-out, and
+  a reset in the middle of a count. Every count is read out serially and must lie within one count
+  of 16 periods over 10 ns.
+- The reset test (`rtl/bq_counter_reset_tb.sv`) asserts reset with the inputs at 0, 1, x or z,
+  with the clock running and stopped, and counts unknown outputs.
+- `python3 -m bioquad.counter` runs both in Icarus. `python3 -m bioquad.flow` runs the stock
+  OpenROAD flow on sky130hd at 100 MHz with the slow (ss_100C_1v60) and fast (ff_n40C_1v95) corners
+  and a 5% derate, then times 6_final.odb with its extracted parasitics, one corner at a time.
+- In the testmode bench the counter runs inside ngspice through d_cosim (Icarus, one input and one
+  output vector, `benches/counter_cosim.sv`), clocked by a 100 MHz bench clock with 1 ns edges. It is
+  started 15 us after the step, read out at 10 MHz, and its count is held to within one count of
+  16 periods of the simulated `tmout` over the same window.
+
+## Model
+
+The model (`bioquad/model.py`) is the nonideal biquad of Deliyannis, Sun and Fidler, section 8.5.
+Each cell is a transconductance with an excess-phase delay (the phase form of the macro-model), and
+each node has its own conductance and capacitance, with the 1 kohm source and the ADC load outside
+them. The `model` bench takes these figures from block benches of the whole circuit at the best
+code. X and Y are held differentially by 0 V sources on their flattened node names, so the
+common-mode loops keep their operating point. Three AC runs, each driving one node, give the
+y-parameters, and the cells are fitted to them between 0.25 and 2 times f0. Each fitted delay is a
+net phase and includes the capacitance that feeds past the cell, so the feedback and g2 cells show
+a small lead. The bench also takes the DC short-circuit currents for the offset and .noise of the
+held nodes for the noise, which is an estimate from .noise integrated by the model from 1 kHz to
+10 MHz. The model is held to the extracted core at the same corner and code on f0 (locked row
+model_f0) and on its Q (own row model_q, the 0.68 to 0.72 budget). The design-formula code gives
+g2 = 88.86 uS and gm = 177.72 uS for 4 MHz, Q = 1/sqrt(2) and C = 5 pF, and its tests are shown to
+fail on a copy with Q and 1/(2Q) swapped (`tests/planted/design_q_swapped.patch`).
+
+`make model-records` writes the longer records to doc/records/: every code at every corner, THD
+against amplitude from a large-signal form of the model (cubic splines through DC sweeps of each
+cell with the other nodes held), and f0 before trim over mismatch (16 samples of the block benches
+a corner, then 10,000 draws on the model).
 
 ## Results
 
@@ -102,17 +155,20 @@ doc/design_review.rst the reviews of the plan.
 
 Inputs come from a 1 kohm source per side around the input common mode. Each output drives the
 ADC model: a 300 ohm sampling switch into a 0.5 pF MIM capacitor, reset to vcm while it holds.
-The switch is an ngspice voltage-controlled switch, an ideal element that stands for the ADC's own
-switch outside the IP, and the source resistors are ideal resistors for the same reason. AC
-benches hold the ADC in track, and transient benches sample at 10 MS/s with 1 ns edges. The trim
-and test pins are driven as static levels through 1 kohm.
+Each switch is a behavioural conductance that its control sets smoothly (300 ohm on, 1 Gohm off),
+an ideal element that stands for the ADC's own switch outside the IP, and the source resistors are
+ideal resistors for the same reason. ngspice's own `sw` element would stay open in AC analysis,
+so a unit test holds the load to 0.5 pF behind 300 ohm in track. AC benches hold the ADC in track,
+and transient benches sample at 10 MS/s with 1 ns edges. The trim and test pins are driven as
+static levels through 1 kohm.
 
 The trim bench sweeps the 16 codes and reports the best code's f3db, peaking and DC gain, and f0
 (where the differential phase passes -90 degrees, from a second sweep of 0.05% steps around it)
 with Q. The test-mode bench runs the same search, asserts test with a 20 mV differential step,
 and compares the oscillation with that f0. It fails a run whose swing on X decays over its last
-periods. The negr and comp block benches bias their cell from bq_bias at the corner's best code
-and feed it through 1 kohm per side.
+periods, and it runs the counter through d_cosim as above. The negr and comp block benches bias
+their cell from bq_bias at the corner's best code and feed it through 1 kohm per side. The counter
+and flow benches run once (no corner bears on them), and the model bench is described above.
 
 Every bench that lists bq_core simulates signoff's extraction of it. The Python benches include a
 schematic from `cells/` only where signoff's netlist does not define that cell, and stop if any
@@ -129,11 +185,21 @@ bash .ci/run        # installs what is needed, runs the unit tests, then signoff
 ```
 
 `make bench BENCH=trim CORNER=ss_cold` runs any one bench at one corner, `make layout` writes
-build/gds/bq_core.gds, and `make layout-png` redraws doc/bq_core_layout.png from it. `make
-crossings` runs each block's shortest bench once at the crossings of the ranges and writes
-doc/crossings.md. Both make targets and `.ci/run` build the same Python environment in build/venv
-(numpy, pytest and klayout from PyPI); `.ci/run` also installs make, patch and python3-venv where
-they are missing.
+build/gds/bq_core.gds, and `make layout-png` redraws doc/bq_core_layout.png from it. Longer runs
+outside CI each write their record into doc/:
+
+| Target | Record |
+|---|---|
+| `make crossings` | each block's shortest bench at five crossings of the ranges, doc/crossings.md |
+| `make supply` | f0 against supply at the code trimmed at 1.80 V, doc/supply.md |
+| `make model-records` | the model over every code, THD against amplitude and f0 over mismatch, doc/records/ |
+| `make plots RESULTS=... RUN=...` | the datasheet's curves from a results folder of `signoff run` |
+| `make counter`, `make flow` | the counter's Icarus benches and its OpenROAD flow alone |
+
+The make targets and `.ci/run` build the same Python environment in build/venv (numpy, scipy,
+matplotlib, pytest and klayout from PyPI). `.ci/run` also installs make, patch and python3-venv
+where they are missing, and stops at once if ngspice, signoff, Icarus, Yosys, OpenROAD, KLayout,
+the PDK or OpenROAD-flow-scripts are not on the machine.
 
 ## Sign-off
 
@@ -150,14 +216,26 @@ configurations are signed off:
 Both limits files are unchanged copies of the specification's locked files. Only a last line of
 SIGNOFF PASS is signed off. While items stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
 
+Four planted faults, each a patch that signoff applies to a copy, must turn a passing row into a
+failing one:
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| `feedback_bias_lines_swapped.patch` | the feedback cell's test-mode bias lines swapped, in the schematic and the layout | dc_gain |
+| `g2_boost_tail_on_vbn.patch` | both g2 cells' boost tail gates on vbn instead of vss, in the schematic and the layout | model_q, on the model |
+| `layout_doublet_gate.patch` | the lone unit of one doublet pair drawn with its gate on the wrong input | lvs (core.toml) |
+| `counter_fifteen_periods.patch` | the counter stops at the sixteenth edge, so it times 15 periods | counter_bench |
+
 ## Files
 
 | Path | Contents |
 |---|---|
 | `cells/` | SPICE, one block a file: bq_ota, bq_cmfb, bq_bias, bq_negr, bq_comp, bq_core, bioquad |
+| `rtl/` | the counter bq_counter, its self-checking testbench and its reset test |
+| `flow/` | the counter's OpenROAD-flow-scripts configuration and constraints |
 | `layout/` | the core's drawing script, the PNG script and the wiring measurement |
-| `benches/` | plain ngspice decks (offset, power, stab, startup, bias, negr, comp), the shared fixture, the ADC load, and the crossings configuration with its table script |
-| `bioquad/` | the command benches (trim, main, thd, testmode, headroom, negr, comp) and the measurement code |
-| `tests/` | unit tests, test inputs in `tests/cases/` (with `rc.sp`, the ngspice deck that wrote `rc_ac.txt` and `rc_tran.txt`), planted faults in `tests/faults/` |
+| `benches/` | plain ngspice decks (offset, power, stab, startup, bias, negr, comp), the shared fixture, the ADC load, the counter's d_cosim wrapper, and the configurations of the records outside CI (crossings, supply, model records) with their table scripts |
+| `bioquad/` | the command benches (trim, main, thd, testmode, headroom, negr, comp, model, counter, flow, supply), the model and the measurement code |
+| `tests/` | unit tests, test inputs in `tests/cases/` (with `rc.sp`, the ngspice deck that wrote `rc_ac.txt` and `rc_tran.txt`), planted faults in `tests/faults/` and the planted patch of the model's tests in `tests/planted/` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `doc/` | design review, design notes, the crossings table and the layout picture |
+| `doc/` | the datasheet with its plots and their script (`plots.py`), design review, design notes, the records of the longer runs and the layout picture |
