@@ -63,7 +63,7 @@ Findings
      - With no oscillation the counter never raises done.
      - minor
      - Time-out output, saturating 16-bit count, bench case with osc held low.
-     - the counter bench (not built yet, listed in signoff/pending)
+     - row ``counter_bench`` (dead and stuck oscillator cases in rtl/bq_counter_tb.sv)
 
 Faults in the specification's wording
 -------------------------------------

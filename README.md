@@ -103,53 +103,62 @@ a corner, then 10,000 draws on the model).
 ## Results
 
 Every figure below is from the `signoff run` of both configurations inside `bash .ci/run` on a
-clean clone of this tree, at the corners of the locked limits files. Rows marked extracted
+clean clone of commit b194ecd, at the corners of the locked limits files. Rows marked extracted
 simulate Magic's extraction of the drawn core (C only) with the bias, the negative-conductance
-cells and the comparator on the schematic. Rows marked schematic simulate schematics alone.
-Rows at typical only give their single value under tt, and mismatch rows give the range of 30
-fixed-seed samples.
+cells and the comparator on the schematic. Rows marked schematic simulate schematics alone, and
+rows marked model come from the model fitted to the extracted core. Rows at typical only give
+their single value under tt, and mismatch rows give the range of 30 fixed-seed samples.
 
 | Figure | Netlist | Limit | tt | ss_cold | ff_hot | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
-| -3 dB frequency at the best code (MHz) | extracted | 3.8 to 4.2 | 3.998 | 3.932 | 4.025 | 4.063 | 4.030 |
+| -3 dB frequency at the best code (MHz) | extracted | 3.8 to 4.2 | 4.000 | 3.932 | 4.031 | 4.058 | 4.039 |
 | Best code | extracted | 1 to 14 (own row) | 9 | 14 | 2 | 14 | 3 |
-| -3 dB frequency, 30 samples (MHz) | extracted | 3.8 to 4.2 | | 3.884 to 4.118 | 3.939 to 4.064 | 3.901 to 4.107 | 3.934 to 4.062 |
+| -3 dB frequency, 30 samples (MHz) | extracted | 3.8 to 4.2 | | 3.887 to 4.113 | 3.940 to 4.052 | 3.889 to 4.107 | 3.930 to 4.065 |
 | Passband peaking (dB) | extracted | at most 1 | 0 | 0 | 0 | 0 | 0 |
-| DC gain (dB) | extracted | -1.0 to +0.3 | -0.390 | -0.402 | -0.391 | -0.443 | -0.384 |
-| DC gain, 30 samples (dB) | extracted | -1.0 to +0.3 (own row) | -0.799 to +0.227 | -0.870 to **+0.304** | -0.762 to +0.174 | -0.779 to +0.076 | -0.889 to **+0.382** |
-| THD, 200 mV pp differential at 400 kHz (dBc) | extracted | at most -38 | -61.5 | -55.9 | -60.2 | -64.6 | -52.8 |
-| 16 MHz rejection against 0.5 MHz from power-up (dB) | extracted | at least 20 | 23.92 | 24.17 | 23.71 | 23.65 | 23.64 |
-| Test mode, step to toggling (us) | extracted | at most 20 | 0.026 | 0.031 | 0.026 | 0.022 | 0.035 |
-| Test mode, frequency against f0 (%) | extracted | within 10 | -0.14 | -0.56 | +0.14 | -1.06 | +0.38 |
-| Test mode against f0, 30 samples (%) | extracted | within 10 (own row) | -1.74 to +0.72 | | | | |
-| X CM loop phase margin, test low / high (deg) | extracted | at least 45 | 66.5 / 67.7 | 69.9 / 71.3 | 64.4 / 65.6 | 69.6 / 70.9 | 63.9 / 65.1 |
-| Y CM loop phase margin, test low / high (deg) | extracted | at least 45 | 84.0 / 85.0 | 92.6 / 93.9 | 77.9 / 79.0 | 88.5 / 89.6 | 80.1 / 81.1 |
-| Least tail headroom in the oscillation / at turn-on (mV) | schematic | at least 50 (own rows) | 210 / 138 | 165 / 101 | 254 / 176 | 182 / 100 | 231 / 171 |
-| Bias settling after a 1 us ramp (us) | schematic | at most 5 | 0.43 | 0.70 | 0.25 | 0.60 | 0.29 |
-| Unit current at code 8 (uA) | schematic | 1.5 to 5 (own row) | 2.86 | 2.04 | 3.88 | 2.84 | 2.85 |
-| Negative conductance over g2 | schematic | 1.10 to 1.25 (own row) | 1.222 | 1.222 | 1.210 | 1.228 | 1.208 |
-| Output offset, sigma of 30 samples (mV) | extracted | at most 8 | 3.45 | | | | |
-| Supply power, code 8 (mW) | extracted | at most 0.6 | 0.404 | | | | |
-| Core f3db at its best code, core.toml (MHz) | extracted | 3.8 to 4.2 | 3.998 | 3.932 | 4.025 | | |
+| DC gain (dB) | extracted | -1.0 to +0.3 | -0.391 | -0.403 | -0.392 | -0.448 | -0.384 |
+| DC gain, 30 samples (dB) | extracted | -1.0 to +0.3 (own row) | -0.79 to -0.02 | -0.86 to +0.02 | -0.77 to -0.05 | -0.78 to -0.13 | -0.88 to +0.08 |
+| THD, 200 mV pp differential at 400 kHz (dBc) | extracted | at most -38 | -62.6 | -56.4 | -56.1 | -63.7 | -54.1 |
+| 16 MHz rejection against 0.5 MHz from power-up (dB) | extracted | at least 20 | 23.16 | 23.41 | 23.00 | 22.90 | 22.92 |
+| Model f0 against the transistors (%) | model | -3 to +3 | +0.039 | +0.037 | +0.040 | +0.038 | +0.040 |
+| Model Q | model | 0.68 to 0.72 (own row) | 0.691 | 0.690 | 0.690 | 0.689 | 0.691 |
+| Output noise to 10 MHz, estimate from .noise (uVrms) | model | at most 300 (stretch) | 145.1 | 124.4 | 164.6 | 151.6 | 134.3 |
+| Test mode, step to toggling (us) | extracted | at most 20 | 0.025 | 0.029 | 0.023 | 0.020 | 0.032 |
+| Test mode, frequency against f0 (%) | extracted | within 10 | +0.42 | +0.08 | +0.62 | -0.75 | +1.21 |
+| Test mode against f0, 30 samples (%) | extracted | within 10 (own row) | -0.65 to +1.67 | | | | |
+| Counter count through d_cosim, less 16 periods of tmout | extracted | within 1 (own row) | +0.59 | -0.14 | -0.32 | -0.18 | +0.38 |
+| X CM loop phase margin, test low / high (deg) | extracted | at least 45 | 67.8 / 68.9 | 71.3 / 72.5 | 65.7 / 66.9 | 71.0 / 72.2 | 65.2 / 66.3 |
+| Y CM loop phase margin, test low / high (deg) | extracted | at least 45 | 85.3 / 86.3 | 93.8 / 95.0 | 79.3 / 80.3 | 89.8 / 90.8 | 81.4 / 82.3 |
+| Least tail headroom in the oscillation / at turn-on (mV) | schematic | at least 50 (own rows) | 207 / 137 | 162 / 100 | 250 / 175 | 171 / 90 | 229 / 171 |
+| Bias settling after a 1 us ramp (us) | schematic | at most 5 | 0.41 | 0.68 | 0.23 | 0.58 | 0.28 |
+| Unit current at code 8 (uA) | schematic | 1.5 to 5 (own row) | 3.01 | 2.15 | 4.08 | 2.99 | 3.00 |
+| Negative conductance over g2 | schematic | 1.10 to 1.25 (own row) | 1.225 | 1.225 | 1.213 | 1.237 | 1.210 |
+| Output offset, sigma of 30 samples (mV) | extracted | at most 8 | 2.75 | | | | |
+| Supply power, code 8 (mW) | extracted | at most 0.6 | 0.425 | | | | |
+| Core f3db at its best code, core.toml (MHz) | extracted | 3.8 to 4.2 | 4.000 | 3.932 | 4.031 | | |
+
+The counter and its flow run once, at no simulated corner. Its self-checking testbench reports
+0 failures and its reset test 0 unknown outputs. The stock OpenROAD flow routes it with 0
+violations in 433 cells, with a worst setup slack of +1.777 ns at the slow corner and a worst hold
+slack of +0.098 ns at the fast corner, both with the 5% derate.
 
 The 100 us ramp settles before the ramp ends at every corner (0 us). In test mode the X and Y
-common modes move by at most 2.6 and 2.4 mV, the comparator's hysteresis is 3.3 to 9.6 mV, and it
+common modes move by at most 3.1 and 2.5 mV, the comparator's hysteresis is 3.2 to 9.6 mV, and it
 gives 20 edges for a 25 mV, 4 MHz sine at every corner. At tt and ss_cold an input common mode of
-0.95 or 1.10 V moves f3db by less than 0.1%. The trim switches take 0.19 to 0.37% of R_min. f0
-sits 2.4 to 2.6% above f3db on the extracted core, with Q of 0.691 to 0.692.
+0.95 or 1.10 V moves f3db by less than 0.1%. The trim switches take 0.20 to 0.39% of R_min. f0
+sits 2.6 to 2.9% above f3db on the extracted core, with Q of 0.689 to 0.691. The counter reads 382
+to 396 counts over the five corners.
 
-The drawn core measures 290.9 by 136.6 um (39,728 um2) and passes DRC in KLayout and Magic with no
-error and LVS with a unique match. Extraction adds 1411 fF of wiring in all, and on the filter
-nodes 96.2 fF (xp), 98.1 fF (xn), 90.4 fF (outp) and 91.8 fF (outn), within the budget of 100 fF
-a node, 20 fF between X and Y and 5 fF between p and n. Each block's shortest bench was also run
-once at five crossings of the ranges, with no row missed (doc/crossings.md).
+The drawn core measures 290.9 by 134.6 um (39,146 um2) and passes DRC in KLayout and Magic with no
+error and LVS with a unique match. Extraction adds 94.6 fF (xp), 96.5 fF (xn), 89.7 fF (outp) and
+91.2 fF (outn) of wiring on the filter nodes, within the budget of 100 fF a node, 20 fF between X
+and Y and 5 fF between p and n. Each block's shortest bench was also run once at five crossings
+of the ranges, with no row missed (doc/crossings.md).
 
-One own row is not met. Of the 30 mismatch samples of the DC gain, one at ss_cold reads
-+0.304 dB and one at ff_cold +0.382 dB, against +0.3 dB, and four or five samples at every corner
-fall outside the design budget of -0.6 to 0 dB (doc/design_notes.rst keeps the two attempts). It stands in `signoff/pending` with the rows of the
-model, the counter and its flow, and the other open items (the model and logic faults and the
-datasheet). doc/design_notes.rst keeps each design failure with its cause and fix, and
-doc/design_review.rst the reviews of the plan.
+Every row of both limits files and every own row is met. Two design budgets stand open in
+`signoff/pending`: the DC gain over mismatch spans -0.88 to +0.08 dB against the budget of -0.6
+to 0 dB, and the supply at tt is 236 uA against the budget of 230 uA (inside the locked 0.6 mW).
+doc/design_notes.rst keeps each design failure with its cause and fix, and doc/design_review.rst
+the reviews of the plan.
 
 ## Benches
 

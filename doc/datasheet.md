@@ -21,8 +21,10 @@ a ratio of currents. The cell is a multi-tanh doublet (two NMOS pairs of six uni
 leaning opposite ways), so its incremental gm holds within a few percent over a 100 mV
 differential swing. A continuous-time CMFB amplifier holds each node pair at vcm.
 
-Every cell device is a copy of one NMOS or PMOS unit at the current density of a constant-gm
-reference, so gm follows 1/R of the reference resistor and f0 follows 1/(R·C). The 4-bit code
+Every main device of the cells is a copy of one NMOS pair unit, one NMOS tail unit or one PMOS
+unit at the current density of a constant-gm reference, so gm follows 1/R of the reference
+resistor and f0 follows 1/(R·C). The test-mode boost is a 7/12 copy of the doublet at the same
+density. The 4-bit code
 shorts binary segments of R, from 2.03·R_min at code 0 to R_min at code 15, so a higher code gives
 a higher f0.
 
@@ -53,8 +55,8 @@ tail is off and `tmout` is held low.
 ```
 
 The core (four cells, both CMFB amplifiers and the capacitors) is drawn by `layout/bq_core.py`.
-It measures 290.9 by 136.6 um, and extraction adds 90 to 98 fF of wiring to each filter node
-(signoff/core.toml in the CI run of commit 3f204a5).
+It measures 290.9 by 134.6 um, and extraction adds 89.7 to 96.5 fF of wiring to each filter node
+(signoff/core.toml in the CI run of commit b194ecd).
 
 ![bq_core layout, from build/gds/bq_core.gds by `make layout-png`](bq_core_layout.png)
 
@@ -121,8 +123,11 @@ Source gives the netlist and the run behind each figure:
   cells and the comparator on the schematic.
 - S: schematic only.
 - M: the Python model.
-- R1: the CI run of commit 3f204a5 (`bash .ci/run`, which runs `signoff run` on signoff/bioquad.toml).
-- R2: the supply record in doc/supply.md, made by `make supply` on the circuit of commit 3f204a5.
+- R1: the CI run of commit b194ecd (`bash .ci/run`, which runs `signoff run` on signoff/bioquad.toml).
+- R2: the supply record in doc/supply.md, made by `make supply` on the circuit of commit 9890a59,
+  which is the circuit of R1.
+- R3: the model records in doc/records/, made by `make model-records` on commit a668fa6, which
+  has the circuit of R1.
 
 Min and Max are over the five corners, and over the samples where a row has them. Typ is tt.
 Limits are the specification's unless marked own.
@@ -131,43 +136,54 @@ Limits are the specification's unless marked own.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|
-| -3 dB frequency | best code | 3.932 | 3.998 | 4.063 | 3.8 to 4.2 | MHz | E, R1 |
-| -3 dB frequency | 30 samples (1) | 3.884 | | 4.118 | 3.8 to 4.2 | MHz | E, R1 |
-| f0 (phase -90 degrees) | best code | 4.028 | 4.092 | 4.170 | | MHz | E, R1 |
-| Q | best code | 0.691 | 0.692 | 0.692 | | | E, R1 |
+| -3 dB frequency | best code | 3.932 | 4.000 | 4.058 | 3.8 to 4.2 | MHz | E, R1 |
+| -3 dB frequency | 30 samples (1) | 3.887 | | 4.113 | 3.8 to 4.2 | MHz | E, R1 |
+| f0 (phase -90 degrees) | best code | 4.036 | 4.102 | 4.174 | | MHz | E, R1 |
+| Q | best code | 0.689 | 0.691 | 0.691 | | | E, R1 |
 | Passband peaking | best code | 0 | 0 | 0 | at most 1 | dB | E, R1 |
-| DC gain | | -0.443 | -0.390 | -0.384 | -1.0 to +0.3 | dB | E, R1 |
-| DC gain | 30 samples (2) | -0.889 | | **+0.382** (3) | -1.0 to +0.3 (own) | dB | E, R1 |
-| THD | 200 mV pp differential, 400 kHz | -64.6 | -61.5 | -52.8 | at most -38 | dBc | E, R1 |
-| Rejection of 16 MHz against 0.5 MHz | (4) | 23.64 | 23.92 | 24.17 | at least 20 | dB | E, R1 |
-| Output offset, sigma | 30 samples at tt, code 8 | | 3.45 | | at most 8 | mV | E, R1 |
-| Supply power | tt, code 8 | | 0.404 | | at most 0.6 | mW | E, R1 |
-| f0 against supply, fixed code | 1.62 to 1.98 V (5) | -2.11 | | +1.69 | | % | E, R2 |
-| Model f0 against transistors | same corner and code | pending (6) | | pending (6) | -3 to +3 | % | M |
-| Output noise to 10 MHz | estimate from .noise | | pending (6) | | at most 300 (stretch) | uVrms | M |
-| Test mode, step to toggling | 20 mV differential step | 0.022 | 0.026 | 0.035 | at most 20 | us | E, R1 |
-| Test mode frequency | best code | 4.006 | 4.086 | 4.142 | | MHz | E, R1 |
-| Test mode frequency against f0 | best code | -1.06 | -0.14 | +0.38 | -10 to +10 | % | E, R1 |
-| Test mode frequency against f0 | 30 samples at tt | -1.74 | | +0.72 | -10 to +10 (own) | % | E, R1 |
-| Counter count | cosim testmode run | pending (7) | | pending (7) | | | E |
+| DC gain | | -0.448 | -0.391 | -0.384 | -1.0 to +0.3 | dB | E, R1 |
+| DC gain | 30 samples (2) | -0.881 | | +0.076 | -1.0 to +0.3 (own) | dB | E, R1 |
+| THD | 200 mV pp differential, 400 kHz | -63.7 | -62.6 | -54.1 | at most -38 | dBc | E, R1 |
+| Rejection of 16 MHz against 0.5 MHz | (3) | 22.90 | 23.16 | 23.41 | at least 20 | dB | E, R1 |
+| Output offset, sigma | 30 samples at tt, code 8 | | 2.75 | | at most 8 | mV | E, R1 |
+| Supply power | tt, code 8 | | 0.425 | | at most 0.6 | mW | E, R1 |
+| Supply current | tt, code 8 | | 236 | | at most 230 (own budget, missed) | uA | E, R1 |
+| f0 against supply, fixed code | 1.62 to 1.98 V (4) | -2.14 | | +1.68 | | % | E, R2 |
+| Model f0 against transistors | same corner and code | +0.037 | +0.039 | +0.040 | -3 to +3 | % | M, E, R1 |
+| Model f3db against transistors | same corner and code | +0.060 | +0.060 | +0.110 | | % | M, E, R1 |
+| Model Q | best code | 0.689 | 0.691 | 0.691 | 0.68 to 0.72 (own) | | M, E, R1 |
+| Output noise to 10 MHz | estimate from .noise (5) | 124.4 | 145.1 | 164.6 | at most 300 (stretch) | uVrms | M, E, R1 |
+| Test mode, step to toggling | 20 mV differential step | 0.020 | 0.025 | 0.032 | at most 20 | us | E, R1 |
+| Test mode frequency | best code | 4.039 | 4.119 | 4.193 | | MHz | E, R1 |
+| Test mode frequency against f0 | best code | -0.75 | +0.42 | +1.21 | -10 to +10 | % | E, R1 |
+| Test mode frequency against f0 | 30 samples at tt | -0.65 | | +1.67 | -10 to +10 (own) | % | E, R1 |
+| Counter count | testmode run, counter through d_cosim | 382 | 389 | 396 | | | E, R1 |
+| Count less 16 periods of `tmout` | same runs, over the 10 ns clock | -0.32 | +0.59 | +0.59 | -1 to +1 (own) | counts | E, R1 |
 
 Notes:
 
 1. 30 fixed-seed samples at each of ss_cold, ff_hot, ss_hot and ff_cold, each at its own best
    code.
-2. 30 fixed-seed samples at each of the five corners, each at its own best code.
-3. Unmet. One sample at ss_cold reads +0.304 dB and one at ff_cold +0.382 dB, against the own row's
-   +0.3 dB. The row stands open in signoff/pending, and doc/design_notes.rst keeps the two
-   attempts at closing it.
-4. Both tones at 200 mV pp differential, from a 1 us supply ramp, measured 8 to 12 us after
+2. 30 fixed-seed samples at each of the five corners, each at its own best code. The design
+   budget of -0.6 to 0 dB is missed by 3 to 6 samples a corner (sigma 0.15 to 0.22 dB), and it
+   stands open in signoff/pending.
+3. Both tones at 200 mV pp differential, from a 1 us supply ramp, measured 8 to 12 us after
    power-up.
-5. Trimmed at 1.80 V and held over the supply range, at each of the five corners' process and
+4. Trimmed at 1.80 V and held over the supply range, at each of the five corners' process and
    temperature (see Trim).
-6. Placeholder: the model and its bench have not been run. The figures will come from the model
-   row of the final CI run.
-7. Placeholder: the counter reads `tmout` through d_cosim in the testmode bench, which has not
-   been run in CI yet. The expected count at each corner is 1.6e9 / f_osc, from 386 to 399 with
-   the frequencies above.
+5. The noise of the held nodes from .noise, integrated by the model from 1 kHz to 10 MHz at the
+   output. The same integral of the extracted core's own output noise differs by less than 0.1%.
+
+### Counter
+
+| Parameter | Conditions | Value | Limit | Source |
+|---|---|---|---|---|
+| Testbench failures | 3.6 to 4.4 MHz, dead and slow oscillator, restart, reset and readout while counting | 0 | 0 | RTL in Icarus, R1 |
+| Unknown outputs after reset | inputs at 0, 1, x and z, clock running and stopped | 0 | 0 | RTL in Icarus, R1 |
+| Route violations | stock OpenROAD flow, sky130hd, 100 MHz | 0 | 0 | flow, R1 |
+| Worst setup slack | ss_100C_1v60 and ff_n40C_1v95, 5% derate, extracted parasitics | +1.777 ns (slow) | at least 0 | flow, R1 |
+| Worst hold slack | same | +0.098 ns (fast) | at least 0 | flow, R1 |
+| Standard cells | after the flow | 433 | | flow, R1 |
 
 ### At each corner
 
@@ -176,29 +192,41 @@ Every figure in this table is from run R1 (E, or S where the row says).
 | Parameter | Conditions | tt | ss_cold | ff_hot | ss_hot | ff_cold | Limit | Unit |
 |---|---|---|---|---|---|---|---|---|
 | Best code | | 9 | 14 | 2 | 14 | 3 | 1 to 14 (own) | |
-| -3 dB frequency | best code | 3.998 | 3.932 | 4.025 | 4.063 | 4.030 | 3.8 to 4.2 | MHz |
-| -3 dB frequency | code 0 / code 15 | 2.877 / 5.411 | 2.167 / 4.173 | 3.783 / 6.994 | 2.294 / 4.298 | 3.649 / 6.964 | | MHz |
-| -3 dB frequency | 30 samples | | 3.884 to 4.118 | 3.939 to 4.064 | 3.901 to 4.107 | 3.934 to 4.062 | 3.8 to 4.2 | MHz |
-| -3 dB frequency | input common mode 0.95 / 1.10 V | 3.998 / 3.997 | 3.932 / 3.932 | | | | 3.8 to 4.2 (own) | MHz |
-| f0 | best code | 4.092 | 4.028 | 4.123 | 4.170 | 4.126 | | MHz |
-| Q | best code | 0.692 | 0.692 | 0.692 | 0.691 | 0.692 | | |
-| DC gain | | -0.390 | -0.402 | -0.391 | -0.443 | -0.384 | -1.0 to +0.3 | dB |
-| DC gain | 30 samples | -0.799 to +0.227 | -0.870 to **+0.304** | -0.762 to +0.174 | -0.779 to +0.076 | -0.889 to **+0.382** | -1.0 to +0.3 (own) | dB |
-| THD | 200 mV pp, 400 kHz | -61.5 | -55.9 | -60.2 | -64.6 | -52.8 | at most -38 | dBc |
-| Rejection, 16 against 0.5 MHz | from power-up | 23.92 | 24.17 | 23.71 | 23.65 | 23.64 | at least 20 | dB |
-| X CM loop phase margin | test low / high | 66.5 / 67.7 | 69.9 / 71.3 | 64.4 / 65.6 | 69.6 / 70.9 | 63.9 / 65.1 | at least 45 | deg |
-| Y CM loop phase margin | test low / high | 84.0 / 85.0 | 92.6 / 93.9 | 77.9 / 79.0 | 88.5 / 89.6 | 80.1 / 81.1 | at least 45 | deg |
-| Bias settling after the supply ramp (S) | 1 us / 100 us ramp | 0.43 / 0 | 0.70 / 0 | 0.25 / 0 | 0.60 / 0 | 0.29 / 0 | at most 5 | us |
-| Unit current (S) | code 8 | 2.86 | 2.04 | 3.88 | 2.84 | 2.85 | 1.5 to 5 (own) | uA |
-| Trim switches, share of R_min (S) | four in series | 0.30 | 0.26 | 0.37 | 0.36 | 0.19 | at most 1 (own) | % |
-| Test mode, step to toggling | | 0.026 | 0.031 | 0.026 | 0.022 | 0.035 | at most 20 | us |
-| Test mode frequency | | 4.086 | 4.006 | 4.129 | 4.126 | 4.142 | | MHz |
-| Test mode frequency against f0 | | -0.14 | -0.56 | +0.14 | -1.06 | +0.38 | -10 to +10 | % |
-| X swing in test mode | peak, one node | 44.1 | 36.6 | 48.0 | 53.6 | 33.7 | | mV |
-| X / Y common-mode shift in test mode | | +0.75 / +1.05 | -2.27 / -0.95 | +2.62 / +2.36 | -0.68 / -0.00 | +1.73 / +1.87 | -20 to +20 (own) | mV |
-| Least tail headroom (S) | oscillating / at turn-on | 210 / 138 | 165 / 101 | 254 / 176 | 182 / 100 | 231 / 171 | at least 50 (own) | mV |
-| Negative conductance over g2 (S) | one cell | 1.222 | 1.222 | 1.210 | 1.228 | 1.208 | 1.10 to 1.25 (own) | |
-| Comparator hysteresis (S) | | 6.8 | 4.0 | 8.6 | 9.6 | 3.3 | at most 15 (own) | mV |
+| -3 dB frequency | best code | 4.000 | 3.932 | 4.031 | 4.058 | 4.039 | 3.8 to 4.2 | MHz |
+| -3 dB frequency | code 0 / code 15 | 2.881 / 5.406 | 2.171 / 4.171 | 3.789 / 6.985 | 2.298 / 4.291 | 3.657 / 6.966 | | MHz |
+| -3 dB frequency | 30 samples | | 3.887 to 4.113 | 3.940 to 4.052 | 3.889 to 4.107 | 3.930 to 4.065 | 3.8 to 4.2 | MHz |
+| -3 dB frequency | input common mode 0.95 / 1.10 V | 4.000 / 3.999 | 3.932 / 3.931 | | | | 3.8 to 4.2 (own) | MHz |
+| f0 | best code | 4.102 | 4.036 | 4.137 | 4.174 | 4.143 | | MHz |
+| Q | best code | 0.691 | 0.690 | 0.691 | 0.689 | 0.691 | | |
+| DC gain | | -0.391 | -0.403 | -0.392 | -0.448 | -0.384 | -1.0 to +0.3 | dB |
+| DC gain | 30 samples | -0.79 to -0.02 | -0.86 to +0.02 | -0.77 to -0.05 | -0.78 to -0.13 | -0.88 to +0.08 | -1.0 to +0.3 (own) | dB |
+| THD | 200 mV pp, 400 kHz | -62.6 | -56.4 | -56.1 | -63.7 | -54.1 | at most -38 | dBc |
+| Rejection, 16 against 0.5 MHz | from power-up | 23.16 | 23.41 | 23.00 | 22.90 | 22.92 | at least 20 | dB |
+| X CM loop phase margin | test low / high | 67.8 / 68.9 | 71.3 / 72.5 | 65.7 / 66.9 | 71.0 / 72.2 | 65.2 / 66.3 | at least 45 | deg |
+| Y CM loop phase margin | test low / high | 85.3 / 86.3 | 93.8 / 95.0 | 79.3 / 80.3 | 89.8 / 90.8 | 81.4 / 82.3 | at least 45 | deg |
+| Bias settling after the supply ramp (S) | 1 us / 100 us ramp | 0.41 / 0 | 0.68 / 0 | 0.23 / 0 | 0.58 / 0 | 0.28 / 0 | at most 5 | us |
+| Unit current (S) | code 8 | 3.01 | 2.15 | 4.08 | 2.99 | 3.00 | 1.5 to 5 (own) | uA |
+| Trim switches, share of R_min (S) | four in series | 0.31 | 0.27 | 0.39 | 0.38 | 0.20 | at most 1 (own) | % |
+| Model f0 against transistors (M) | best code | +0.039 | +0.037 | +0.040 | +0.038 | +0.040 | -3 to +3 | % |
+| Model Q (M) | best code | 0.691 | 0.690 | 0.690 | 0.689 | 0.691 | 0.68 to 0.72 (own) | |
+| Output noise to 10 MHz (M) | estimate from .noise | 145.1 | 124.4 | 164.6 | 151.6 | 134.3 | at most 300 (stretch) | uVrms |
+| Test mode, step to toggling | | 0.025 | 0.029 | 0.023 | 0.020 | 0.032 | at most 20 | us |
+| Test mode frequency | | 4.119 | 4.039 | 4.163 | 4.143 | 4.193 | | MHz |
+| Test mode frequency against f0 | | +0.42 | +0.08 | +0.62 | -0.75 | +1.21 | -10 to +10 | % |
+| Counter count | | 389 | 396 | 384 | 386 | 382 | | |
+| Count less 16 periods of `tmout` | | +0.59 | -0.14 | -0.32 | -0.18 | +0.38 | -1 to +1 (own) | counts |
+| X swing in test mode | peak, one node | 44.6 | 36.9 | 48.6 | 54.3 | 34.0 | | mV |
+| X / Y common-mode shift in test mode | | +1.46 / +1.30 | -1.17 / -0.57 | +3.12 / +2.55 | +0.33 / +0.34 | +2.26 / +2.06 | -20 to +20 (own) | mV |
+| Least tail headroom (S) | oscillating / at turn-on | 207 / 137 | 162 / 100 | 250 / 175 | 171 / 90 | 229 / 171 | at least 50 (own) | mV |
+| Negative conductance over g2 (S) | one cell | 1.225 | 1.225 | 1.213 | 1.237 | 1.210 | 1.10 to 1.25 (own) | |
+| Comparator hysteresis (S) | | 6.8 | 4.0 | 8.6 | 9.6 | 3.2 | at most 15 (own) | mV |
+
+The model (M) is fitted at each corner and best code to block benches of the extracted core
+(README, section Model). Its longer records are run R3. Over all 16 codes at every corner its f3db
+lies within +0.13% of the transistors'. Its THD at 200 mV pp lies within 2.2 dB of the
+transistors' at four corners, but reads 6.0 dB low at ff_hot (-62.1 against -56.1 dBc), which is
+not explained yet. Over 16 mismatch samples at code 8, f0 before trim has a sigma of 1.1 to 1.8%
+a corner.
 
 The main curves from run R1 are below. They are drawn by `make plots` (doc/plots.py) from the
 run's results folder.
@@ -220,13 +248,13 @@ amplitude measurement, either through the ADC or at the tester.
 1. Power the part at vdd = 1.80 V with vcm = 1.0 V and test low. The trim supply must be 1.80 V,
    because f0 at a fixed code moves with the supply (below).
 2. For each code from 0 to 15, measure the differential gain at 400 kHz and at 4 MHz with the same
-   input amplitude. At 200 mV pp differential THD at 400 kHz is -52.8 dBc or better at every
+   input amplitude. At 200 mV pp differential THD at 400 kHz is -54.1 dBc or better at every
    corner, so that level or less keeps the measurement linear.
 3. Take the code whose gain at 4 MHz lies nearest 3 dB below its own gain at 400 kHz, the lower
    code on a tie, and hold it on trim3..trim0.
 
 The trim bench runs this procedure on the 16 simulated responses at each corner. In run R1 it picks
-the best code at all five corners, so its f3db is the one in the tables (3.932 to 4.063 MHz, row
+the best code at all five corners, so its f3db is the one in the tables (3.932 to 4.058 MHz, row
 `trim_procedure`). One code step moves f3db by 3.2% at code 1 to 5.9% at code 15 (tt), so the
 trimmed f3db lands within about 3% of 4 MHz before supply and temperature move it.
 
@@ -234,17 +262,17 @@ At the code trimmed at 1.80 V, f0 moves as follows (run R2, E, no mismatch):
 
 | Corner | Code | 1.62 V | 1.98 V | Span over 1.62 to 1.98 V |
 |---|---|---|---|---|
-| tt | 9 | -1.56% | +1.33% | 2.88% |
-| ss_cold | 14 | -2.11% | +1.65% | 3.76% |
-| ff_hot | 2 | -1.28% | +1.16% | 2.44% |
-| ss_hot | 13 | -1.37% | +1.13% | 2.50% |
-| ff_cold | 3 | -1.94% | +1.69% | 3.63% |
+| tt | 9 | -1.56% | +1.32% | 2.88% |
+| ss_cold | 14 | -2.14% | +1.64% | 3.79% |
+| ff_hot | 2 | -1.28% | +1.14% | 2.42% |
+| ss_hot | 13 | -1.39% | +1.12% | 2.51% |
+| ff_cold | 3 | -1.94% | +1.68% | 3.62% |
 
-f0 rises with the supply, by up to 3.76% over the range, and f3db at the held code stays between
-3.849 and 4.089 MHz in all 25 runs of the record (doc/supply.md has the 1.71 and 1.89 V points).
+f0 rises with the supply, by up to 3.79% over the range, and f3db at the held code stays between
+3.846 and 4.090 MHz in all 25 runs of the record (doc/supply.md has the 1.71 and 1.89 V points).
 
-Temperature moves f0 too. At a fixed code and supply, f3db rises by 0.4 to 5.9% from -40 to 85 C,
-and by 3.2 to 3.4% at the codes that those corners trim to (ss_cold against ss_hot and ff_cold
+Temperature moves f0 too. At a fixed code and supply, f3db rises by 0.3 to 5.8% from -40 to 85 C,
+and by 3.1 to 3.3% at the codes that those corners trim to (ss_cold against ss_hot and ff_cold
 against ff_hot in run R1, E, printed by doc/plots.py from the 16 responses).
 
 Note that the locked rows trim every corner at its own supply and temperature. A part trimmed once
@@ -257,10 +285,10 @@ The tester reads f0 through the oscillation frequency. While test is high the ou
 so the ADC's samples are not valid, and `tmout` stays low whenever test is low.
 
 1. Assert `test` and apply a 20 mV differential step to the inputs. `tmout` starts toggling
-   22 to 35 ns after the step (`testmode.start_us`).
+   20 to 32 ns after the step (`testmode.start_us`).
 2. Wait 1 us, then raise `start`. The oscillation grows for its first few periods, and the first
-   16 periods after the step read 0.44 to 0.61% fast against the settled frequency. Every 16-period
-   window that begins at the fourth edge (0.73 to 0.76 us after the step) or later is within 0.07%
+   16 periods after the step read 0.42 to 0.56% fast against the settled frequency. Every 16-period
+   window that begins at the fourth edge (0.73 to 0.75 us after the step) or later is within 0.03%
    of it. These figures are from run R1's testmode transients, printed by doc/plots.py.
 3. The counter arms 20 to 30 ns after `start` rises. It counts `clk` from the first rising edge of
    `osc` after that to the seventeenth, which is 16 whole periods, and raises `done` 20 to 30 ns
@@ -275,21 +303,24 @@ saturates at 65535 and `done` and `timeout` rise together.
 
 | Step | Time | Source |
 |---|---|---|
-| test and step to toggling | 22 to 35 ns (inside the wait) | E, R1 |
+| test and step to toggling | 20 to 32 ns (inside the wait) | E, R1 |
 | settling wait before `start` | 1.00 us | recommended |
 | `start` synchroniser | 20 to 30 ns | counter RTL |
 | first `osc` edge after arming | up to one period, 0.25 us | 1/f_osc, E, R1 |
-| 16 periods | 3.86 to 3.99 us | 16/f_osc, E, R1 |
+| 16 periods | 3.82 to 3.96 us | 16/f_osc, E, R1 |
 | `osc` synchroniser to `done` | 20 to 30 ns | counter RTL |
 | readout at 25 MHz, first sclk edge 40 ns after done | 0.63 us | 15 edges of 40 ns, last bit valid 30 ns after its edge |
-| **Total, test to last bit** | **at most 5.93 us** | |
+| **Total, test to last bit** | **at most 5.90 us** | |
 
-Without the settling wait the total is 4.93 us and the count reads up to 0.6% fast. The
-synchroniser latencies are read from the counter's RTL. Its count in the full circuit is the
-pending figure of note 7.
+Without the settling wait the total is 4.90 us and the count reads up to 0.56% fast. The
+synchroniser latencies are read from the counter's RTL.
+
+In the testmode bench the counter runs inside the circuit's transient through d_cosim, on a
+100 MHz clock with 1 ns edges. `start` rises 15 us after the step and the count is read out at
+10 MHz. It reads 382 to 396 over the five corners, within 0.59 counts of 16 periods of the
+simulated `tmout` over the same window (run R1).
 
 ![Test mode at tt](testmode.png)
 
-The plot marks the bench's own window, the last 16 periods of the run, from which the test-mode
-frequency is taken. Once the testmode bench runs the counter, `doc/plots.py --start-us` moves the
-window to the counter's first to seventeenth edge after it is armed.
+The shaded band is the counter's window in that run, from the first to the seventeenth rising
+edge of `tmout` after it is armed.
