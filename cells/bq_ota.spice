@@ -1,7 +1,7 @@
 .subckt bq_ota ina inb outa outb lda ldb vbn vbt vpt vdd vss
 
 * MULTI-TANH DOUBLET
-* Each pair sets six U_n against one at the same current density, which moves its gm peak
+* Each pair sets six U_n against a lone side of about one U_n of drive, which moves its gm peak
 * about 100 mV off zero. Pair a leans to ina and pair b to inb, so the two peaks sit either
 * side of zero and the incremental gm at tt stays within 2% over +-100 mV differential.
 
@@ -12,7 +12,14 @@ xaw3 outa ina sa vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps
 xaw4 outa ina sa vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xaw5 outa ina sa vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xaw6 outa ina sa vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xan outb inb sa vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* lone side, two stacks of two at 4.5 times the gate area of a U_n
+* Its offset sets most of the pair's, which moves the DC gain through the lean. A single
+* w=12 l=2 device would carry about 1.6 U_n at the same gate voltage and collapse the lean,
+* so the stacks keep l=1, and w=6.75 gives back the gm lost to the stack and the gate load.
+xan1 outb inb ma1 vss sky130_fd_pr__nfet_01v8 w=6.75 l=1 ad=1.9575 as=1.9575 pd=14.08 ps=14.08
+xan2 ma1 inb sa vss sky130_fd_pr__nfet_01v8 w=6.75 l=1 ad=1.9575 as=1.9575 pd=14.08 ps=14.08
+xan3 outb inb ma2 vss sky130_fd_pr__nfet_01v8 w=6.75 l=1 ad=1.9575 as=1.9575 pd=14.08 ps=14.08
+xan4 ma2 inb sa vss sky130_fd_pr__nfet_01v8 w=6.75 l=1 ad=1.9575 as=1.9575 pd=14.08 ps=14.08
 * tail a, seven U_t (w=12 l=2), the U_n density at four times the area, so that
 * the input and feedback cells' tails match
 xat1 sa vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -30,7 +37,11 @@ xbw3 outb inb sb vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps
 xbw4 outb inb sb vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xbw5 outb inb sb vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xbw6 outb inb sb vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xbn outa ina sb vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* lone side, two stacks of two
+xbn1 outa ina mb1 vss sky130_fd_pr__nfet_01v8 w=6.75 l=1 ad=1.9575 as=1.9575 pd=14.08 ps=14.08
+xbn2 mb1 ina sb vss sky130_fd_pr__nfet_01v8 w=6.75 l=1 ad=1.9575 as=1.9575 pd=14.08 ps=14.08
+xbn3 outa ina mb2 vss sky130_fd_pr__nfet_01v8 w=6.75 l=1 ad=1.9575 as=1.9575 pd=14.08 ps=14.08
+xbn4 mb2 ina sb vss sky130_fd_pr__nfet_01v8 w=6.75 l=1 ad=1.9575 as=1.9575 pd=14.08 ps=14.08
 * tail b, seven U_t
 xbt1 sb vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xbt2 sb vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58

@@ -16,10 +16,16 @@ TEXT = {MET1: (68, 5), MET2: (69, 5)}
 # lists groups left to right, one token a unit; D is a dummy the size of its neighbour.
 OTA = {
     "aw": ("n", 6, 1, "outa", "ina", "sa", 6),
-    "an": ("n", 6, 1, "outb", "inb", "sa", 1),
+    "anu1": ("n", 6.75, 1, "outb", "inb", "ma1", 1),   # lone side, two stacks of two
+    "anl1": ("n", 6.75, 1, "ma1", "inb", "sa", 1),
+    "anu2": ("n", 6.75, 1, "outb", "inb", "ma2", 1),
+    "anl2": ("n", 6.75, 1, "ma2", "inb", "sa", 1),
     "at": ("n", 12, 2, "sa", "vbn", "vss", 7),
     "bw": ("n", 6, 1, "outb", "inb", "sb", 6),
-    "bn": ("n", 6, 1, "outa", "ina", "sb", 1),
+    "bnu1": ("n", 6.75, 1, "outa", "ina", "mb1", 1),
+    "bnl1": ("n", 6.75, 1, "mb1", "ina", "sb", 1),
+    "bnu2": ("n", 6.75, 1, "outa", "ina", "mb2", 1),
+    "bnl2": ("n", 6.75, 1, "mb2", "ina", "sb", 1),
     "bt": ("n", 12, 2, "sb", "vbn", "vss", 7),
     "cw": ("n", 7, 1, "outa", "ina", "sc", 3),
     "cn": ("n", 3.5, 1, "outb", "inb", "sc", 1),
@@ -37,7 +43,7 @@ OTA = {
     "pbh": ("p", 3.5, 2, "outb", "vpt", "vdd", 1),
 }
 OTA_ROWS = {
-    "pair": "D cw cw dw cn aw aw bw bw bn bw aw aw bw an bw bw aw aw dn cw dw dw D",
+    "pair": "D cw cw dw cn aw aw bw bw bnl1 bnu1 bnu2 bnl2 bw aw aw bw anl1 anu1 anu2 anl2 bw bw aw aw dn cw dw dw D",
     "tail": "D ct ct dt cth at at bt bt at bt at at bt bt bt bt at at dth ct dt dt D",
     "load": "D pa pa pb pah la la lb lb la lb la la lb lb lb lb la la pbh pa pb pb D",
 }
@@ -164,6 +170,9 @@ class Row:
         self.gate_y = None
         self.pins = []      # (net, x, local y where the strip leaves the unit)
         self.to_rail = []   # (x, local y of the strip end nearest the rail)
+        self.bars = []      # (x0, x1) li bars across the gate pads of a run
+        self.bare = set()   # nets on one diffusion column alone, left without metal
+        runs = []           # neighbours that share diffusion and a gate net, each [(gate, centre, end)]
         for x, w, l, drain, gate, source, flipped in units:
             (_, _), (cuts, cut_start) = contact_columns(w)
             right = 2 * SD + l
@@ -173,8 +182,21 @@ class Row:
                     self.to_rail.append((column, cut_start - 60))
                 else:
                     self.pins.append((net, column, cut_start + (cuts - 1) * 360 + 230))
-            if gate not in (drain, source):
-                self.pins.append((gate, x + SD + l // 2, 530))
+            if gate in (drain, source):
+                continue
+            gate_pad = (gate, x + SD + l // 2, x + right)
+            if runs and runs[-1][-1][0] == gate and x < runs[-1][-1][2]:
+                runs[-1].append(gate_pad)
+            else:
+                runs.append([gate_pad])
+
+        # one pin a run, from its middle gate
+        self.gate_pins = set()
+        for run in runs:
+            self.pins.append((run[0][0], run[len(run) // 2][1], 530))
+            self.gate_pins.add(run[len(run) // 2][1])
+            if len(run) > 1:
+                self.bars.append((run[0][1] - 165, run[-1][1] + 165))
 
     def y(self, local):
         return self.gate_y + self.sign * local
@@ -185,6 +207,8 @@ class Row:
     def draw(self, canvas):
         for unit in self.units:
             self.unit(canvas, *unit)
+        for x0, x1 in self.bars:
+            self.box(canvas, LI, x0, 220, x1, PAD)
         end = max(x + 2 * SD + l for x, _, l, *_ in self.units)
         canvas.box(NSDM if self.kind == "n" else PSDM, self.units[0][0] - 500, self.y(-self.depth - 130), end + 500, self.y(130))
 
@@ -209,6 +233,8 @@ class Row:
                 box(LICON, column - 85, start + index * 340, column + 85, start + index * 340 + 170)
             box(LI, column - 85, start - 80, column + 85, start + (contacts - 1) * 340 + 250)
             net = drain if side == "d" else source
+            if net in self.bare:
+                continue
             first = 0 if net == self.rail else max(cuts - METAL_CUTS, 0)
             last = min(METAL_CUTS, cuts) - 1 if net == self.rail else cuts - 1
             for index in range(first, last + 1):
@@ -221,7 +247,7 @@ class Row:
             column = columns[side]
             box(LI, column - 85, start, column + 85, PAD)
             box(LI, min(column - 85, centre), 220, max(column + 85, centre), PAD)
-        if not tied:
+        if centre in self.gate_pins:
             box(MCON, centre - 85, 300, centre + 85, 470)
             box(MET1, centre - 115, 240, centre + 115, 530)
 
@@ -475,6 +501,15 @@ def build(path):
         return located
 
     pair, tail, load = Row("n", 1, row_units("pair")), Row("n", -1, row_units("tail")), Row("p", -1, row_units("load"))
+    # A net on a single diffusion column, such as the middle of a stack, needs no track.
+    sites = {}
+    for row in (pair, tail, load):
+        for net, x, _ in row.pins:
+            sites.setdefault(net, set()).add((row.kind, row.sign, x))
+    for row in (pair, tail, load):
+        row.bare = {net for net, *_ in row.pins if net not in GLOBAL and len(sites[net]) == 1}
+        row.pins = [pin for pin in row.pins if pin[0] not in row.bare]
+
     channels = {"pair": Channel(pair), "tail": Channel(tail, flip=True), "load": Channel(load, flip=True)}
     for channel in channels.values():
         for net, x, _ in channel.row.pins:
