@@ -239,7 +239,7 @@ failing one:
 |---|---|---|
 | `feedback_bias_lines_swapped.patch` | the feedback cell's test-mode bias lines swapped, in the schematic and the layout | dc_gain |
 | `g2_boost_tail_on_vbn.patch` | both g2 cells' boost tail gates on vbn instead of vss, in the schematic and the layout | model_q, on the model |
-| `layout_doublet_gate.patch` | the lone unit of one doublet pair drawn with its gate on the wrong input | lvs (core.toml) |
+| `layout_doublet_gate.patch` | the lone side of one doublet pair drawn with its gates on the wrong input | lvs (core.toml) |
 | `counter_fifteen_periods.patch` | the counter stops at the sixteenth edge, so it times 15 periods | counter_bench |
 
 ## Files
