@@ -1,7 +1,7 @@
 .subckt bq_cmfb inp inn ref ld vbn vdd vss rdeg=40
 
 * DIFFERENCE PAIRS
-* U_n devices, each on its own U_t tail (the U_n density at four times the area), degenerated
+* U_n devices, each on its own U_t tail (U_n's W/L at four times the area), degenerated
 * by rdeg (um of res_high_po)
 x1 vdd inp s1 vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 x2 refd ref s2 vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58

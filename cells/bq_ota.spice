@@ -20,8 +20,9 @@ xan1 outb inb ma1 vss sky130_fd_pr__nfet_01v8 w=6.75 l=1 ad=1.9575 as=1.9575 pd=
 xan2 ma1 inb sa vss sky130_fd_pr__nfet_01v8 w=6.75 l=1 ad=1.9575 as=1.9575 pd=14.08 ps=14.08
 xan3 outb inb ma2 vss sky130_fd_pr__nfet_01v8 w=6.75 l=1 ad=1.9575 as=1.9575 pd=14.08 ps=14.08
 xan4 ma2 inb sa vss sky130_fd_pr__nfet_01v8 w=6.75 l=1 ad=1.9575 as=1.9575 pd=14.08 ps=14.08
-* tail a, seven U_t (w=12 l=2), the U_n density at four times the area, so that
-* the input and feedback cells' tails match
+* tail a, seven U_t (w=12 l=2), the W/L of U_n at four times the area, so that the input and
+* feedback cells' tails match. A U_t passes about 1.6 U_n at equal gate voltage, so it is biased
+* only from U_t diodes.
 xat1 sa vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xat2 sa vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xat3 sa vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58

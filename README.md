@@ -14,9 +14,10 @@ comes from the wiring and from matching. The cell is a multi-tanh doublet (two N
 units against one, leaning opposite ways), which keeps its incremental gm within a few percent
 over a 100 mV differential swing. The bias is a constant-gm reference whose resistor is trimmed in
 binary segments, so f0 follows 1/(R*C) and the code moves it in steps of at most 7%. Every main
-device of the cells is a copy of one NMOS pair unit, one NMOS tail unit of the same density, or one
-PMOS unit, at the reference's current density, and the test-mode boost is a 7/12 copy of the
-doublet at the same density. The reference (three units against 48, with long PMOS
+device of the cells is a copy of one NMOS pair unit, one NMOS tail unit biased from its own diode
+units, or one PMOS unit, and the lone side of each doublet pair is two series stacks of l=1
+devices at 4.5 times a pair unit's gate area, for matching. The test-mode boost is a 7/12 copy of
+the doublet at the same density. The reference (three units against 48, with long PMOS
 mirror legs) holds f0 before trim to a sigma of 2.5% or less, so every mismatch sample trims into
 the 5% window.
 
