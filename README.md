@@ -104,7 +104,7 @@ a corner, then 10,000 draws on the model).
 ## Results
 
 Every figure below is from the `signoff run` of both configurations inside `bash .ci/run` on a
-clean clone of commit b194ecd, at the corners of the locked limits files. Rows marked extracted
+clean clone of commit bf2deda, at the corners of the locked limits files. Rows marked extracted
 simulate Magic's extraction of the drawn core (C only) with the bias, the negative-conductance
 cells and the comparator on the schematic. Rows marked schematic simulate schematics alone, and
 rows marked model come from the model fitted to the extracted core. Rows at typical only give
@@ -112,30 +112,30 @@ their single value under tt, and mismatch rows give the range of 30 fixed-seed s
 
 | Figure | Netlist | Limit | tt | ss_cold | ff_hot | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
-| -3 dB frequency at the best code (MHz) | extracted | 3.8 to 4.2 | 4.000 | 3.932 | 4.031 | 4.058 | 4.039 |
-| Best code | extracted | 1 to 14 (own row) | 9 | 14 | 2 | 14 | 3 |
-| -3 dB frequency, 30 samples (MHz) | extracted | 3.8 to 4.2 | | 3.887 to 4.113 | 3.940 to 4.052 | 3.889 to 4.107 | 3.930 to 4.065 |
+| -3 dB frequency at the best code (MHz) | extracted | 3.8 to 4.2 | 3.964 | 3.991 | 4.060 | 3.962 | 3.954 |
+| Best code | extracted | 1 to 14 (own row) | 9 | 14 | 3 | 14 | 2 |
+| -3 dB frequency, 30 samples (MHz) | extracted | 3.8 to 4.2 | | 3.903 to 4.099 | 3.941 to 4.061 | 3.901 to 4.091 | 3.931 to 4.063 |
 | Passband peaking (dB) | extracted | at most 1 | 0 | 0 | 0 | 0 | 0 |
-| DC gain (dB) | extracted | -1.0 to +0.3 | -0.391 | -0.403 | -0.392 | -0.448 | -0.384 |
-| DC gain, 30 samples (dB) | extracted | -1.0 to +0.3 (own row) | -0.79 to -0.02 | -0.86 to +0.02 | -0.77 to -0.05 | -0.78 to -0.13 | -0.88 to +0.08 |
-| THD, 200 mV pp differential at 400 kHz (dBc) | extracted | at most -38 | -62.6 | -56.4 | -56.1 | -63.7 | -54.1 |
-| 16 MHz rejection against 0.5 MHz from power-up (dB) | extracted | at least 20 | 23.16 | 23.41 | 23.00 | 22.90 | 22.92 |
-| Model f0 against the transistors (%) | model | -3 to +3 | +0.039 | +0.037 | +0.040 | +0.038 | +0.040 |
-| Model Q | model | 0.68 to 0.72 (own row) | 0.691 | 0.690 | 0.690 | 0.689 | 0.691 |
-| Output noise to 10 MHz, estimate from .noise (uVrms) | model | at most 300 (stretch) | 145.1 | 124.4 | 164.6 | 151.6 | 134.3 |
-| Test mode, step to toggling (us) | extracted | at most 20 | 0.025 | 0.029 | 0.023 | 0.020 | 0.032 |
-| Test mode, frequency against f0 (%) | extracted | within 10 | +0.42 | +0.08 | +0.62 | -0.75 | +1.21 |
-| Test mode against f0, 30 samples (%) | extracted | within 10 (own row) | -0.65 to +1.67 | | | | |
-| Counter count through d_cosim, less 16 periods of tmout | extracted | within 1 (own row) | +0.59 | -0.14 | -0.32 | -0.18 | +0.38 |
-| X CM loop phase margin, test low / high (deg) | extracted | at least 45 | 67.8 / 68.9 | 71.3 / 72.5 | 65.7 / 66.9 | 71.0 / 72.2 | 65.2 / 66.3 |
-| Y CM loop phase margin, test low / high (deg) | extracted | at least 45 | 85.3 / 86.3 | 93.8 / 95.0 | 79.3 / 80.3 | 89.8 / 90.8 | 81.4 / 82.3 |
-| Least tail headroom in the oscillation / at turn-on (mV) | schematic | at least 50 (own rows) | 207 / 137 | 162 / 100 | 250 / 175 | 171 / 90 | 229 / 171 |
+| DC gain (dB) | extracted | -1.0 to +0.3 | -0.362 | -0.365 | -0.368 | -0.425 | -0.347 |
+| DC gain, 30 samples (dB) | extracted | -1.0 to +0.3 (own row) | -0.53 to -0.20 | -0.55 to -0.17 | -0.51 to -0.21 | -0.56 to -0.28 | -0.55 to -0.14 |
+| THD, 200 mV pp differential at 400 kHz (dBc) | extracted | at most -38 | -59.4 | -51.7 | -66.4 | -63.3 | -50.6 |
+| 16 MHz rejection against 0.5 MHz from power-up (dB) | extracted | at least 20 | 23.34 | 23.27 | 22.87 | 23.30 | 23.38 |
+| Model f0 against the transistors (%) | model | -3 to +3 | +0.041 | +0.040 | +0.040 | +0.040 | +0.041 |
+| Model Q | model | 0.68 to 0.72 (own row) | 0.686 | 0.688 | 0.685 | 0.685 | 0.686 |
+| Output noise to 10 MHz, estimate from .noise (uVrms) | model | at most 300 (stretch) | 131.4 | 110.4 | 150.8 | 139.1 | 119.4 |
+| Test mode, step to toggling (us) | extracted | at most 20 | 0.025 | 0.029 | 0.022 | 0.020 | 0.033 |
+| Test mode, frequency against f0 (%) | extracted | within 10 | -1.00 | -1.87 | -0.66 | -1.41 | -1.35 |
+| Test mode against f0, 30 samples (%) | extracted | within 10 (own row) | -2.17 to +0.40 | | | | |
+| Counter count through d_cosim, less 16 periods of tmout | extracted | within 1 (own row) | -0.82 | +0.58 | -0.14 | +0.12 | -0.11 |
+| X CM loop phase margin, test low / high (deg) | extracted | at least 45 | 68.0 / 69.0 | 72.0 / 73.2 | 65.4 / 66.5 | 71.0 / 72.2 | 65.6 / 66.7 |
+| Y CM loop phase margin, test low / high (deg) | extracted | at least 45 | 85.9 / 86.8 | 95.0 / 96.2 | 79.5 / 80.4 | 90.3 / 91.2 | 82.2 / 83.0 |
+| Least tail headroom in the oscillation / at turn-on (mV) | schematic | at least 50 (own rows) | 211 / 138 | 168 / 102 | 249 / 172 | 172 / 91 | 235 / 172 |
 | Bias settling after a 1 us ramp (us) | schematic | at most 5 | 0.41 | 0.68 | 0.23 | 0.58 | 0.28 |
 | Unit current at code 8 (uA) | schematic | 1.5 to 5 (own row) | 3.01 | 2.15 | 4.08 | 2.99 | 3.00 |
-| Negative conductance over g2 | schematic | 1.10 to 1.25 (own row) | 1.225 | 1.225 | 1.213 | 1.237 | 1.210 |
-| Output offset, sigma of 30 samples (mV) | extracted | at most 8 | 2.75 | | | | |
+| Negative conductance over g2 | schematic | 1.10 to 1.25 (own row) | 1.195 | 1.170 | 1.199 | 1.230 | 1.150 |
+| Output offset, sigma of 30 samples (mV) | extracted | at most 8 | 1.89 | | | | |
 | Supply power, code 8 (mW) | extracted | at most 0.6 | 0.425 | | | | |
-| Core f3db at its best code, core.toml (MHz) | extracted | 3.8 to 4.2 | 4.000 | 3.932 | 4.031 | | |
+| Core f3db at its best code, core.toml (MHz) | extracted | 3.8 to 4.2 | 3.964 | 3.991 | 4.060 | | |
 
 The counter and its flow run once, at no simulated corner. Its self-checking testbench reports
 0 failures and its reset test 0 unknown outputs. The stock OpenROAD flow routes it with 0
@@ -146,18 +146,19 @@ The 100 us ramp settles before the ramp ends at every corner (0 us). In test mod
 common modes move by at most 3.1 and 2.5 mV, the comparator's hysteresis is 3.2 to 9.6 mV, and it
 gives 20 edges for a 25 mV, 4 MHz sine at every corner. At tt and ss_cold an input common mode of
 0.95 or 1.10 V moves f3db by less than 0.1%. The trim switches take 0.20 to 0.39% of R_min. f0
-sits 2.6 to 2.9% above f3db on the extracted core, with Q of 0.689 to 0.691. The counter reads 382
-to 396 counts over the five corners.
+sits 3.1 to 3.6% above f3db on the extracted core, with Q of 0.684 to 0.687. The counter reads 383
+to 397 counts over the five corners.
 
 The drawn core measures 290.9 by 134.6 um (39,146 um2) and passes DRC in KLayout and Magic with no
-error and LVS with a unique match. Extraction adds 94.6 fF (xp), 96.5 fF (xn), 89.7 fF (outp) and
-91.2 fF (outn) of wiring on the filter nodes, within the budget of 100 fF a node, 20 fF between X
+error and LVS with a unique match. Extraction adds 96.8 fF (xp), 99.6 fF (xn), 94.0 fF (outp) and
+95.7 fF (outn) of wiring on the filter nodes, within the budget of 100 fF a node, 20 fF between X
 and Y and 5 fF between p and n. Each block's shortest bench was also run once at five crossings
-of the ranges, with no row missed (doc/crossings.md).
+of the ranges on commit f2aebff, with no row missed (doc/crossings.md).
 
-Every row of both limits files and every own row is met. Two design budgets stand open in
-`signoff/pending`: the DC gain over mismatch spans -0.88 to +0.08 dB against the budget of -0.6
-to 0 dB, and the supply at tt is 236 uA against the budget of 230 uA (inside the locked 0.6 mW).
+Every row of both limits files and every own row is met. One design budget stands open in
+`signoff/pending`: the supply at tt is 236 uA against the budget of 230 uA (inside the locked
+0.6 mW). The least margins are the negative conductance at ff_cold (1.150 against 1.10), the
+model's Q at ff_hot (0.685 against 0.68) and the wiring on xn (99.6 against 100 fF).
 doc/design_notes.rst keeps each design failure with its cause and fix, and doc/design_review.rst
 the reviews of the plan.
 
@@ -194,9 +195,9 @@ make main-tt        # builds the environment and the core, then the whole circui
 bash .ci/run        # installs what is needed, runs the unit tests, then signoff on every configuration
 ```
 
-On a clean clone with an empty HOME, `bash .ci/run` of commit b194ecd took 31.5 minutes on 8
-cores, of which the spec rows of signoff/bioquad.toml took 29. The run of commit f292a87 gave the
-same figures and took 56 minutes, because another simulation shared the cores.
+On a clean clone with an empty HOME, `bash .ci/run` takes about half an hour on 8 cores: 31.5
+minutes for commit b194ecd, of which the spec rows of signoff/bioquad.toml took 29, and 28.7
+minutes for commit bf2deda.
 
 `make bench BENCH=trim CORNER=ss_cold` runs any one bench at one corner, `make layout` writes
 build/gds/bq_core.gds, and `make layout-png` redraws doc/bq_core_layout.png from it. Longer runs
@@ -228,10 +229,10 @@ configurations are signed off:
   the schematic), and holds the extracted wiring of the filter nodes to its budget.
 
 Both limits files are unchanged copies of the specification's locked files. Only a last line of
-SIGNOFF PASS is signed off, and both configurations end in it in the CI run of commit f292a87.
-A pending row that names a signoff item turns the verdict into SIGNOFF OPEN. The two design
-budgets that stand in `signoff/pending` are the project's own and name no signoff item, and CI
-prints them at its end.
+SIGNOFF PASS is signed off, and both configurations end in it in the CI run of commit bf2deda.
+A pending row that names a signoff item turns the verdict into SIGNOFF OPEN. The design budget that
+stands in `signoff/pending` (supply current) is the project's own and names no signoff item, and
+CI prints it at its end.
 
 Four planted faults, each a patch that signoff applies to a copy, must turn a passing row into a
 failing one:

@@ -24,21 +24,21 @@ was missed, so no case was added to CI.
 | bias_current | at least 1.5, at most 5 | uA | 2.146 | 2.233 | 3.969 | 3.064 | 2.874 |
 | startup | at most 5 | us | 0.6787 / 0 | 0.4186 / 0 | 0.418 / 0 | 0.3121 / 0 | 0.5678 / 0 |
 | trim_switches | at most 1 | % | 0.2714 | 0.2282 | 0.4365 | 0.2989 | 0.3558 |
-| f3db | at least 3.8, at most 4.2 | MHz | 3.932 | 4.09 | 4.054 | 4.007 | 3.969 |
-| best_code | at least 1, at most 14 |  | 14 | 14 | 3 | 13 | 4 |
+| f3db | at least 3.8, at most 4.2 | MHz | 3.991 | 3.922 | 3.961 | 3.904 | 4.026 |
+| best_code | at least 1, at most 14 |  | 14 | 13 | 3 | 13 | 4 |
 | peaking | at most 1 | dB | 0 | 0 | 0 | 0 | 0 |
-| dc_gain | at least -1, at most 0.3 | dB | -0.4035 | -0.3926 | -0.4198 | -0.3982 | -0.3974 |
-| trim_procedure | at least 3.8, at most 4.2 | MHz | 3.932 | 4.09 | 4.054 | 4.007 | 3.969 |
-| cmfb_x_pm | at least 45 | deg | 71.25 | 67.73 | 68.67 | 69.46 | 67.59 |
-| cmfb_y_pm | at least 45 | deg | 93.81 | 88.28 | 83.39 | 85.63 | 88.05 |
-| negr_margin | at least 1.1, at most 1.25 |  | 1.225 | 1.225 | 1.213 | 1.232 | 1.211 |
-| comp_hysteresis | at most 15 | mV | 3.959 | 4.603 | 7.981 | 8.701 | 4.013 |
+| dc_gain | at least -1, at most 0.3 | dB | -0.3648 | -0.3556 | -0.394 | -0.3762 | -0.3562 |
+| trim_procedure | at least 3.8, at most 4.2 | MHz | 3.991 | 3.922 | 3.961 | 3.904 | 4.026 |
+| cmfb_x_pm | at least 45 | deg | 72.04 | 68.46 | 68.37 | 69.41 | 68.12 |
+| cmfb_y_pm | at least 45 | deg | 95.02 | 89.33 | 83.6 | 86 | 89 |
+| negr_margin | at least 1.1, at most 1.25 |  | 1.17 | 1.169 | 1.2 | 1.227 | 1.146 |
+| comp_hysteresis | at most 15 | mV | 3.959 | 4.603 | 7.978 | 8.701 | 4.025 |
 | comp_toggles | at least 20, at most 20 |  | 20 | 20 | 20 | 20 | 20 |
-| testmode_start | at most 20 | us | 0.02862 | 0.02639 | 0.02287 | 0.01823 | 0.03532 |
-| testmode_freq | at least -10, at most 10 | % | 0.07572 | 0.3061 | 0.3092 | 0.3444 | 0.1771 |
-| testmode_x_cm | at least -20, at most 20 | mV | -1.173 | 2.482 | 0.3179 | 3.73 | -0.8845 |
-| testmode_y_cm | at least -20, at most 20 | mV | -0.5651 | 2.134 | 0.354 | 2.794 | -0.3888 |
-| testmode_headroom | at least 50 | mV | 161.6 | 182.8 | 233.9 | 226 | 180.8 |
-| testmode_turnon_headroom | at least 50 | mV | 100.4 | 121.5 | 158 | 143.9 | 122.4 |
+| testmode_start | at most 20 | us | 0.02875 | 0.02819 | 0.023 | 0.01832 | 0.03548 |
+| testmode_freq | at least -10, at most 10 | % | -1.868 | -1.59 | -0.9528 | -0.3446 | -2.387 |
+| testmode_x_cm | at least -20, at most 20 | mV | -1.084 | 2.48 | 0.336 | 3.733 | -0.772 |
+| testmode_y_cm | at least -20, at most 20 | mV | -0.4566 | 2.116 | 0.359 | 2.778 | -0.27 |
+| testmode_headroom | at least 50 | mV | 168.1 | 189.2 | 233 | 227.2 | 191.9 |
+| testmode_turnon_headroom | at least 50 | mV | 101.8 | 122.8 | 154.2 | 144.7 | 127.4 |
 
 0 values missed their row, and 0 row and corner pairs gave no value.

@@ -19,13 +19,13 @@ input cell on inp/inn and a feedback cell on outp/outn, outputs summed on X), an
 self-connected cells make g2 = gm/2. Q therefore comes from the wiring and from matching, not from
 a ratio of currents. The cell is a multi-tanh doublet (two NMOS pairs of six units against one,
 leaning opposite ways), so its incremental gm holds within a few percent over a 100 mV
-differential swing. A continuous-time CMFB amplifier holds each node pair at vcm.
+differential swing. The lone side of each pair is two series stacks of l=1 devices at 4.5 times a
+unit's gate area, which holds the DC gain within -0.6 to 0 dB over mismatch. A continuous-time CMFB amplifier holds each node pair at vcm.
 
-Every main device of the cells is a copy of one NMOS pair unit, one NMOS tail unit or one PMOS
-unit at the current density of a constant-gm reference, so gm follows 1/R of the reference
+Every other device of the cells is a copy of one NMOS pair unit, one NMOS tail unit or one PMOS
+unit, biased from the same units of a constant-gm reference, so gm follows 1/R of the reference
 resistor and f0 follows 1/(R·C). The test-mode boost is a 7/12 copy of the doublet at the same
-density. The 4-bit code
-shorts binary segments of R, from 2.03·R_min at code 0 to R_min at code 15, so a higher code gives
+density. The 4-bit code shorts binary segments of R, from 2.03·R_min at code 0 to R_min at code 15, so a higher code gives
 a higher f0.
 
 In test mode the `test` pin turns on two negative-conductance cells (one across X, one across Y),
@@ -55,8 +55,8 @@ tail is off and `tmout` is held low.
 ```
 
 The core (four cells, both CMFB amplifiers and the capacitors) is drawn by `layout/bq_core.py`.
-It measures 290.9 by 134.6 um, and extraction adds 89.7 to 96.5 fF of wiring to each filter node
-(signoff/core.toml in the CI run of commit b194ecd).
+It measures 290.9 by 134.6 um, and extraction adds 94.0 to 99.6 fF of wiring to each filter node
+(signoff/core.toml in the CI run of commit bf2deda).
 
 ![bq_core layout, from build/gds/bq_core.gds by `make layout-png`](bq_core_layout.png)
 
@@ -123,11 +123,10 @@ Source gives the netlist and the run behind each figure:
   cells and the comparator on the schematic.
 - S: schematic only.
 - M: the Python model.
-- R1: the CI run of commit b194ecd (`bash .ci/run`, which runs `signoff run` on signoff/bioquad.toml).
-- R2: the supply record in doc/supply.md, made by `make supply` on the circuit of commit 9890a59,
-  which is the circuit of R1.
-- R3: the model records in doc/records/, made by `make model-records` on commit a668fa6, which
-  has the circuit of R1.
+- R1: the CI run of commit bf2deda (`bash .ci/run`, which runs `signoff run` on signoff/bioquad.toml).
+- R2: the supply record in doc/supply.md, made by `make supply` on commit f2aebff, which has the
+  circuit of R1.
+- R3: the model records in doc/records/, made by `make model-records` on commit f2aebff.
 
 Min and Max are over the five corners, and over the samples where a row has them. Typ is tt.
 Limits are the specification's unless marked own.
@@ -136,37 +135,36 @@ Limits are the specification's unless marked own.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|
-| -3 dB frequency | best code | 3.932 | 4.000 | 4.058 | 3.8 to 4.2 | MHz | E, R1 |
-| -3 dB frequency | 30 samples (1) | 3.887 | | 4.113 | 3.8 to 4.2 | MHz | E, R1 |
-| f0 (phase -90 degrees) | best code | 4.036 | 4.102 | 4.174 | | MHz | E, R1 |
-| Q | best code | 0.689 | 0.691 | 0.691 | | | E, R1 |
+| -3 dB frequency | best code | 3.954 | 3.964 | 4.060 | 3.8 to 4.2 | MHz | E, R1 |
+| -3 dB frequency | 30 samples (1) | 3.901 | | 4.099 | 3.8 to 4.2 | MHz | E, R1 |
+| f0 (phase -90 degrees) | best code | 4.084 | 4.093 | 4.204 | | MHz | E, R1 |
+| Q | best code | 0.684 | 0.686 | 0.687 | | | E, R1 |
 | Passband peaking | best code | 0 | 0 | 0 | at most 1 | dB | E, R1 |
-| DC gain | | -0.448 | -0.391 | -0.384 | -1.0 to +0.3 | dB | E, R1 |
-| DC gain | 30 samples (2) | -0.881 | | +0.076 | -1.0 to +0.3 (own) | dB | E, R1 |
-| THD | 200 mV pp differential, 400 kHz | -63.7 | -62.6 | -54.1 | at most -38 | dBc | E, R1 |
-| Rejection of 16 MHz against 0.5 MHz | (3) | 22.90 | 23.16 | 23.41 | at least 20 | dB | E, R1 |
-| Output offset, sigma | 30 samples at tt, code 8 | | 2.75 | | at most 8 | mV | E, R1 |
+| DC gain | | -0.425 | -0.362 | -0.347 | -1.0 to +0.3 | dB | E, R1 |
+| DC gain | 30 samples (2) | -0.560 | | -0.142 | -1.0 to +0.3 (own) | dB | E, R1 |
+| THD | 200 mV pp differential, 400 kHz | -66.4 | -59.4 | -50.6 | at most -38 | dBc | E, R1 |
+| Rejection of 16 MHz against 0.5 MHz | (3) | 22.87 | 23.34 | 23.38 | at least 20 | dB | E, R1 |
+| Output offset, sigma | 30 samples at tt, code 8 | | 1.89 | | at most 8 | mV | E, R1 |
 | Supply power | tt, code 8 | | 0.425 | | at most 0.6 | mW | E, R1 |
 | Supply current | tt, code 8 | | 236 | | at most 230 (own budget, missed) | uA | E, R1 |
-| f0 against supply, fixed code | 1.62 to 1.98 V (4) | -2.14 | | +1.68 | | % | E, R2 |
-| Model f0 against transistors | same corner and code | +0.037 | +0.039 | +0.040 | -3 to +3 | % | M, E, R1 |
-| Model f3db against transistors | same corner and code | +0.060 | +0.060 | +0.110 | | % | M, E, R1 |
-| Model Q | best code | 0.689 | 0.691 | 0.691 | 0.68 to 0.72 (own) | | M, E, R1 |
-| Output noise to 10 MHz | estimate from .noise (5) | 124.4 | 145.1 | 164.6 | at most 300 (stretch) | uVrms | M, E, R1 |
-| Test mode, step to toggling | 20 mV differential step | 0.020 | 0.025 | 0.032 | at most 20 | us | E, R1 |
-| Test mode frequency | best code | 4.039 | 4.119 | 4.193 | | MHz | E, R1 |
-| Test mode frequency against f0 | best code | -0.75 | +0.42 | +1.21 | -10 to +10 | % | E, R1 |
-| Test mode frequency against f0 | 30 samples at tt | -0.65 | | +1.67 | -10 to +10 (own) | % | E, R1 |
-| Counter count | testmode run, counter through d_cosim | 382 | 389 | 396 | | | E, R1 |
-| Count less 16 periods of `tmout` | same runs, over the 10 ns clock | -0.32 | +0.59 | +0.59 | -1 to +1 (own) | counts | E, R1 |
+| f0 against supply, fixed code | 1.62 to 1.98 V (4) | -2.06 | | +1.60 | | % | E, R2 |
+| Model f0 against transistors | same corner and code | +0.040 | +0.041 | +0.041 | -3 to +3 | % | M, E, R1 |
+| Model f3db against transistors | same corner and code | +0.085 | +0.096 | +0.152 | | % | M, E, R1 |
+| Model Q | best code | 0.685 | 0.686 | 0.688 | 0.68 to 0.72 (own) | | M, E, R1 |
+| Output noise to 10 MHz | estimate from .noise (5) | 110.4 | 131.4 | 150.8 | at most 300 (stretch) | uVrms | M, E, R1 |
+| Test mode, step to toggling | 20 mV differential step | 0.020 | 0.025 | 0.033 | at most 20 | us | E, R1 |
+| Test mode frequency | best code | 4.029 | 4.052 | 4.176 | | MHz | E, R1 |
+| Test mode frequency against f0 | best code | -1.87 | -1.00 | -0.66 | -10 to +10 | % | E, R1 |
+| Test mode frequency against f0 | 30 samples at tt | -2.17 | | +0.40 | -10 to +10 (own) | % | E, R1 |
+| Counter count | testmode run, counter through d_cosim | 383 | 394 | 397 | | | E, R1 |
+| Count less 16 periods of `tmout` | same runs, over the 10 ns clock | -0.82 | -0.82 | +0.58 | -1 to +1 (own) | counts | E, R1 |
 
 Notes:
 
 1. 30 fixed-seed samples at each of ss_cold, ff_hot, ss_hot and ff_cold, each at its own best
    code.
-2. 30 fixed-seed samples at each of the five corners, each at its own best code. The design
-   budget of -0.6 to 0 dB is missed by 3 to 6 samples a corner (sigma 0.15 to 0.22 dB), and it
-   stands open in signoff/pending.
+2. 30 fixed-seed samples at each of the five corners, each at its own best code. Every sample
+   also lies inside the design budget of -0.6 to 0 dB (sigma 0.08 to 0.12 dB a corner).
 3. Both tones at 200 mV pp differential, from a 1 us supply ramp, measured 8 to 12 us after
    power-up.
 4. Trimmed at 1.80 V and held over the supply range, at each of the five corners' process and
@@ -191,42 +189,40 @@ Every figure in this table is from run R1 (E, or S where the row says).
 
 | Parameter | Conditions | tt | ss_cold | ff_hot | ss_hot | ff_cold | Limit | Unit |
 |---|---|---|---|---|---|---|---|---|
-| Best code | | 9 | 14 | 2 | 14 | 3 | 1 to 14 (own) | |
-| -3 dB frequency | best code | 4.000 | 3.932 | 4.031 | 4.058 | 4.039 | 3.8 to 4.2 | MHz |
-| -3 dB frequency | code 0 / code 15 | 2.881 / 5.406 | 2.171 / 4.171 | 3.789 / 6.985 | 2.298 / 4.291 | 3.657 / 6.966 | | MHz |
-| -3 dB frequency | 30 samples | | 3.887 to 4.113 | 3.940 to 4.052 | 3.889 to 4.107 | 3.930 to 4.065 | 3.8 to 4.2 | MHz |
-| -3 dB frequency | input common mode 0.95 / 1.10 V | 4.000 / 3.999 | 3.932 / 3.931 | | | | 3.8 to 4.2 (own) | MHz |
-| f0 | best code | 4.102 | 4.036 | 4.137 | 4.174 | 4.143 | | MHz |
-| Q | best code | 0.691 | 0.690 | 0.691 | 0.689 | 0.691 | | |
-| DC gain | | -0.391 | -0.403 | -0.392 | -0.448 | -0.384 | -1.0 to +0.3 | dB |
-| DC gain | 30 samples | -0.79 to -0.02 | -0.86 to +0.02 | -0.77 to -0.05 | -0.78 to -0.13 | -0.88 to +0.08 | -1.0 to +0.3 (own) | dB |
-| THD | 200 mV pp, 400 kHz | -62.6 | -56.4 | -56.1 | -63.7 | -54.1 | at most -38 | dBc |
-| Rejection, 16 against 0.5 MHz | from power-up | 23.16 | 23.41 | 23.00 | 22.90 | 22.92 | at least 20 | dB |
-| X CM loop phase margin | test low / high | 67.8 / 68.9 | 71.3 / 72.5 | 65.7 / 66.9 | 71.0 / 72.2 | 65.2 / 66.3 | at least 45 | deg |
-| Y CM loop phase margin | test low / high | 85.3 / 86.3 | 93.8 / 95.0 | 79.3 / 80.3 | 89.8 / 90.8 | 81.4 / 82.3 | at least 45 | deg |
+| Best code | | 9 | 14 | 3 | 14 | 2 | 1 to 14 (own) | |
+| -3 dB frequency | best code | 3.964 | 3.991 | 4.060 | 3.962 | 3.954 | 3.8 to 4.2 | MHz |
+| -3 dB frequency | code 0 / code 15 | 2.894 / 5.304 | 2.252 / 4.224 | 3.711 / 6.681 | 2.301 / 4.179 | 3.714 / 6.909 | | MHz |
+| -3 dB frequency | 30 samples | | 3.903 to 4.099 | 3.941 to 4.061 | 3.901 to 4.091 | 3.931 to 4.063 | 3.8 to 4.2 | MHz |
+| -3 dB frequency | input common mode 0.95 / 1.10 V | 3.964 / 3.964 | 3.991 / 3.990 | | | | 3.8 to 4.2 (own) | MHz |
+| f0 | best code | 4.093 | 4.113 | 4.204 | 4.099 | 4.084 | | MHz |
+| Q | best code | 0.686 | 0.687 | 0.684 | 0.685 | 0.686 | | |
+| DC gain | | -0.362 | -0.365 | -0.368 | -0.425 | -0.347 | -1.0 to +0.3 | dB |
+| DC gain | 30 samples | -0.53 to -0.20 | -0.55 to -0.17 | -0.51 to -0.21 | -0.56 to -0.28 | -0.55 to -0.14 | -1.0 to +0.3 (own) | dB |
+| THD | 200 mV pp, 400 kHz | -59.4 | -51.7 | -66.4 | -63.3 | -50.6 | at most -38 | dBc |
+| Rejection, 16 against 0.5 MHz | from power-up | 23.34 | 23.27 | 22.87 | 23.30 | 23.38 | at least 20 | dB |
+| X CM loop phase margin | test low / high | 68.0 / 69.0 | 72.0 / 73.2 | 65.4 / 66.5 | 71.0 / 72.2 | 65.6 / 66.7 | at least 45 | deg |
+| Y CM loop phase margin | test low / high | 85.9 / 86.8 | 95.0 / 96.2 | 79.5 / 80.4 | 90.3 / 91.2 | 82.2 / 83.0 | at least 45 | deg |
 | Bias settling after the supply ramp (S) | 1 us / 100 us ramp | 0.41 / 0 | 0.68 / 0 | 0.23 / 0 | 0.58 / 0 | 0.28 / 0 | at most 5 | us |
 | Unit current (S) | code 8 | 3.01 | 2.15 | 4.08 | 2.99 | 3.00 | 1.5 to 5 (own) | uA |
 | Trim switches, share of R_min (S) | four in series | 0.31 | 0.27 | 0.39 | 0.38 | 0.20 | at most 1 (own) | % |
-| Model f0 against transistors (M) | best code | +0.039 | +0.037 | +0.040 | +0.038 | +0.040 | -3 to +3 | % |
-| Model Q (M) | best code | 0.691 | 0.690 | 0.690 | 0.689 | 0.691 | 0.68 to 0.72 (own) | |
-| Output noise to 10 MHz (M) | estimate from .noise | 145.1 | 124.4 | 164.6 | 151.6 | 134.3 | at most 300 (stretch) | uVrms |
-| Test mode, step to toggling | | 0.025 | 0.029 | 0.023 | 0.020 | 0.032 | at most 20 | us |
-| Test mode frequency | | 4.119 | 4.039 | 4.163 | 4.143 | 4.193 | | MHz |
-| Test mode frequency against f0 | | +0.42 | +0.08 | +0.62 | -0.75 | +1.21 | -10 to +10 | % |
-| Counter count | | 389 | 396 | 384 | 386 | 382 | | |
-| Count less 16 periods of `tmout` | | +0.59 | -0.14 | -0.32 | -0.18 | +0.38 | -1 to +1 (own) | counts |
-| X swing in test mode | peak, one node | 44.6 | 36.9 | 48.6 | 54.3 | 34.0 | | mV |
-| X / Y common-mode shift in test mode | | +1.46 / +1.30 | -1.17 / -0.57 | +3.12 / +2.55 | +0.33 / +0.34 | +2.26 / +2.06 | -20 to +20 (own) | mV |
-| Least tail headroom (S) | oscillating / at turn-on | 207 / 137 | 162 / 100 | 250 / 175 | 171 / 90 | 229 / 171 | at least 50 (own) | mV |
-| Negative conductance over g2 (S) | one cell | 1.225 | 1.225 | 1.213 | 1.237 | 1.210 | 1.10 to 1.25 (own) | |
+| Model f0 against transistors (M) | best code | +0.041 | +0.040 | +0.040 | +0.040 | +0.041 | -3 to +3 | % |
+| Model Q (M) | best code | 0.686 | 0.688 | 0.685 | 0.685 | 0.686 | 0.68 to 0.72 (own) | |
+| Output noise to 10 MHz (M) | estimate from .noise | 131.4 | 110.4 | 150.8 | 139.1 | 119.4 | at most 300 (stretch) | uVrms |
+| Test mode, step to toggling | | 0.025 | 0.029 | 0.022 | 0.020 | 0.033 | at most 20 | us |
+| Test mode frequency | | 4.052 | 4.036 | 4.176 | 4.042 | 4.029 | | MHz |
+| Test mode frequency against f0 | | -1.00 | -1.87 | -0.66 | -1.41 | -1.35 | -10 to +10 | % |
+| Counter count | | 394 | 397 | 383 | 396 | 397 | | |
+| Count less 16 periods of `tmout` | | -0.82 | +0.58 | -0.14 | +0.12 | -0.11 | -1 to +1 (own) | counts |
+| X swing in test mode | peak, one node | 39.1 | 27.7 | 46.2 | 52.4 | 23.0 | | mV |
+| X / Y common-mode shift in test mode | | +1.48 / +1.29 | -1.08 / -0.46 | +3.13 / +2.52 | +0.34 / +0.35 | +2.25 / +2.00 | -20 to +20 (own) | mV |
+| Least tail headroom (S) | oscillating / at turn-on | 211 / 138 | 168 / 102 | 249 / 172 | 172 / 91 | 235 / 172 | at least 50 (own) | mV |
+| Negative conductance over g2 (S) | one cell | 1.195 | 1.170 | 1.199 | 1.230 | 1.150 | 1.10 to 1.25 (own) | |
 | Comparator hysteresis (S) | | 6.8 | 4.0 | 8.6 | 9.6 | 3.2 | at most 15 (own) | mV |
 
 The model (M) is fitted at each corner and best code to block benches of the extracted core
 (README, section Model). Its longer records are run R3. Over all 16 codes at every corner its f3db
-lies within +0.13% of the transistors'. Its THD at 200 mV pp lies within 2.2 dB of the
-transistors' at four corners, but reads 6.0 dB low at ff_hot (-62.1 against -56.1 dBc), which is
-not explained yet. Over 16 mismatch samples at code 8, f0 before trim has a sigma of 1.1 to 1.8%
-a corner.
+lies within +0.20% of the transistors', and its THD at 200 mV pp within 1.3 dB of theirs. Over 16
+mismatch samples at code 8, f0 before trim has a sigma of 1.05 to 1.70% a corner.
 
 The main curves from run R1 are below. They are drawn by `make plots` (doc/plots.py) from the
 run's results folder.
@@ -248,31 +244,33 @@ amplitude measurement, either through the ADC or at the tester.
 1. Power the part at vdd = 1.80 V with vcm = 1.0 V and test low. The trim supply must be 1.80 V,
    because f0 at a fixed code moves with the supply (below).
 2. For each code from 0 to 15, measure the differential gain at 400 kHz and at 4 MHz with the same
-   input amplitude. At 200 mV pp differential THD at 400 kHz is -54.1 dBc or better at every
+   input amplitude. At 200 mV pp differential THD at 400 kHz is -50.6 dBc or better at every
    corner, so that level or less keeps the measurement linear.
 3. Take the code whose gain at 4 MHz lies nearest 3 dB below its own gain at 400 kHz, the lower
    code on a tie, and hold it on trim3..trim0.
 
 The trim bench runs this procedure on the 16 simulated responses at each corner. In run R1 it picks
-the best code at all five corners, so its f3db is the one in the tables (3.932 to 4.058 MHz, row
-`trim_procedure`). One code step moves f3db by 3.2% at code 1 to 5.9% at code 15 (tt), so the
-trimmed f3db lands within about 3% of 4 MHz before supply and temperature move it.
+the best code at four corners. At ff_hot it picks code 2 (3.937 MHz) where code 3 (4.060 MHz)
+lies nearer 4 MHz, because the two codes sit almost equally either side of it and the search
+compares gains in dB. The picked codes give 3.937 to 3.991 MHz (row `trim_procedure`). One code
+step moves f3db by 3.1% at code 1 to 5.7% at code 15 (tt, run R3), so the trimmed f3db lands
+within about 3% of 4 MHz before supply and temperature move it.
 
 At the code trimmed at 1.80 V, f0 moves as follows (run R2, E, no mismatch):
 
 | Corner | Code | 1.62 V | 1.98 V | Span over 1.62 to 1.98 V |
 |---|---|---|---|---|
-| tt | 9 | -1.56% | +1.32% | 2.88% |
-| ss_cold | 14 | -2.14% | +1.64% | 3.79% |
-| ff_hot | 2 | -1.28% | +1.14% | 2.42% |
-| ss_hot | 13 | -1.39% | +1.12% | 2.51% |
-| ff_cold | 3 | -1.94% | +1.68% | 3.62% |
+| tt | 9 | -1.48% | +1.25% | 2.73% |
+| ss_cold | 14 | -2.06% | +1.57% | 3.63% |
+| ff_hot | 3 | -1.20% | +1.07% | 2.27% |
+| ss_hot | 14 | -1.34% | +1.05% | 2.39% |
+| ff_cold | 3 | -1.86% | +1.60% | 3.46% |
 
-f0 rises with the supply, by up to 3.79% over the range, and f3db at the held code stays between
-3.846 and 4.090 MHz in all 25 runs of the record (doc/supply.md has the 1.71 and 1.89 V points).
+f0 rises with the supply, by up to 3.63% over the range, and f3db at the held code stays between
+3.899 and 4.143 MHz in all 25 runs of the record (doc/supply.md has the 1.71 and 1.89 V points).
 
-Temperature moves f0 too. At a fixed code and supply, f3db rises by 0.3 to 5.8% from -40 to 85 C,
-and by 3.1 to 3.3% at the codes that those corners trim to (ss_cold against ss_hot and ff_cold
+Temperature moves f0 too. At a fixed code and supply, f3db moves by -3.3 to +2.2% from -40 to
+85 C, and by -0.4 to -0.7% at the codes that those corners trim to (ss_cold against ss_hot and ff_cold
 against ff_hot in run R1, E, printed by doc/plots.py from the 16 responses).
 
 Note that the locked rows trim every corner at its own supply and temperature. A part trimmed once
@@ -285,10 +283,10 @@ The tester reads f0 through the oscillation frequency. While test is high the ou
 so the ADC's samples are not valid, and `tmout` stays low whenever test is low.
 
 1. Assert `test` and apply a 20 mV differential step to the inputs. `tmout` starts toggling
-   20 to 32 ns after the step (`testmode.start_us`).
+   20 to 33 ns after the step (`testmode.start_us`).
 2. Wait 1 us, then raise `start`. The oscillation grows for its first few periods, and the first
-   16 periods after the step read 0.42 to 0.56% fast against the settled frequency. Every 16-period
-   window that begins at the fourth edge (0.73 to 0.75 us after the step) or later is within 0.03%
+   16 periods after the step read 0.39 to 0.48% fast against the settled frequency. Every 16-period
+   window that begins at the fourth edge (0.73 to 0.76 us after the step) or later is within 0.04%
    of it. These figures are from run R1's testmode transients, printed by doc/plots.py.
 3. The counter arms 20 to 30 ns after `start` rises. It counts `clk` from the first rising edge of
    `osc` after that to the seventeenth, which is 16 whole periods, and raises `done` 20 to 30 ns
@@ -303,21 +301,21 @@ saturates at 65535 and `done` and `timeout` rise together.
 
 | Step | Time | Source |
 |---|---|---|
-| test and step to toggling | 20 to 32 ns (inside the wait) | E, R1 |
+| test and step to toggling | 20 to 33 ns (inside the wait) | E, R1 |
 | settling wait before `start` | 1.00 us | recommended |
 | `start` synchroniser | 20 to 30 ns | counter RTL |
 | first `osc` edge after arming | up to one period, 0.25 us | 1/f_osc, E, R1 |
-| 16 periods | 3.82 to 3.96 us | 16/f_osc, E, R1 |
+| 16 periods | 3.83 to 3.97 us | 16/f_osc, E, R1 |
 | `osc` synchroniser to `done` | 20 to 30 ns | counter RTL |
 | readout at 25 MHz, first sclk edge 40 ns after done | 0.63 us | 15 edges of 40 ns, last bit valid 30 ns after its edge |
-| **Total, test to last bit** | **at most 5.90 us** | |
+| **Total, test to last bit** | **at most 5.91 us** | |
 
-Without the settling wait the total is 4.90 us and the count reads up to 0.56% fast. The
+Without the settling wait the total is 4.91 us and the count reads up to 0.48% fast. The
 synchroniser latencies are read from the counter's RTL.
 
 In the testmode bench the counter runs inside the circuit's transient through d_cosim, on a
 100 MHz clock with 1 ns edges. `start` rises 15 us after the step and the count is read out at
-10 MHz. It reads 382 to 396 over the five corners, within 0.59 counts of 16 periods of the
+10 MHz. It reads 383 to 397 over the five corners, within 0.82 counts of 16 periods of the
 simulated `tmout` over the same window (run R1).
 
 ![Test mode at tt](testmode.png)
