@@ -197,7 +197,7 @@ bash .ci/run        # installs what is needed, runs the unit tests, then signoff
 
 On a clean clone with an empty HOME, `bash .ci/run` takes about half an hour on 8 cores: 31.5
 minutes for commit b194ecd, of which the spec rows of signoff/bioquad.toml took 29, and 28.7
-minutes for commit bf2deda.
+minutes for commit d2038ea, which gave the same figures as bf2deda.
 
 `make bench BENCH=trim CORNER=ss_cold` runs any one bench at one corner, `make layout` writes
 build/gds/bq_core.gds, and `make layout-png` redraws doc/bq_core_layout.png from it. Longer runs

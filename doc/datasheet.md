@@ -20,13 +20,14 @@ self-connected cells make g2 = gm/2. Q therefore comes from the wiring and from 
 a ratio of currents. The cell is a multi-tanh doublet (two NMOS pairs of six units against one,
 leaning opposite ways), so its incremental gm holds within a few percent over a 100 mV
 differential swing. The lone side of each pair is two series stacks of l=1 devices at 4.5 times a
-unit's gate area, which holds the DC gain within -0.6 to 0 dB over mismatch. A continuous-time CMFB amplifier holds each node pair at vcm.
+unit's gate area, which holds the DC gain within -0.6 to 0 dB over mismatch. A continuous-time
+CMFB amplifier holds each node pair at vcm.
 
 Every other device of the cells is a copy of one NMOS pair unit, one NMOS tail unit or one PMOS
 unit, biased from the same units of a constant-gm reference, so gm follows 1/R of the reference
 resistor and f0 follows 1/(R·C). The test-mode boost is a 7/12 copy of the doublet at the same
-density. The 4-bit code shorts binary segments of R, from 2.03·R_min at code 0 to R_min at code 15, so a higher code gives
-a higher f0.
+density. The 4-bit code shorts binary segments of R, from 2.03·R_min at code 0 to R_min at
+code 15, so a higher code gives a higher f0.
 
 In test mode the `test` pin turns on two negative-conductance cells (one across X, one across Y),
 a boost on the feedback cell and a comparator on X. With both node pairs at about -g2 the loop
