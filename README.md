@@ -18,8 +18,9 @@ device of the cells is a copy of one NMOS pair unit, one NMOS tail unit biased f
 units, or one PMOS unit, and the lone side of each doublet pair is two series stacks of l=1
 devices at 4.5 times a pair unit's gate area, for matching. The test-mode boost is a 7/12 copy of
 the doublet at the same density. The reference (three units against 48, with long PMOS
-mirror legs) holds f0 before trim to a sigma of 2.5% or less, so every mismatch sample trims into
-the 5% window.
+mirror legs) holds f0 before trim to a sigma of 1.05 to 1.70% a corner (16 mismatch samples at
+code 8, extracted core, `make model-records` on f2aebff), so every mismatch sample trims into the
+5% window.
 
 The core (the four cells, both CMFB amplifiers and the filter capacitors) is drawn by
 `layout/bq_core.py`, and every row below that names it simulates its extraction. The datasheet
