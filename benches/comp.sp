@@ -2,6 +2,8 @@
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
 
+.include band.spice
+
 * SUPPLY
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -21,14 +23,16 @@ rtrim0 trim0s trim0 1k
 rtrim1 trim1s trim1 1k
 rtrim2 trim2s trim2 1k
 rtrim3 trim3s trim3 1k
-xbias trim0 trim1 trim2 trim3 test vbn vbt vpt vdd vss bq_bias
+vlowband lowbands 0 dc {vdd*lowband}
+rlowband lowbands lowband 1k
+xbias trim0 trim1 trim2 trim3 lowband test vbn vbt vpt vdd vss bq_bias
 
 * INPUT, 1 KOHM PER SIDE
 * Differential wave: sweep with test low, slow triangle, +-20 mV steps, then
-* a 4 MHz sine of 50 mV peak (25 mV per side) from 9.5 us.
+* a sine at f_c of 50 mV peak (25 mV per side) from 9.5 us.
 vwave wave 0 pwl(0 -100m 0.5u 100m 1u -30m 2u -30m 4u 30m 6u -30m 6.5u -20m
 + 7u -20m 7.001u 20m 8u 20m 8.001u -20m 9u -20m 9.2u 0)
-vsine sine 0 sin(0 50m 4meg 9.5u)
+vsine sine 0 sin(0 50m {band_mhz*1meg} 9.5u)
 vcommon common 0 {vcm}
 binp sp 0 v = v(common) + 0.5 * (v(wave) + v(sine))
 binn sn 0 v = v(common) - 0.5 * (v(wave) + v(sine))

@@ -2,6 +2,8 @@
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
 
+.include band.spice
+
 * SUPPLY
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -16,12 +18,14 @@ rtrim0 trim0s trim0 1k
 rtrim1 trim1s trim1 1k
 rtrim2 trim2s trim2 1k
 rtrim3 trim3s trim3 1k
+vlowband lowbands 0 dc {vdd*lowband}
+rlowband lowbands lowband 1k
 vtest_on test_ons 0 dc {vdd}
 rtest_on test_ons test_on 1k
 vtest_off test_offs 0 dc 0
 rtest_off test_offs test_off 1k
-xbias_on trim0 trim1 trim2 trim3 test_on vbn vbt vpt vdd vss bq_bias
-xbias_off trim0 trim1 trim2 trim3 test_off vbn_off vbt_off vpt_off vdd vss bq_bias
+xbias_on trim0 trim1 trim2 trim3 lowband test_on vbn vbt vpt vdd vss bq_bias
+xbias_off trim0 trim1 trim2 trim3 lowband test_off vbn_off vbt_off vpt_off vdd vss bq_bias
 
 * CELL, TEST HIGH
 vp sp 0 dc {vcm} ac 0.5

@@ -5,9 +5,11 @@
 .include ../cells/bq_negr.spice
 .include ../cells/bq_comp.spice
 .include ../cells/bq_core.spice
+.include ../cells/bioquad_loops.spice
 .include ../cells/bioquad.spice
 .include adc.spice
 .include fixture.spice
+.include band.spice
 
 .param vicm={vcm}
 vdd vdd 0 dc {vdd}

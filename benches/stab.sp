@@ -5,8 +5,10 @@
 .include ../cells/bq_negr.spice
 .include ../cells/bq_comp.spice
 .include ../cells/bq_core.spice
+.include ../cells/bioquad_loops.spice
 .include ../cells/bioquad.spice
 .include adc.spice
+.include band.spice
 
 .param code=8 testlevel=0 vicm={vcm}
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
@@ -30,9 +32,11 @@ rtrim2 trim2s trim2 1k
 rtrim3 trim3s trim3 1k
 vtest tests 0 dc {vdd*testlevel}
 rtest tests test 1k
+vlowband lowbands 0 dc {vdd*lowband}
+rlowband lowbands lowband 1k
 
 * TOP LEVEL WITH THE LOOPS BROUGHT OUT
-xdut inp inn outp outn vcm trim0 trim1 trim2 trim3 test tmout ldxo ldx ldyo ldy vdd vss bioquad_loops
+xdut inp inn outp outn vcm trim0 trim1 trim2 trim3 lowband test tmout ldxo ldx ldyo ldy vdd vss bioquad_loops
 ctmout tmout vss 10f
 vtrack track 0 dc {vdd}
 xadcp outp vcm track vdd vss adc_sample

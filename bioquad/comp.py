@@ -6,8 +6,12 @@ from .simulate import Corner, command, report
 
 FIGURES = ["hyst_mv", "delay_ns", "toggles", "out_off_mv"]
 
+# The sine of the deck starts at 9.5 us, and its toggles are counted over 20 of its periods.
+SINE_S = 9.5e-6
+TOGGLES = 20
+
 CONTROL = """save out wave half
-tran 0.5n 14.6u 0 0.5n
+tran 0.5n {stop:g} 0 0.5n
 
 * TEST LOW
 let off_window = (time gt 0.1u) * (time lt 1u)
@@ -28,11 +32,11 @@ let delay_fall = out_down - step_down
 let delay_ns = (delay_rise + delay_fall + abs(delay_rise - delay_fall)) / 2 * 1e9
 
 * TOGGLES
-* Rising edges of out between 9.5 and 14.5 us, as low-to-high steps of the thresholded output.
+* Rising edges of out over 20 periods of the sine, as low-to-high steps of the thresholded output.
 let high = v(out) gt v(half)
 let count = length(high)
 let edges = high[1,count-1] - high[0,count-2]
-let inside = (time[1,count-1] gt 9.5u) * (time[1,count-1] lt 14.5u)
+let inside = (time[1,count-1] gt {sine:g}) * (time[1,count-1] lt {end:g})
 let rising = (edges gt 0.5) * inside
 let toggles = mean(rising) * length(rising)
 
@@ -42,7 +46,8 @@ print hyst_mv delay_ns toggles out_off_mv
 
 def main():
     corner = Corner.from_environment()
-    code, log = block_at_best_code(corner, "comp", CONTROL)
+    end = SINE_S + TOGGLES / corner.band.target_hz
+    code, log = block_at_best_code(corner, "comp", CONTROL.format(sine=SINE_S, end=end, stop=end + 0.1e-6))
 
     # A failed meas keeps an old value in ngspice, so each one must have printed its own result.
     for name in ("trip_rise", "trip_fall", "step_up", "out_up", "step_down", "out_down"):

@@ -35,9 +35,9 @@ def main():
         probes[f"margin_{name}"] = f"{device}[vds] - {device}[vdsat]"
     result = oscillate(corner, code, "headroom", saves, probes)
 
-    # The oscillation's troughs are judged over the last periods. The turn-on, where vbt settles
+    # The oscillation's troughs are judged over the counted window. The turn-on, where vbt settles
     # well before vpt and the test tails briefly pull X down, is printed apart.
-    parts = {"tail_margin_mv": result.window, "turnon_margin_mv": result.after & ~result.window}
+    parts = {"tail_margin_mv": result.window, "turnon_margin_mv": result.turnon}
     figures, least = {"code": code}, {}
     for figure, samples in parts.items():
         margins = {name: float(np.min(result.data[f"margin_{name}"][samples])) for name in TAILS}

@@ -250,7 +250,7 @@ def gain_at(frequency, gain_db, f):
 
 # TRIM
 
-def best_code(f3db_by_code, target_hz=4e6):
+def best_code(f3db_by_code, target_hz):
     """Trim code whose f3db is nearest target_hz, the lower code on a tie."""
     target_hz = _positive("target_hz", target_hz)
     f3db = _codes("f3db_by_code", f3db_by_code)
@@ -258,7 +258,7 @@ def best_code(f3db_by_code, target_hz=4e6):
 
 
 def procedure_code(gain_low_by_code, gain_high_by_code, drop_db=3.0):
-    """Trim code whose gain at 4 MHz lies nearest drop_db below its gain at 400 kHz."""
+    """Trim code whose gain at f_c lies nearest drop_db below its gain at f_c/10."""
     drop_db = _number("drop_db", drop_db)
     low = _codes("gain_low_by_code", gain_low_by_code)
     high = _codes("gain_high_by_code", gain_high_by_code)
@@ -357,14 +357,22 @@ def crossings(time, signal, level, rising=True):
     return times
 
 
-def oscillation(time, signal, level, t_step, periods=16):
-    """Start delay after t_step and frequency of a sustained toggling output."""
+def oscillation(time, signal, level, t_step, periods=16, t_count=None):
+    """Start delay after t_step and frequency of a sustained toggling output.
+
+    The frequency is taken over the given periods from the first rising edge after t_count,
+    or over the last periods of the data where t_count is None.
+    """
     time, signal = _series("time", time, "signal", signal)
     level = _number("level", level)
     t_step = _number("t_step", t_step)
     periods = _count("periods", periods, 1)
     if not time[0] <= t_step < time[-1]:
         raise MeasureError(f"t_step {t_step:g} is outside the data")
+    if t_count is not None:
+        t_count = _number("t_count", t_count)
+        if not t_step <= t_count < time[-1]:
+            raise MeasureError(f"t_count {t_count:g} is not between t_step and the end of the data")
 
     edges = _crossing_times(time, signal, level, True)
     edges = edges[edges > t_step]
@@ -385,7 +393,14 @@ def oscillation(time, signal, level, t_step, periods=16):
             f"steady oscillation from {run[0]:g} s has {run.size} rising edges, "
             f"{periods + 1} are needed")
 
-    frequency = periods / (run[-1] - run[-periods - 1])
+    if t_count is None:
+        frequency = periods / (run[-1] - run[-periods - 1])
+    else:
+        counted = run[run > t_count]
+        if counted.size < periods + 1:
+            raise MeasureError(
+                f"{counted.size} steady rising edges after {t_count:g} s, {periods + 1} are needed")
+        frequency = periods / (counted[periods] - counted[0])
     return Oscillation(float(run[0] - t_step), float(frequency))
 
 

@@ -10,7 +10,7 @@ from .search import AC_INPUT, at_vcm, resonance, trimmed
 from .simulate import Corner, command, fixture, report, run, table
 
 SOURCE_OHM = 1e3
-AC_SWEEP = "dec 20 100k 20meg"
+AC_SWEEP_HZ = (100e3, 20e6)      # 4 MHz range, scaled by the band
 FIT_SPAN = (0.25, 2.0)            # fit band, as fractions of the transistors' f0
 NOISE_SWEEP = "dec 20 1k 10meg"   # the integration band of noise_uvrms
 
@@ -53,12 +53,13 @@ def columns():
     return [f"{name}_{part}" for name in VECTORS for part in ("re", "im")]
 
 
-def block_control(tag="", noise=True):
+def block_control(band, tag="", noise=True):
     """The block runs at the deck's code: DC short-circuit currents, one AC run for each driven node, then .noise."""
+    low, high = (band.hz(frequency) for frequency in AC_SWEEP_HZ)
     lines = [SAVED, "op", f"let offset_x{tag} = i(vholdx)", f"let offset_y{tag} = i(vholdy)", f"print offset_x{tag} offset_y{tag}"]
     for name, (drive_in, drive_x, drive_y) in DRIVES.items():
         lines += [f"alterparam drive_in={drive_in}", f"alterparam drive_x={drive_x}", f"alterparam drive_y={drive_y}",
-                  "reset", f"ac {AC_SWEEP}"]
+                  "reset", f"ac dec 20 {low:g} {high:g}"]
         for vector, expression in VECTORS.items():
             lines += [f"let {vector}_re = real({expression})", f"let {vector}_im = imag({expression})"]
         lines.append(f"wrdata model{tag}_{name}.txt {' '.join(columns())}")
@@ -137,7 +138,7 @@ def main():
     transistors, peak = search.figures[code], resonance(corner, search, code)
 
     # BLOCK RUNS AT THE BEST CODE
-    log = run(corner, "model_blocks", fixture(corner, HOLDS) + f".param code={code}\n", block_control())
+    log = run(corner, "model_blocks", fixture(corner, HOLDS) + f".param code={code}\n", block_control(corner.band))
     blocks = read_blocks(corner, log)
     fitted = in_band(blocks, peak.f0_hz)
     biquad = fit_at(blocks, peak.f0_hz)

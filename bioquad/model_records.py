@@ -10,7 +10,7 @@ import numpy as np
 
 from . import measure, model, model_bench, thd
 from .search import CODES, at_vcm, resonance, sweep, trimmed
-from .simulate import ROOT, Corner, command, fixture, report, run, table, tones
+from .simulate import ROOT, Corner, command, fixture, report, run, table
 
 RESULTS = "model_record.json"
 
@@ -48,7 +48,7 @@ def with_parameters(biquad, values):
 
 def codes(corner):
     search = trimmed(corner)
-    control = "\n".join(f"alterparam code={code}\nreset\n{model_bench.block_control(f'_code{code}', noise=False)}" for code in CODES)
+    control = "\n".join(f"alterparam code={code}\nreset\n{model_bench.block_control(corner.band, f'_code{code}', noise=False)}" for code in CODES)
     log = run(corner, "model_codes", fixture(corner, model_bench.HOLDS), control)
 
     rows = []
@@ -105,19 +105,10 @@ def large_signal(corner, biquad):
                              biquad.y.capacitance + biquad.adc.capacitance, span)
 
 
-def model_thd(circuit, peak_pp):
-    stop = thd.START + thd.PERIODS / thd.TONE_HZ
-    time, output = circuit.response(peak_pp, thd.TONE_HZ, stop, int(SAMPLES_PER_PERIOD * stop * thd.TONE_HZ) + 1)
-    return measure.thd_dbc(time, output, thd.TONE_HZ, thd.START, thd.PERIODS)
-
-
-def transistor_thd(corner, code):
-    """The transistors at the THD bench's tone, amplitude and window."""
-    stop = thd.START + thd.PERIODS / thd.TONE_HZ
-    body = fixture(corner, tones((thd.TONE_HZ, thd.PEAK / 2)), track=thd.CLOCK) + f".param code={code}\n.options reltol=1e-4\n"
-    run(corner, "model_thd_transistors", body, f"save v(outp) v(outn)\ntran 1n {stop * 1e6:g}u 0 2n\nlet out = v(outp)-v(outn)\nwrdata model_thd_out.txt out")
-    data = table(corner, "model_thd_out.txt", ["out"])
-    return measure.thd_dbc(data["time"], data["out"], thd.TONE_HZ, thd.START, thd.PERIODS)
+def model_thd(circuit, peak_pp, band):
+    tone, start, stop = thd.window(band)
+    time, output = circuit.response(peak_pp, tone, stop, int(SAMPLES_PER_PERIOD * stop * tone) + 1)
+    return measure.thd_dbc(time, output, tone, start, thd.PERIODS)
 
 
 def distortion(corner):
@@ -125,18 +116,18 @@ def distortion(corner):
     code = search.best
     peak = resonance(corner, search, code)
     body = fixture(corner, DC_SOURCES + model_bench.HELD) + f".param code={code}\n"
-    log = run(corner, "model_dc", body, model_bench.block_control(noise=False) + "\n" + dc_control())
+    log = run(corner, "model_dc", body, model_bench.block_control(corner.band, noise=False) + "\n" + dc_control())
     biquad = model_bench.fit_at(model_bench.read_blocks(corner, log), peak.f0_hz)
     circuit = large_signal(corner, biquad)
 
     rows = []
     for amplitude in AMPLITUDES_PP:
         try:
-            rows.append({"peak_pp_mv": float(amplitude * 1e3), "thd_dbc": model_thd(circuit, float(amplitude))})
+            rows.append({"peak_pp_mv": float(amplitude * 1e3), "thd_dbc": model_thd(circuit, float(amplitude), corner.band)})
         except model.ModelError as error:
             rows.append({"peak_pp_mv": float(amplitude * 1e3), "error": str(error)})
-    at_bench = model_thd(circuit, thd.PEAK)
-    transistors = transistor_thd(corner, code)
+    at_bench = model_thd(circuit, thd.PEAK, corner.band)
+    transistors = thd.transistor_thd(corner, code, "model_thd_transistors")
     summary = {"code": code, "thd_dbc": at_bench, "thd_transistor_dbc": transistors, "thd_err_db": at_bench - transistors,
                "g2_curve_us": float(circuit.g2(0.0, 1)) * 1e6, "gm_curve_us": float(circuit.feedback(0.0, 1)) * 1e6}
     save(corner, "thd", {"rows": rows, "summary": summary})
@@ -149,7 +140,7 @@ def mismatch(corner):
     search = sweep(corner, [MISMATCH_CODE])
     peak = resonance(corner, search, MISMATCH_CODE)
     log = run(corner, "model_mismatch", fixture(corner, model_bench.HOLDS) + f".param code={MISMATCH_CODE}\n",
-              model_bench.block_control(noise=False))
+              model_bench.block_control(corner.band, noise=False))
     biquad = model_bench.fit_at(model_bench.read_blocks(corner, log), peak.f0_hz)
     figures = biquad.figures()
     summary = {"code": MISMATCH_CODE, "f0_mhz": figures.f0_hz / 1e6, "f0_transistor_mhz": peak.f0_hz / 1e6,

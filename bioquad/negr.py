@@ -6,13 +6,13 @@ from .simulate import Corner, command, report
 
 FIGURES = ["negr_ratio", "g_negr_us", "g2_us", "idc_na", "g_off_us"]
 
-# Conductances per half circuit at 4 MHz, each from the current of a node over its own voltage,
+# Conductances per half circuit at f_c, each from the current of a node over its own voltage,
 # so that the 1 kohm source resistors drop out.
 CONTROL = """save vp#branch vn#branch vp_off#branch vn_off#branch vb#branch p n p_off n_off a b
 op
 let idc_na = -(i(vp) + i(vn)) * 1e9
 print idc_na
-ac lin 1 4meg 4meg
+ac lin 1 {f_c:g} {f_c:g}
 let g_negr_us = real((i(vp) - i(vn)) / (v(p) - v(n))) * 1e6
 let g_off_us = -real((i(vp_off) - i(vn_off)) / (v(p_off) - v(n_off))) * 1e6
 let g2_us = real(i(vb) / (v(a) - v(b))) * 1e6
@@ -23,7 +23,7 @@ print g_negr_us g2_us negr_ratio g_off_us
 
 def main():
     corner = Corner.from_environment()
-    code, log = block_at_best_code(corner, "negr", CONTROL)
+    code, log = block_at_best_code(corner, "negr", CONTROL.format(f_c=corner.band.target_hz))
     report({"code": code, **measure.read_printed(log, FIGURES)})
 
 

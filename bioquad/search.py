@@ -6,7 +6,7 @@ from . import measure
 from .simulate import ROOT, fixture, run, table
 
 CODES = range(16)
-SWEEP = "ac dec 40 10k 100meg"
+SWEEP_HZ = (10e3, 100e6)     # 4 MHz range; every frequency here scales with the range
 LOW_HZ, HIGH_HZ = 400e3, 4e6
 
 # DENSE SWEEP AROUND F0
@@ -17,13 +17,14 @@ POINTS = 401          # 0.05% apart
 @dataclasses.dataclass
 class Search:
     figures: dict         # AcFigures by code
-    low_db: dict          # gain at 400 kHz by code
-    high_db: dict         # gain at 4 MHz by code
+    low_db: dict          # gain at f_c/10 by code
+    high_db: dict         # gain at f_c by code
     responses: dict       # (frequency, gain_db, phase_deg) by code
+    target_hz: float
 
     @property
     def best(self):
-        return measure.best_code({code: figures.f3db_hz for code, figures in self.figures.items()})
+        return measure.best_code({code: figures.f3db_hz for code, figures in self.figures.items()}, self.target_hz)
 
     @property
     def procedure(self):
@@ -34,8 +35,14 @@ AC_INPUT = "vsp sp 0 dc {vicm} ac 0.5\nvsn sn 0 dc {vicm} ac -0.5"
 RESPONSE = "let gain = db(v(outp)-v(outn))\nlet phase = 180/pi*cph(v(outp)-v(outn))"
 
 
+def ac_sweep(band, points_per_decade=40):
+    low, high = (band.hz(frequency) for frequency in SWEEP_HZ)
+    return f"ac dec {points_per_decade} {low:g} {high:g}"
+
+
 def sweep(corner, codes=CODES, name="search"):
-    loop = "\n".join(f"alterparam code={code}\nreset\n{SWEEP}\n{RESPONSE}\nwrdata {name}{code}.txt gain phase\n"
+    band = corner.band
+    loop = "\n".join(f"alterparam code={code}\nreset\n{ac_sweep(band)}\n{RESPONSE}\nwrdata {name}{code}.txt gain phase\n"
                       for code in codes)
     run(corner, name, fixture(corner, AC_INPUT), loop)
     figures, low, high, responses = {}, {}, {}, {}
@@ -43,10 +50,10 @@ def sweep(corner, codes=CODES, name="search"):
         data = table(corner, f"{name}{code}.txt", ["gain", "phase"])
         frequency, gain = data["frequency"], data["gain"]
         figures[code] = measure.ac_figures(frequency, gain)
-        low[code] = measure.gain_at(frequency, gain, LOW_HZ)
-        high[code] = measure.gain_at(frequency, gain, HIGH_HZ)
+        low[code] = measure.gain_at(frequency, gain, band.hz(LOW_HZ))
+        high[code] = measure.gain_at(frequency, gain, band.hz(HIGH_HZ))
         responses[code] = (frequency, gain, data["phase"])
-    return Search(figures, low, high, responses)
+    return Search(figures, low, high, responses, band.target_hz)
 
 
 def resonance(corner, search, code, name="resonance"):

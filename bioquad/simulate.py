@@ -7,6 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from .band import Band, BandError
 from .measure import MeasureError, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -29,6 +30,7 @@ class Corner:
     vdd: float
     vcm: float
     vicm: float
+    band: Band
 
     @classmethod
     def from_environment(cls):
@@ -41,10 +43,14 @@ class Corner:
         for path in (header, netlist):
             if not path.is_file():
                 raise SimulationError(f"{path} does not exist")
-        return cls(header, netlist, folder, os.environ.get("SIGNOFF_CORNER", "?"), vdd, vcm, vicm)
+        try:
+            band = Band.parse(os.environ.get("SIGNOFF_BAND_MHZ"))
+        except BandError as error:
+            raise SimulationError(str(error)) from None
+        return cls(header, netlist, folder, os.environ.get("SIGNOFF_CORNER", "?"), vdd, vcm, vicm, band)
 
 
-SCHEMATICS = ("bq_ota", "bq_cmfb", "bq_bias", "bq_negr", "bq_comp", "bq_core", "bioquad")
+SCHEMATICS = ("bq_ota", "bq_cmfb", "bq_bias", "bq_negr", "bq_comp", "bq_core", "bioquad_loops", "bioquad")
 SUBCKT = re.compile(r"(?im)^\s*\.subckt\s+(\S+)")
 
 
@@ -55,19 +61,21 @@ def defined(text):
 def cells(corner):
     """Include lines for signoff's netlist and for each schematic in cells/ that it does not supply.
 
-    A drawn cell comes only from signoff's extraction: its schematic file is left out, and a
-    subcircuit that two files define stops the run, since ngspice would silently keep one.
+    A drawn cell comes only from signoff's extraction: its schematic file is left out with the
+    helper subcircuits that it holds (an extraction is flat), and a subcircuit that two files
+    define stops the run, since ngspice would silently keep one.
     """
     supplied = defined(corner.netlist.read_text())
     files, names = [corner.netlist], list(supplied)
     for name in SCHEMATICS:
         path = ROOT / "cells" / f"{name}.spice"
         own = defined(path.read_text())
-        if not set(own) & set(supplied):
-            files.append(path)
-            names += own
-        elif set(own) - set(supplied):
-            raise SimulationError(f"{corner.netlist} defines only part of {path.name}: {sorted(set(own) - set(supplied))} missing")
+        if name in supplied:
+            continue
+        if set(own) & set(supplied):
+            raise SimulationError(f"{corner.netlist} defines {sorted(set(own) & set(supplied))} of {path.name} but not {name}")
+        files.append(path)
+        names += own
     twice = sorted({name for name in names if names.count(name) > 1})
     if twice:
         raise SimulationError(f"subcircuits defined twice in the deck: {twice}")
@@ -77,7 +85,8 @@ def cells(corner):
 
 def fixture(corner, sources, supply="dc {vdd}", test="dc {vdd*testlevel}", track="dc {vdd}"):
     """The testbench around the top level. sources holds the lines that drive the nodes sp and sn around {vicm}."""
-    return "\n".join([f'.include "{ROOT / "benches" / "fixture.spice"}"', f".param vicm={corner.vicm} testlevel=0",
+    return "\n".join([f'.include "{ROOT / "benches" / "fixture.spice"}"', f'.include "{ROOT / "benches" / "band.spice"}"',
+                      f".param vicm={corner.vicm} testlevel=0",
                       f"vdd vdd 0 {supply}", f"vtest tests 0 {test}", f"vtrack track 0 {track}", sources, ""])
 
 

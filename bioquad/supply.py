@@ -3,7 +3,7 @@
 import os
 
 from . import measure
-from .search import AC_INPUT, CODES, HIGH_HZ, LOW_HZ, POINTS, RESPONSE, SPAN, SWEEP
+from .search import AC_INPUT, CODES, HIGH_HZ, LOW_HZ, POINTS, RESPONSE, SPAN, ac_sweep
 from .simulate import Corner, SimulationError, command, fixture, report, run, table
 
 TRIM_VDD = 1.80
@@ -34,7 +34,7 @@ def supply_line(supply):
 def sweep(corner, supply, codes, name):
     """Coarse AC sweeps in one session; returns the supply in the operating point and the responses by code."""
     setup = f"{supply_line(supply)}alterparam code={codes[0]}\nreset\nop\nlet {name}_supply = v(vdd)\nprint {name}_supply\n"
-    loop = "".join(f"alterparam code={code}\nreset\n{SWEEP}\n{RESPONSE}\nwrdata {name}{code}.txt gain phase\n" for code in codes)
+    loop = "".join(f"alterparam code={code}\nreset\n{ac_sweep(corner.band)}\n{RESPONSE}\nwrdata {name}{code}.txt gain phase\n" for code in codes)
     log = run(corner, name, fixture(corner, AC_INPUT), setup + loop)
     responses = {}
     for code in codes:
@@ -63,8 +63,9 @@ def main():
 
     # TRIM AT THE TRIM SUPPLY
     _, trimmed = sweep(corner, trim_vdd, list(CODES), "trim")
-    low = {code: measure.gain_at(*response[:2], LOW_HZ) for code, response in trimmed.items()}
-    high = {code: measure.gain_at(*response[:2], HIGH_HZ) for code, response in trimmed.items()}
+    band = corner.band
+    low = {code: measure.gain_at(*response[:2], band.hz(LOW_HZ)) for code, response in trimmed.items()}
+    high = {code: measure.gain_at(*response[:2], band.hz(HIGH_HZ)) for code, response in trimmed.items()}
     code = measure.procedure_code(low, high)
     reference = measure.ac_figures(*trimmed[code][:2])
     reference_peak = resonance(corner, trim_vdd, code, trimmed[code], "trim_resonance")

@@ -1,6 +1,7 @@
 """Test-mode bench: f0 at the best code, then test asserted with a 20 mV differential input step."""
 
 import dataclasses
+import math
 import subprocess
 
 import numpy as np
@@ -9,27 +10,57 @@ from . import measure
 from .search import at_vcm, resonance, trimmed
 from .simulate import ROOT, Corner, SimulationError, command, fixture, report, run, table
 
-STEP_S, RUN_S = 1e-6, 25e-6
+STEP_S = 1e-6
 STEP = 0.02
 PERIODS = 16
-DECAY = 0.9           # least ratio of the last periods' X swing to that of earlier periods
+STEP_MAX_S = 2e-9     # 4 MHz range, scaled by the band
+
+# The datasheet's procedure starts the count 1 us after the step (4 us in the 1 MHz range), and
+# the run ends once the count is read. A loop that is barely damped still toggles tmout for a
+# while as its swing dies away, so the counted window must not lose more than 10% of its swing
+# over 32 periods.
+WAIT_S = 1e-6         # 4 MHz range, scaled by the band
+DECAY_PER_PERIOD = 0.9 ** (1 / 32)
+SLOWEST = 0.85        # lowest oscillation that the run leaves room for, as a fraction of f_c
 
 # COUNTER TIMING
 # Edges sit half a clock away from the bench clock's own, so that no input changes at a sampling edge.
 CLOCK_S = 10e-9
-COUNTER_FROM_S = 15e-6    # clock starts, reset still held
-RELEASE_S = 15.105e-6
-START_S = 16.005e-6
-READ_S = 21.055e-6        # first rising edge of sclk
+LEAD_S = 400e-9           # clock running and reset held before start
+RELEASE_S = 105e-9        # reset released, after the clock starts
 BIT_S = 100e-9
 BITS = 16
 ARMED_S = 30e-9           # start's synchroniser and edge detector
+DONE_S = 200e-9           # done's synchroniser, and margin
 
-COUNTER = f"""* COUNTER THROUGH D_COSIM
-vclock clock 0 pulse(0 {{vdd}} {COUNTER_FROM_S:g} 1n 1n {CLOCK_S / 2 - 1e-9:g} {CLOCK_S:g})
-vreset reset_n 0 pwl(0 0 {RELEASE_S:g} 0 {RELEASE_S + 1e-9:g} {{vdd}})
-vstart start 0 pwl(0 0 {START_S:g} 0 {START_S + 1e-9:g} {{vdd}})
-vsclk sclk 0 pulse(0 {{vdd}} {READ_S:g} 1n 1n {BIT_S / 2 - 1e-9:g} {BIT_S:g})
+
+@dataclasses.dataclass(frozen=True)
+class Timeline:
+    """Times of one test-mode run in a range: clock start, reset release, start, first sclk edge, end."""
+
+    clock_s: float
+    release_s: float
+    start_s: float
+    read_s: float
+    stop_s: float
+    step_max_s: float
+
+    @classmethod
+    def of(cls, band, counter=True):
+        clock = STEP_S + band.seconds(WAIT_S) - LEAD_S
+        start = clock + LEAD_S + CLOCK_S / 2
+        count = start + ARMED_S + (PERIODS + 1) / (SLOWEST * band.target_hz) + DONE_S
+        read = clock + BIT_S * math.ceil((count - clock) / BIT_S) + 55e-9
+        stop = read + BITS * BIT_S + 50e-9 if counter else count
+        return cls(clock, clock + RELEASE_S, start, read, stop, band.seconds(STEP_MAX_S))
+
+
+def counter_deck(timeline):
+    return f"""* COUNTER THROUGH D_COSIM
+vclock clock 0 pulse(0 {{vdd}} {timeline.clock_s:g} 1n 1n {CLOCK_S / 2 - 1e-9:g} {CLOCK_S:g})
+vreset reset_n 0 pwl(0 0 {timeline.release_s:g} 0 {timeline.release_s + 1e-9:g} {{vdd}})
+vstart start 0 pwl(0 0 {timeline.start_s:g} 0 {timeline.start_s + 1e-9:g} {{vdd}})
+vsclk sclk 0 pulse(0 {{vdd}} {timeline.read_s:g} 1n 1n {BIT_S / 2 - 1e-9:g} {BIT_S:g})
 .model counter_in adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}})
 .model counter_out dac_bridge(out_low=0 out_high={{vdd}})
 .model counter_logic d_cosim simulation="ivlng" sim_args=["bq_counter.vvp"]
@@ -37,6 +68,8 @@ acounter_in [clock reset_n start tmout sclk] [clock_d reset_n_d start_d tmout_d 
 acounter [clock_d reset_n_d start_d tmout_d sclk_d] [sdo_d done_d timeout_d] counter_logic
 acounter_out [sdo_d done_d timeout_d] [counter_sdo counter_done counter_timeout] counter_out
 """
+
+
 COUNTER_VECTORS = {"sdo": "v(counter_sdo)", "done": "v(counter_done)", "timeout": "v(counter_timeout)"}
 
 NODES = ["v(tmout)", "v(outp)", "v(outn)", "v(xdut.xloop.xp)", "v(xdut.xloop.xn)"]
@@ -49,8 +82,8 @@ class Run:
     data: dict
     oscillation: measure.Oscillation
     before: np.ndarray    # samples in the last half microsecond before the step
-    after: np.ndarray     # samples after the step
-    window: np.ndarray    # samples in the last PERIODS periods
+    turnon: np.ndarray    # samples from the step to the counted window
+    window: np.ndarray    # samples in the counted window, the first PERIODS periods after start
 
 
 def step_sources():
@@ -72,55 +105,70 @@ def compile_counter(corner):
         raise SimulationError(f"iverilog failed on bq_counter: {(done.stdout + done.stderr).strip()}")
 
 
-def oscillate(corner, code, name="testmode", saves=(), probes=None, counter=False):
-    """Test mode at one code. probes maps extra vector names to expressions over the extra saved vectors.
+def swing_holds(time, xdiff, edges):
+    """Fail a run whose X swing falls over the counted window faster than DECAY_PER_PERIOD allows.
 
-    With counter set, bq_counter runs in the deck through d_cosim and reads tmout.
+    The swing of the first four periods of the window is held against that of the last four.
     """
+    quarter = PERIODS // 4
+    first = (time >= edges[0]) & (time < edges[quarter])
+    last = (time >= edges[PERIODS - quarter]) & (time < edges[PERIODS])
+    if not first.any() or not last.any():
+        raise SimulationError("the counted window holds no samples at one end")
+    early, late = np.ptp(xdiff[first]), np.ptp(xdiff[last])
+    if late < DECAY_PER_PERIOD ** (PERIODS - quarter) * early:
+        raise SimulationError(f"the oscillation decays: X swings {late * 1e3:.1f} mV pp at the end of the count, "
+                              f"{early * 1e3:.1f} mV pp at its start")
+
+
+def oscillate(corner, code, name="testmode", saves=(), probes=None, counter=False):
+    """Test mode at one code, run to the end of the counted window. probes maps extra vector names to expressions over the extra saved vectors.
+
+    With counter set, bq_counter runs in the deck through d_cosim, reads tmout and shifts its count out.
+    """
+    timeline = Timeline.of(corner.band, counter)
     vectors = {**VECTORS, **(COUNTER_VECTORS if counter else {}), **(probes or {})}
     test = f"pwl(0 0 {STEP_S:g} 0 {STEP_S + 1e-9:g} {{vdd}})"
     body = fixture(corner, step_sources(), test=test) + f".param code={code}\n"
     if counter:
         compile_counter(corner)
-        body += COUNTER
+        body += counter_deck(timeline)
         saves = [*saves, *COUNTER_VECTORS.values()]
-    control = "\n".join([f"save {' '.join([*NODES, *saves])}", f"tran 1n {RUN_S * 1e6:g}u 0 2n",
+    control = "\n".join([f"save {' '.join([*NODES, *saves])}",
+                         f"tran 1n {timeline.stop_s * 1e6:g}u 0 {timeline.step_max_s:g}",
                          *(f"let {vector} = {expression}" for vector, expression in vectors.items()),
                          f"wrdata {name}.txt {' '.join(vectors)}"])
     run(corner, name, body, control)
     data = table(corner, f"{name}.txt", list(vectors))
     time = data["time"]
 
-    oscillation = measure.oscillation(time, data["comp"], corner.vdd / 2, STEP_S, PERIODS)
-    period = 1 / oscillation.frequency_hz
-    window = time >= time[-1] - PERIODS * period
-    earlier = (time >= time[-1] - 3 * PERIODS * period) & (time < time[-1] - 2 * PERIODS * period)
+    oscillation = measure.oscillation(time, data["comp"], corner.vdd / 2, STEP_S, PERIODS, timeline.start_s + ARMED_S)
+    edges = measure.crossings(time, data["comp"], corner.vdd / 2)
+    counted = edges[edges > timeline.start_s + ARMED_S][:PERIODS + 1]
+    swing_holds(time, data["xdiff"], counted)
+
+    window = (time >= counted[0]) & (time <= counted[-1])
     before = (time > STEP_S - 0.5e-6) & (time < STEP_S)
-    if not before.any() or not window.any() or not earlier.any():
-        raise SimulationError("the run holds no samples before the step or in the last periods")
-
-    # A loop that is barely damped still toggles tmout for a while as its swing dies away.
-    last, first = np.ptp(data["xdiff"][window]), np.ptp(data["xdiff"][earlier])
-    if last < DECAY * first:
-        raise SimulationError(f"the oscillation decays: X swings {last * 1e3:.1f} mV pp at the end, "
-                              f"{first * 1e3:.1f} mV pp {2 * PERIODS} periods before")
-    return Run(data, oscillation, before, time > STEP_S, window)
+    turnon = (time > STEP_S) & (time < counted[0])
+    if not before.any() or not window.any():
+        raise SimulationError("the run holds no samples before the step or in the counted window")
+    return Run(data, oscillation, before, turnon, window)
 
 
-def read_counter(corner, data):
+def read_counter(corner, data, timeline):
     """The count shifted out after the window, and the count that the measured tmout edges call for."""
     time, level = data["time"], corner.vdd / 2
-    at_read = np.interp(READ_S - BIT_S / 2, time, data["done"]) > level
-    timed_out = np.interp(READ_S - BIT_S / 2, time, data["timeout"]) > level
+    at_read = np.interp(timeline.read_s - BIT_S / 2, time, data["done"]) > level
+    timed_out = np.interp(timeline.read_s - BIT_S / 2, time, data["timeout"]) > level
     if not at_read or timed_out:
-        raise SimulationError(f"the counter is not done with a count at {READ_S * 1e6:g} us "
+        raise SimulationError(f"the counter is not done with a count at {timeline.read_s * 1e6:g} us "
                               f"(done {at_read}, timeout {timed_out})")
 
     # Each bit is read just before the sclk edge that shifts it out.
-    samples = READ_S - 10e-9 + BIT_S * np.arange(BITS)
+    samples = timeline.read_s - 10e-9 + BIT_S * np.arange(BITS)
     count = measure.serial_word(time, data["sdo"], level, samples)
     edges = measure.crossings(time, data["comp"], level)
-    expected = measure.clock_count(edges, START_S + ARMED_S, PERIODS, CLOCK_S)
+    expected = measure.clock_count(edges, timeline.start_s + ARMED_S, PERIODS, CLOCK_S)
     return count, expected
 
 
@@ -132,7 +180,7 @@ def main():
     result = oscillate(corner, code, counter=True)
     data, window, before = result.data, result.window, result.before
     frequency = result.oscillation.frequency_hz
-    count, expected = read_counter(corner, data)
+    count, expected = read_counter(corner, data, Timeline.of(corner.band))
 
     report({"code": code, "f0_mhz": f0 / 1e6, "f3db_mhz": search.figures[code].f3db_hz / 1e6,
             "fosc_mhz": frequency / 1e6, "start_us": result.oscillation.start_s * 1e6,

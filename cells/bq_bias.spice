@@ -1,4 +1,16 @@
-.subckt bq_bias trim0 trim1 trim2 trim3 test vbn vbt vpt vdd vss
+* R_B unit: seven trim-resistor units in series, the twin of two R_A units at R_B/R_A = 3.5
+.subckt bq_rstack a b vss
+xr1 a m1 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xr2 m1 m2 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xr3 m2 m3 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xr4 m3 m4 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xr5 m4 m5 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xr6 m5 m6 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xr7 m6 b vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+.ends bq_rstack
+
+.subckt bq_bias trim0 trim1 trim2 trim3 lowband test vbn vbt vpt vdd vss
+*.PININFO trim0:I trim1:I trim2:I trim3:I lowband:I test:I vbn:O vbt:O vpt:O vdd:B vss:B
 
 * CONSTANT-GM CORE
 * M1, three U_n at 3*I_u, the current density of every OTA pair device
@@ -75,15 +87,20 @@ xsu1 pullup1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.5 ad=0.1218 as=0.121
 xsu2 pullup2 vss pullup1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsu3 pullup3 vss pullup2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsu4 kick vss pullup3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* sense, one U_n, outruns the pull-up once M1 has a few percent of I_u
-xss kick ngate vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* sense, four U_n
+* In the 1 MHz range at ff_cold I_u falls to about 0.5 uA while the pull-up gives up to 0.6 uA,
+* so one unit would never release the kick. Four carry at least 2.5 times the pull-up.
+xss1 kick ngate vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xss2 kick ngate vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xss3 kick ngate vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xss4 kick ngate vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * The kick sinks from pgate to vss. A kick from pgate into ngate holds the two gates
 * together and stalls the core near 0.1 uA at ss_cold.
 xsk pgate kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* TRIM RESISTOR
-* R = R_min + (15 - code)*dR with R_min = 29 units and dR = 2 units, so dR = 0.069*R_min
-* and R at code 0 is 2.03*R_min. The unit is w=2.85 l=1.10, about 270 ohm at tt, because
+* TRIM RESISTOR R_A
+* R_A = R_min + (15 - code)*dR with R_min = 29 units and dR = 2 units, so dR = 0.069*R_min
+* and R_A at code 0 is 2.03*R_min. The unit is w=2.85 l=0.99, about 270 ohm at tt, because
 * the contact head of a narrow unit is already larger than dR.
 * R_min, 29 units
 xrf_1 rtop f_1 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
@@ -152,14 +169,74 @@ xrb1_4 b1_3 tap0 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
 
 * bit 0, 2 units
 xrb0_1 tap0 b0_1 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
-xrb0_2 b0_1 vss vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xrb0_2 b0_1 rmid vss sky130_fd_pr__res_high_po w=2.85 l=0.99
 
 * TRIM SWITCHES
 * about 6 ohm each at tt, four in series under 0.4% of R_min at every corner
 xsw3 tap3 trim3 tap2 vss sky130_fd_pr__nfet_01v8 w=130 l=0.15 ad=37.7 as=37.7 pd=260.58 ps=260.58
 xsw2 tap2 trim2 tap1 vss sky130_fd_pr__nfet_01v8 w=130 l=0.15 ad=37.7 as=37.7 pd=260.58 ps=260.58
 xsw1 tap1 trim1 tap0 vss sky130_fd_pr__nfet_01v8 w=130 l=0.15 ad=37.7 as=37.7 pd=260.58 ps=260.58
-xsw0 tap0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=130 l=0.15 ad=37.7 as=37.7 pd=260.58 ps=260.58
+xsw0 tap0 trim0 rmid vss sky130_fd_pr__nfet_01v8 w=130 l=0.15 ad=37.7 as=37.7 pd=260.58 ps=260.58
+
+* TRIM RESISTOR R_B, 1 MHZ RANGE
+* R_B = 3.5*R_A at every code: each R_A pair of units becomes a stack of seven, so a
+* code step keeps its percentage in both ranges. The ratio is not 3, because gm*R of the
+* reference rises as the devices move toward weak inversion, and 3.5 puts the nominal
+* corners on codes 1 to 14 in the 1 MHz range as in the 4 MHz range.
+* R_min, 14.5 stacks (101 units)
+xrbf_1 rmid bf_1 vss bq_rstack
+xrbf_2 bf_1 bf_2 vss bq_rstack
+xrbf_3 bf_2 bf_3 vss bq_rstack
+xrbf_4 bf_3 bf_4 vss bq_rstack
+xrbf_5 bf_4 bf_5 vss bq_rstack
+xrbf_6 bf_5 bf_6 vss bq_rstack
+xrbf_7 bf_6 bf_7 vss bq_rstack
+xrbf_8 bf_7 bf_8 vss bq_rstack
+xrbf_9 bf_8 bf_9 vss bq_rstack
+xrbf_10 bf_9 bf_10 vss bq_rstack
+xrbf_11 bf_10 bf_11 vss bq_rstack
+xrbf_12 bf_11 bf_12 vss bq_rstack
+xrbf_13 bf_12 bf_13 vss bq_rstack
+xrbf_14 bf_13 bf_s vss bq_rstack
+xrbf_u1 bf_s bf_u1 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xrbf_u2 bf_u1 bf_u2 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xrbf_u3 bf_u2 btap3 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+
+* bit 3, 8 stacks
+xrbb3_1 btap3 bb3_1 vss bq_rstack
+xrbb3_2 bb3_1 bb3_2 vss bq_rstack
+xrbb3_3 bb3_2 bb3_3 vss bq_rstack
+xrbb3_4 bb3_3 bb3_4 vss bq_rstack
+xrbb3_5 bb3_4 bb3_5 vss bq_rstack
+xrbb3_6 bb3_5 bb3_6 vss bq_rstack
+xrbb3_7 bb3_6 bb3_7 vss bq_rstack
+xrbb3_8 bb3_7 btap2 vss bq_rstack
+
+* bit 2, 4 stacks
+xrbb2_1 btap2 bb2_1 vss bq_rstack
+xrbb2_2 bb2_1 bb2_2 vss bq_rstack
+xrbb2_3 bb2_2 bb2_3 vss bq_rstack
+xrbb2_4 bb2_3 btap1 vss bq_rstack
+
+* bit 1, 2 stacks
+xrbb1_1 btap1 bb1_1 vss bq_rstack
+xrbb1_2 bb1_1 btap0 vss bq_rstack
+
+* bit 0, 1 stack
+xrbb0_1 btap0 vss vss bq_rstack
+
+* R_B TRIM SWITCHES
+* R_A's switch width over 3.5, so the switches too scale with the segments
+xswb3 btap3 trim3 btap2 vss sky130_fd_pr__nfet_01v8 w=37 l=0.15 ad=10.73 as=10.73 pd=74.58 ps=74.58
+xswb2 btap2 trim2 btap1 vss sky130_fd_pr__nfet_01v8 w=37 l=0.15 ad=10.73 as=10.73 pd=74.58 ps=74.58
+xswb1 btap1 trim1 btap0 vss sky130_fd_pr__nfet_01v8 w=37 l=0.15 ad=10.73 as=10.73 pd=74.58 ps=74.58
+xswb0 btap0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=37 l=0.15 ad=10.73 as=10.73 pd=74.58 ps=74.58
+
+* BAND SWITCH
+* shorts R_B while lowband is low, about 6 ohm or 0.1% of R_min
+xipb lowband_b lowband vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinb lowband_b lowband vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xswband rmid lowband_b vss vss sky130_fd_pr__nfet_01v8 w=130 l=0.15 ad=37.7 as=37.7 pd=260.58 ps=260.58
 
 * VBN OUTPUT
 * Three U_pm legs feed three diode units at 3*I_u. The diode unit is U_t (w=12 l=2), the
@@ -203,5 +280,6 @@ xcp vpt test vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 cwp pgate vss 30f $ wire load estimate, gate line to thirteen mirror legs
 cwn ngate vss 20f $ wire load estimate, core gate line
 cwr rtop vss 10f $ wire load estimate, run to the resistor array
+cwm rmid vss 10f $ wire load estimate, R_A to R_B and the band switch
 cwt tsource vss 5f $ wire load estimate
 .ends bq_bias

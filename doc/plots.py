@@ -17,11 +17,13 @@ sys.path.insert(0, str(ROOT))
 from bioquad import measure
 from bioquad import testmode as testmode_bench
 from bioquad import thd as thd_bench
+from bioquad.band import Band
 from bioquad.search import CODES
 
 CORNERS = ["tt", "ss_cold", "ff_hot", "ss_hot", "ff_cold"]
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ff_hot": "tab:red", "ss_hot": "tab:orange", "ff_cold": "tab:cyan"}
 TARGET_HZ, WINDOW = 4e6, 0.05
+BAND = Band(4)                # the plots show the 4 MHz range
 SIZE, DPI = (8, 5), 100
 SETTLED_EDGE = 3              # counter windows from this edge after the step on are printed as settled
 SPECTRUM_HZ = 12e6            # past the ADC's 10 MS/s clock, to show its spur
@@ -110,9 +112,9 @@ def thd_results(results, corner="tt"):
     folder = run_folder(results, "thd", corner)
     figures = printed(folder, ["code", "thd_dbc"])
     data = wrdata(folder / "thd.txt", ["out"])
-    stop = thd_bench.START + thd_bench.PERIODS / thd_bench.TONE_HZ
-    if data["time"][0] > thd_bench.START or data["time"][-1] < stop * (1 - 1e-9):
-        raise PlotError(f"{folder / 'thd.txt'} does not cover {thd_bench.START * 1e6:g} to {stop * 1e6:g} us")
+    _, start, stop = thd_bench.window(BAND)
+    if data["time"][0] > start or data["time"][-1] < stop * (1 - 1e-9):
+        raise PlotError(f"{folder / 'thd.txt'} does not cover {start * 1e6:g} to {stop * 1e6:g} us")
     return {"figures": figures, "data": data, "netlist": netlist(folder)}
 
 
@@ -134,7 +136,7 @@ def testmode_results(results, corner):
 
 # COUNTER WINDOW
 
-def counter_window(edges, start_s=testmode_bench.START_S + testmode_bench.ARMED_S, periods=testmode_bench.PERIODS):
+def counter_window(edges, start_s=testmode_bench.Timeline.of(BAND).start_s + testmode_bench.ARMED_S, periods=testmode_bench.PERIODS):
     """The first and seventeenth rising edges of tmout after the counter is armed."""
     later = edges[edges > start_s]
     if later.size < periods + 1:
@@ -213,8 +215,7 @@ def plot_codes(trim, source, path):
 
 def plot_thd(thd, source, path):
     data = thd["data"]
-    start, tone = thd_bench.START, thd_bench.TONE_HZ
-    stop = start + thd_bench.PERIODS / tone
+    tone, start, stop = thd_bench.window(BAND)
 
     # Resample to a uniform grid over whole periods, so every harmonic falls on a bin.
     points = 8192

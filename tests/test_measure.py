@@ -250,22 +250,30 @@ def test_gain_at_outside_sweep():
 # BEST_CODE AND PROCEDURE_CODE
 
 def test_best_code_order_and_tie():
-    assert best_code({3: 3.9e6, 0: 3.0e6, 8: 4.3e6}) == 3
-    assert best_code({0: 3.0e6, 8: 4.3e6, 3: 3.9e6}) == 3
-    assert best_code({7: 4.1e6, 8: 3.89e6}) == 7
-    assert best_code({8: 3.89e6, 7: 4.1e6}) == 7
-    assert best_code({5: 4.5e6, 4: 3.5e6}) == 4
-    assert best_code({4: 3.5e6, 5: 4.5e6}) == 4
+    assert best_code({3: 3.9e6, 0: 3.0e6, 8: 4.3e6}, 4e6) == 3
+    assert best_code({0: 3.0e6, 8: 4.3e6, 3: 3.9e6}, 4e6) == 3
+    assert best_code({7: 4.1e6, 8: 3.89e6}, 4e6) == 7
+    assert best_code({8: 3.89e6, 7: 4.1e6}, 4e6) == 7
+    assert best_code({5: 4.5e6, 4: 3.5e6}, 4e6) == 4
+    assert best_code({4: 3.5e6, 5: 4.5e6}, 4e6) == 4
     assert best_code({0: 3.0e6, 8: 4.3e6}, target_hz=3.2e6) == 0
+
+
+def test_best_code_in_the_1mhz_range():
+    # The 4 MHz target would pick code 2 here, so a bench that kept it would be caught.
+    by_code = {2: 3.9e6, 9: 1.02e6, 10: 0.96e6}
+    assert best_code(by_code, 1e6) == 9
+    assert best_code({10: 0.96e6, 9: 1.02e6}, 1e6) == 9
+    assert best_code(by_code, 4e6) == 2
 
 
 def test_best_code_rejects():
     with pytest.raises(MeasureError):
-        best_code({})
+        best_code({}, 4e6)
     with pytest.raises(MeasureError):
-        best_code({1: 4e6, 2: float("nan")})
+        best_code({1: 4e6, 2: float("nan")}, 4e6)
     with pytest.raises(MeasureError):
-        best_code({1: 4e6, 2: float("inf")})
+        best_code({1: 4e6, 2: float("inf")}, 4e6)
 
 
 def test_procedure_code_order_and_tie():

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from bioquad import testmode
+from bioquad.band import Band
 from bioquad.simulate import ROOT
 
 
@@ -17,7 +18,7 @@ def plots():
 
 def test_counter_window_first_and_seventeenth_edge(plots):
     edges = 1e-6 + 250e-9 * np.arange(100)
-    start = testmode.START_S + testmode.ARMED_S
+    start = testmode.Timeline.of(Band(4)).start_s + testmode.ARMED_S
     first, last = plots.counter_window(edges)
     assert first == edges[edges > start][0]
     assert last - first == pytest.approx(16 * 250e-9)

@@ -23,10 +23,36 @@ def test_environment_missing_file_fails(monkeypatch, tmp_path):
         simulate.Corner.from_environment()
 
 
-def test_input_common_mode_defaults_to_vcm(monkeypatch, corner):
+def set_environment(monkeypatch, corner, band="4"):
     for key, value in (("HEADER", corner.header), ("NETLIST", corner.netlist), ("DIR", corner.folder),
-                       ("VDD", "1.62"), ("VCM", "1.0")):
+                       ("VDD", "1.62"), ("VCM", "1.0"), ("BAND_MHZ", band)):
         monkeypatch.setenv(f"SIGNOFF_{key}", str(value))
+
+
+def test_band_from_the_environment(monkeypatch, corner):
+    set_environment(monkeypatch, corner, "1")
+    band = simulate.Corner.from_environment().band
+    assert (band.mhz, band.lowband, band.target_hz) == (1, 1, 1e6)
+    set_environment(monkeypatch, corner, "4")
+    assert simulate.Corner.from_environment().band.lowband == 0
+
+
+@pytest.mark.parametrize("text", ["", "2", "0.25", "4 MHz", "nan"])
+def test_band_garbled_fails(monkeypatch, corner, text):
+    set_environment(monkeypatch, corner, text)
+    with pytest.raises(simulate.SimulationError, match="band_mhz"):
+        simulate.Corner.from_environment()
+
+
+def test_band_missing_fails(monkeypatch, corner):
+    set_environment(monkeypatch, corner)
+    monkeypatch.delenv("SIGNOFF_BAND_MHZ")
+    with pytest.raises(simulate.SimulationError, match="band_mhz is not set"):
+        simulate.Corner.from_environment()
+
+
+def test_input_common_mode_defaults_to_vcm(monkeypatch, corner):
+    set_environment(monkeypatch, corner)
     monkeypatch.delenv("SIGNOFF_VICM", raising=False)
     assert simulate.Corner.from_environment().vicm == 1.0
     monkeypatch.setenv("SIGNOFF_VICM", "0.95")
@@ -85,9 +111,11 @@ def test_an_extracted_core_is_the_only_bq_core_in_the_deck(corner):
     assert str(corner.netlist) in files
     names = [Path(path).name for path in files]
     assert "bq_core.spice" not in names and "bq_bias.spice" not in names
-    assert "bioquad.spice" in names
+    assert "bioquad.spice" in names and "bioquad_loops.spice" in names
     definitions = [name for path in files for name in simulate.defined(Path(path).read_text())]
     assert definitions.count("bq_core") == 1
+    # A flat extraction of bq_bias leaves out the schematic's R_B stack with the rest of its file.
+    assert "bq_rstack" not in definitions
 
 
 def test_a_core_defined_twice_stops_the_run(corner):
@@ -97,6 +125,6 @@ def test_a_core_defined_twice_stops_the_run(corner):
 
 
 def test_a_netlist_with_part_of_a_file_stops_the_run(corner):
-    corner.netlist.write_text(".subckt bioquad a\n.ends\n")
-    with pytest.raises(simulate.SimulationError, match="bioquad_loops"):
+    corner.netlist.write_text(".subckt bq_rstack a b vss\n.ends\n")
+    with pytest.raises(simulate.SimulationError, match="bq_rstack.*but not bq_bias"):
         simulate.cells(corner)

@@ -4,13 +4,16 @@ import numpy as np
 import pytest
 
 from bioquad import headroom, simulate, testmode
+from bioquad.band import Band
 
 
-def fake_run(monkeypatch, decay_per_s):
-    # X swings 60 mV pp at 4 MHz from just after the step, and tmout follows it.
-    time = np.arange(0.0, testmode.RUN_S, 2e-9)
-    swing = np.where(time > testmode.STEP_S, 0.03 * np.exp(-decay_per_s * (time - testmode.STEP_S)), 0.0)
-    xdiff = swing * np.sin(2 * np.pi * 4e6 * time)
+def fake_run(monkeypatch, corner, decay_per_period):
+    # X swings 60 mV pp at f_c from just after the step, and tmout follows it.
+    band = corner.band
+    time = np.arange(0.0, testmode.Timeline.of(band).stop_s, band.seconds(2e-9))
+    periods = (time - testmode.STEP_S) * band.target_hz
+    swing = np.where(time > testmode.STEP_S, 0.03 * decay_per_period ** periods, 0.0)
+    xdiff = swing * np.sin(2 * np.pi * band.target_hz * time)
     data = {"time": time, "comp": np.where(xdiff > 0, 1.8, 0.0), "xcm": np.full_like(time, 1.0),
             "ycm": np.full_like(time, 1.0), "xdiff": xdiff, "ydiff": 0.7 * xdiff}
     monkeypatch.setattr(testmode, "run", lambda *args: "")
@@ -23,19 +26,39 @@ def test_step_sources_are_antiphase():
     assert steps == {"vsp": testmode.STEP / 2, "vsn": -testmode.STEP / 2}
 
 
-def test_oscillate_sustained(monkeypatch, corner):
-    fake_run(monkeypatch, 0.0)
-    result = testmode.oscillate(corner, 8)
-    assert result.oscillation.frequency_hz == pytest.approx(4e6, rel=1e-3)
-    assert result.window.any() and result.before.any()
-    assert not (result.window & result.before).any()
+def test_timeline_follows_the_range():
+    # The count starts 1 us after the step at 4 MHz and 4 us after it at 1 MHz, half a clock off its edges.
+    fast, slow = testmode.Timeline.of(Band(4)), testmode.Timeline.of(Band(1))
+    assert fast.start_s == pytest.approx(2.005e-6) and slow.start_s == pytest.approx(5.005e-6)
+    assert (fast.step_max_s, slow.step_max_s) == (pytest.approx(2e-9), pytest.approx(8e-9))
+    for timeline, f_c in ((fast, 4e6), (slow, 1e6)):
+        # Room for 17 edges at 0.85 of f_c before the first sclk edge, then 16 bits
+        assert timeline.read_s - timeline.start_s > 17 / (0.85 * f_c)
+        assert timeline.stop_s - timeline.read_s > 16 * testmode.BIT_S
+        assert (timeline.read_s - timeline.clock_s) % 100e-9 == pytest.approx(55e-9, abs=1e-12)
+    assert testmode.Timeline.of(Band(1), counter=False).stop_s < slow.read_s
 
 
-def test_oscillate_decaying_fails(monkeypatch, corner):
-    # Down 10% in 2 us: tmout still toggles to the end, but the loop is damped.
-    fake_run(monkeypatch, 0.053e6)
+def test_oscillate_sustained(monkeypatch, both_bands):
+    fake_run(monkeypatch, both_bands, 1.0)
+    result = testmode.oscillate(both_bands, 8)
+    assert result.oscillation.frequency_hz == pytest.approx(both_bands.band.target_hz, rel=1e-3)
+    assert result.window.any() and result.before.any() and result.turnon.any()
+    assert not (result.window & result.before).any() and not (result.window & result.turnon).any()
+    start = testmode.Timeline.of(both_bands.band).start_s
+    assert result.data["time"][result.window][0] > start
+
+
+def test_oscillate_growing_passes(monkeypatch, both_bands):
+    fake_run(monkeypatch, both_bands, 1.01)
+    assert testmode.oscillate(both_bands, 8).oscillation.frequency_hz == pytest.approx(both_bands.band.target_hz, rel=1e-3)
+
+
+def test_oscillate_decaying_fails(monkeypatch, both_bands):
+    # Down 15% over 32 periods: tmout still toggles to the end, but the loop is damped.
+    fake_run(monkeypatch, both_bands, 0.85 ** (1 / 32))
     with pytest.raises(simulate.SimulationError, match="decays"):
-        testmode.oscillate(corner, 8)
+        testmode.oscillate(both_bands, 8)
 
 
 def test_headroom_refuses_an_extracted_core(monkeypatch, corner):
@@ -45,31 +68,42 @@ def test_headroom_refuses_an_extracted_core(monkeypatch, corner):
         headroom.main()
 
 
-def counter_data(word, done_s, frequency):
+def counter_data(word, done_s, frequency, band=Band(4)):
     # tmout toggles at frequency from 1 us, and sdo shows word MSB first from done_s,
     # each bit changing 35 ns after its sclk edge as the synchroniser delays it.
-    time = np.arange(0.0, testmode.RUN_S, 1e-9)
+    timeline = testmode.Timeline.of(band)
+    time = np.arange(0.0, timeline.stop_s, 0.25e-9)
     comp = np.where(np.sin(2 * np.pi * frequency * (time - 1e-6)) > 0, 1.8, 0.0) * (time > 1e-6)
-    shifts = np.floor((time - testmode.READ_S - 35e-9) / testmode.BIT_S).astype(int) + 1
+    shifts = np.floor((time - timeline.read_s - 35e-9) / testmode.BIT_S).astype(int) + 1
     bit = testmode.BITS - 1 - np.clip(shifts, 0, testmode.BITS)
     sdo = np.where((bit >= 0) & ((word >> np.maximum(bit, 0)) & 1 == 1) & (time > done_s), 1.8, 0.0)
     done = np.where(time > done_s, 1.8, 0.0)
-    return {"time": time, "comp": comp, "sdo": sdo, "done": done, "timeout": np.zeros_like(time)}
+    return {"time": time, "comp": comp, "sdo": sdo, "done": done, "timeout": np.zeros_like(time)}, timeline
 
 
 def test_read_counter_word_and_expected_count(corner):
-    count, expected = testmode.read_counter(corner, counter_data(400, 20e-6, 4e6))
+    data, timeline = counter_data(400, 7e-6, 4e6)
+    count, expected = testmode.read_counter(corner, data, timeline)
     assert count == 400
     assert expected == pytest.approx(400.0, abs=0.05)
-    count, expected = testmode.read_counter(corner, counter_data(0x8001, 20e-6, 3.6e6))
+    data, timeline = counter_data(0x8001, 7e-6, 3.6e6)
+    count, expected = testmode.read_counter(corner, data, timeline)
     assert count == 0x8001
     assert expected == pytest.approx(16 / 3.6e6 / 10e-9, abs=0.1)
 
 
+def test_read_counter_in_the_1mhz_range(corner):
+    data, timeline = counter_data(1603, 24e-6, 0.998e6, Band(1))
+    count, expected = testmode.read_counter(corner, data, timeline)
+    assert count == 1603
+    assert expected == pytest.approx(16 / 0.998e6 / 10e-9, abs=0.1)
+
+
 def test_read_counter_not_done_fails(corner):
+    data, timeline = counter_data(400, 7.5e-6, 4e6)
     with pytest.raises(simulate.SimulationError, match="not done"):
-        testmode.read_counter(corner, counter_data(400, 22e-6, 4e6))
-    data = counter_data(400, 20e-6, 4e6)
+        testmode.read_counter(corner, data, timeline)
+    data, timeline = counter_data(400, 7e-6, 4e6)
     data["timeout"] = data["done"]
     with pytest.raises(simulate.SimulationError, match="not done"):
-        testmode.read_counter(corner, data)
+        testmode.read_counter(corner, data, timeline)
