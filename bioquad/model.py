@@ -71,16 +71,15 @@ class Node:
 
 @dataclasses.dataclass(frozen=True)
 class Load:
-    """A series R and C to AC ground, the ADC's sampling switch and capacitor in track."""
+    """The ADC in track: the sampling switch's R in series with the capacitor, and across the capacitor the off hold switch's G."""
 
     resistance: float = 0.0
     capacitance: float = 0.0
+    conductance: float = 0.0
 
     def at(self, s):
-        s = np.asarray(s, dtype=complex)
-        if self.capacitance == 0:
-            return np.zeros_like(s)
-        return s * self.capacitance / (1 + s * self.resistance * self.capacitance)
+        shunt = self.conductance + np.asarray(s, dtype=complex) * self.capacitance
+        return shunt / (1 + self.resistance * shunt)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -244,11 +243,36 @@ def fit_node(frequency, admittance):
 
 
 def fit_load(frequency, admittance):
-    """R and C of a series RC from its admittance."""
+    """R, C and G of the ADC by least squares on its admittance (G + j*w*C)/(1 + R*(G + j*w*C)).
+
+    G is the off hold switch across the capacitor. A series RC alone would take its 1 Gohm, which near
+    1 MHz is as large in Re Y as the 300 ohm switch, for about twice the switch's R.
+    """
     omega, values = _band(frequency, admittance)
-    impedance = 1 / values
-    capacitance = float(np.mean(-1 / (omega * impedance.imag)))
-    return Load(float(np.mean(impedance.real)), capacitance)
+    if np.any(values.imag <= 0):
+        raise ModelError("the ADC admittance is not capacitive at every frequency")
+
+    # Start from w*R*C << 1, where Im Y = w*C and Re Y = G + w^2*C^2*R is a line in w^2
+    capacitance = float(np.dot(omega, values.imag) / np.dot(omega, omega))
+    if not np.any(values.real):
+        return Load(0.0, capacitance, 0.0)
+    squared = (omega / omega[-1]) ** 2
+    conductance, slope = np.linalg.lstsq(np.stack([np.ones_like(squared), squared], axis=1), values.real, rcond=None)[0]
+
+    # Re Y is about a thousandth of Im Y, so each part is weighed by its own size, and the parameters are
+    # solved in units of what Re Y would give alone, since the solver's step tolerance is not per parameter.
+    real, imaginary = (float(np.sqrt(np.mean(part ** 2))) for part in (values.real, values.imag))
+    unit = np.array([real / (omega[-1] * capacitance) ** 2, capacitance, real])
+    start = np.array([slope / (omega[-1] * capacitance) ** 2, capacitance, conductance]) / unit
+
+    def residual(parameters):
+        error = Load(*(parameters * unit)).at(1j * omega) - values
+        return np.concatenate([error.real / real, error.imag / imaginary])
+
+    found = optimize.least_squares(residual, start)
+    if not found.success:
+        raise ModelError(f"ADC fit failed: {found.message}")
+    return Load(*(float(value) for value in found.x * unit))
 
 
 @dataclasses.dataclass(frozen=True)
@@ -343,7 +367,7 @@ class LargeSignal:
     Each curve gives the current that the element draws out of the node it names (half circuit):
     the input cell pushes input(v_in) into X, the feedback cell draws feedback(v_y) out of X, the
     g2 cells draw g2(v_x - v_y) out of X into Y, and node_x, node_y are each node's own static load.
-    Delays are left out, since at a few hundred kHz they move the phase by well under a milliradian.
+    Delays are left out, since at f_c/10 they move the phase by a few milliradians in either range.
     """
 
     input: interpolate.CubicSpline

@@ -177,6 +177,7 @@ def main():
         "ci_ff": biquad.input.capacitance * 1e15,
         "adc_pf": biquad.adc.capacitance * 1e12,
         "adc_ac_ohm": biquad.adc.resistance,
+        "adc_g_ns": biquad.adc.conductance * 1e9,
         "vos_uv": biquad.output_offset() * 1e6,
         "fit_err_pct": fit_error_pct(biquad, fitted),
     })

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, model, model_bench, thd
+from .band import Band
 from .search import CODES, at_vcm, resonance, sweep, trimmed
 from .simulate import ROOT, Corner, command, fixture, report, run, table
 
@@ -29,7 +30,8 @@ PARAMETERS = ("input_cell.gm", "input_cell.tau", "feedback_cell.gm", "feedback_c
 
 
 def save(corner, kind, record):
-    (corner.folder / RESULTS).write_text(json.dumps({"kind": kind, "corner": corner.name, **record}, indent=1))
+    (corner.folder / RESULTS).write_text(json.dumps({"kind": kind, "corner": corner.name, "band_mhz": corner.band.mhz, **record},
+                                                    indent=1))
 
 
 def parameters(biquad):
@@ -146,7 +148,8 @@ def mismatch(corner):
     summary = {"code": MISMATCH_CODE, "f0_mhz": figures.f0_hz / 1e6, "f0_transistor_mhz": peak.f0_hz / 1e6,
                "f0_err_pct": model_bench.percent(figures.f0_hz, peak.f0_hz)}
     save(corner, "mismatch", {"parameters": parameters(biquad), "biquad": repr(biquad), "summary": summary,
-                              "adc_farad": biquad.adc.capacitance, "adc_ohm": biquad.adc.resistance})
+                              "adc_farad": biquad.adc.capacitance, "adc_ohm": biquad.adc.resistance,
+                              "adc_siemens": biquad.adc.conductance})
     report(summary)
 
 
@@ -208,11 +211,14 @@ def codes_table(found):
 
 def thd_table(found):
     corners = [(name, record) for name, record, _ in found if record is not None]
-    lines = ["# THD against amplitude at 400 kHz, best code", "",
-             "| Corner | Code | THD model at 200 mV pp (dBc) | THD transistors at 200 mV pp (dBc) | Difference (dB) |", "|" + "---|" * 5]
+    lines = ["# THD against amplitude at f_c/10, best code", "",
+             "| Corner | Tone (kHz) | Code | THD model at 200 mV pp (dBc) | THD transistors at 200 mV pp (dBc) | Difference (dB) |",
+             "|" + "---|" * 6]
     for name, record in corners:
         s = record["summary"]
-        lines.append(f"| {name} | {s['code']} | {s['thd_dbc']:.1f} | {s['thd_transistor_dbc']:.1f} | {s['thd_err_db']:+.1f} |")
+        tone = Band(record.get("band_mhz")).hz(thd.TONE_HZ)
+        lines.append(f"| {name} | {tone / 1e3:g} | {s['code']} | {s['thd_dbc']:.1f} | {s['thd_transistor_dbc']:.1f} | "
+                     f"{s['thd_err_db']:+.1f} |")
     lines += ["", "| Amplitude (mV pp) | " + " | ".join(f"{name} (dBc)" for name, _ in corners) + " |",
               "|" + "---|" * (len(corners) + 1)]
     for index, amplitude in enumerate(AMPLITUDES_PP):
@@ -251,7 +257,7 @@ def mismatch_table(found):
 def eval_biquad(record):
     """The model of one sample, rebuilt from its recorded parameters and ADC."""
     base = model.Biquad(model.Transconductor(1), model.Transconductor(1), model.Transconductor(1), model.Node(), model.Node(),
-                        model.Node(), model_bench.SOURCE_OHM, model.Load(record["adc_ohm"], record["adc_farad"]))
+                        model.Node(), model_bench.SOURCE_OHM, model.Load(record["adc_ohm"], record["adc_farad"], record["adc_siemens"]))
     return with_parameters(base, record["parameters"])
 
 
@@ -262,7 +268,9 @@ NOTES = {
              "carry the ADC in track.",
     "thd": "The large-signal model takes each cell's static curve from DC sweeps with the other nodes held (cubic splines "
            "through 5 mV steps over +-0.4 V differential), the node capacitances from the AC fit, and the ADC capacitor as if "
-           "always in track, and solves the node equations in time over the THD bench's window (5 us, then 2 periods).",
+           "always in track, and solves the node equations in time over the THD bench's window (settling for "
+           f"{thd.START * 1e6:g} us in the 4 MHz range and {Band(1).seconds(thd.START) * 1e6:g} us in the 1 MHz range, then "
+           f"{thd.PERIODS} periods).",
     "mismatch": "Each sample is one fixed-seed mismatch run of the block benches at code 8. The model's 12 cell parameters "
                 "(Gm and tau of the three cells, G and C of X, Y and the input) of those samples give a mean and a covariance, and "
                 f"{DRAWS} draws from that normal distribution (seed {SEED}) are each solved for f0. With N samples the "

@@ -1,4 +1,5 @@
 import importlib.util
+import json
 import math
 import shutil
 import subprocess
@@ -157,14 +158,23 @@ def test_noise_with_a_nan_or_a_short_density_raises():
 # FIT TO Y-PARAMETERS
 
 KNOWN = dict(gm_in=199e-6, tau_in=0.04e-9, gm=197e-6, tau=-0.09e-9, g2=98.9e-6, tau_g2=-0.31e-9,
-             gx=6.1e-6, cx=5.53e-12, gy=2.9e-6, cy=5.58e-12, gi=0.2e-6, ci=0.227e-12, adc_ohm=300.0, adc_farad=0.5e-12)
+             gx=6.1e-6, cx=5.53e-12, gy=2.9e-6, cy=5.58e-12, gi=0.2e-6, ci=0.227e-12, adc_ohm=300.0, adc_farad=0.5e-12,
+             adc_siemens=1e-9)
+
+# Cells near the 1 MHz range's tt fit, with a quarter of the current
+KNOWN_1M = dict(gm_in=53.0e-6, tau_in=0.15e-9, gm=53.0e-6, tau=-0.21e-9, g2=26.4e-6, tau_g2=-3.16e-9,
+                gx=1.45e-6, cx=5.56e-12, gy=0.72e-6, cy=5.75e-12, gi=0.05e-6, ci=0.367e-12, adc_ohm=300.0, adc_farad=0.5e-12,
+                adc_siemens=1e-9)
+
+# Fit bands, 0.25 to 2 times f0, and the cells of each range
+RANGES = {4: (np.geomspace(1e6, 8e6, 13), KNOWN), 1: (np.geomspace(0.25e6, 2e6, 13), KNOWN_1M)}
 
 
 def synthetic(frequency, known):
     """Held-node y-parameters typed out from the cells, independent of the model's own matrix."""
     s = 2j * np.pi * frequency
     g2 = known["g2"] * np.exp(-s * known["tau_g2"])
-    adc = s * known["adc_farad"] / (1 + s * known["adc_ohm"] * known["adc_farad"])
+    adc = 1 / (known["adc_ohm"] + 1 / (known["adc_siemens"] + s * known["adc_farad"]))
     matrix = np.zeros((frequency.size, 3, 3), dtype=complex)
     matrix[:, 0, 0] = known["gi"] + s * known["ci"]
     matrix[:, 1, 0] = -known["gm_in"] * np.exp(-s * known["tau_in"])
@@ -175,25 +185,52 @@ def synthetic(frequency, known):
     return matrix, adc
 
 
-def test_fit_recovers_known_cells():
-    frequency = np.geomspace(1e6, 8e6, 13)
-    matrix, adc = synthetic(frequency, KNOWN)
+@pytest.mark.parametrize("band_mhz", [4, 1])
+def test_fit_recovers_known_cells(band_mhz):
+    frequency, known = RANGES[band_mhz]
+    matrix, adc = synthetic(frequency, known)
     biquad = model.fit(model.Blocks(frequency, matrix, adc, 1e-9, -2e-9), 1e3)
-    assert biquad.input_cell.gm == pytest.approx(KNOWN["gm_in"], rel=1e-6)
-    assert biquad.input_cell.tau == pytest.approx(KNOWN["tau_in"], abs=1e-15)
-    assert biquad.feedback_cell.gm == pytest.approx(KNOWN["gm"], rel=1e-6)
-    assert biquad.feedback_cell.tau == pytest.approx(KNOWN["tau"], abs=1e-15)
-    assert biquad.g2_cell.gm == pytest.approx(KNOWN["g2"], rel=1e-6)
-    assert biquad.g2_cell.tau == pytest.approx(KNOWN["tau_g2"], abs=1e-15)
-    assert biquad.x.conductance == pytest.approx(KNOWN["gx"], rel=1e-4)
-    assert biquad.x.capacitance == pytest.approx(KNOWN["cx"], rel=1e-6)
-    assert biquad.y.conductance == pytest.approx(KNOWN["gy"], rel=1e-4)
-    assert biquad.y.capacitance == pytest.approx(KNOWN["cy"], rel=1e-6)
-    assert biquad.input.capacitance == pytest.approx(KNOWN["ci"], rel=1e-6)
-    assert biquad.adc.resistance == pytest.approx(KNOWN["adc_ohm"], rel=1e-6)
-    assert biquad.adc.capacitance == pytest.approx(KNOWN["adc_farad"], rel=1e-6)
+    assert biquad.input_cell.gm == pytest.approx(known["gm_in"], rel=1e-6)
+    assert biquad.input_cell.tau == pytest.approx(known["tau_in"], abs=1e-15)
+    assert biquad.feedback_cell.gm == pytest.approx(known["gm"], rel=1e-6)
+    assert biquad.feedback_cell.tau == pytest.approx(known["tau"], abs=1e-15)
+    assert biquad.g2_cell.gm == pytest.approx(known["g2"], rel=1e-6)
+    assert biquad.g2_cell.tau == pytest.approx(known["tau_g2"], abs=1e-15)
+    assert biquad.x.conductance == pytest.approx(known["gx"], rel=1e-4)
+    assert biquad.x.capacitance == pytest.approx(known["cx"], rel=1e-6)
+    assert biquad.y.conductance == pytest.approx(known["gy"], rel=1e-4)
+    assert biquad.y.capacitance == pytest.approx(known["cy"], rel=1e-6)
+    assert biquad.input.capacitance == pytest.approx(known["ci"], rel=1e-6)
+    assert biquad.adc.resistance == pytest.approx(known["adc_ohm"], rel=1e-6)
+    assert biquad.adc.capacitance == pytest.approx(known["adc_farad"], rel=1e-6)
+    assert biquad.adc.conductance == pytest.approx(known["adc_siemens"], rel=1e-6)
     assert (biquad.offset_x, biquad.offset_y, biquad.source_ohm) == (1e-9, -2e-9, 1e3)
     assert np.allclose(model.predicted_matrix(biquad, frequency), matrix, rtol=0, atol=1e-12)
+
+
+@pytest.mark.parametrize("band_mhz", [4, 1])
+@pytest.mark.parametrize("siemens", [1e-9, 0.0])
+def test_adc_fit_tells_the_hold_switch_from_the_sampling_switch(band_mhz, siemens):
+    # near 1 MHz the 1 Gohm hold switch is as large in Re Y as the 300 ohm switch
+    frequency = RANGES[band_mhz][0]
+    adc = model.Load(300.0, 0.5e-12, siemens)
+    fitted = model.fit_load(frequency, adc.at(2j * np.pi * frequency))
+    assert fitted.resistance == pytest.approx(300.0, rel=1e-6)
+    assert fitted.capacitance == pytest.approx(0.5e-12, rel=1e-9)
+    assert fitted.conductance == pytest.approx(siemens, rel=1e-6, abs=1e-15)
+
+
+@pytest.mark.parametrize("band_mhz", [4, 1])
+def test_adc_fit_with_a_nan_or_a_point_that_is_not_capacitive_raises(band_mhz):
+    frequency = RANGES[band_mhz][0]
+    admittance = model.Load(300.0, 0.5e-12, 1e-9).at(2j * np.pi * frequency)
+    for index, value in ((5, np.nan), (5, np.conj(admittance[5])), (0, 0.0)):
+        garbled = admittance.copy()
+        garbled[index] = value
+        with pytest.raises(model.ModelError):
+            model.fit_load(frequency, garbled)
+    with pytest.raises(model.ModelError):
+        model.fit_load(frequency[:-1], admittance)
 
 
 def test_fit_tells_x_from_y():
@@ -247,11 +284,11 @@ def write_runs(folder, frequency, matrix, adc, corrupt=None):
 LOG = "offset_x = 1.5e-10\noffset_y = -2.5e-10\n"
 
 
-def test_bench_reads_back_the_matrix(corner):
-    frequency = np.geomspace(1e6, 8e6, 7)
-    matrix, adc = synthetic(frequency, KNOWN)
-    write_runs(corner.folder, frequency, matrix, adc)
-    blocks = model_bench.read_blocks(corner, LOG)
+def test_bench_reads_back_the_matrix(both_bands):
+    frequency, known = RANGES[both_bands.band.mhz]
+    matrix, adc = synthetic(frequency, known)
+    write_runs(both_bands.folder, frequency, matrix, adc)
+    blocks = model_bench.read_blocks(both_bands, LOG)
     assert np.allclose(blocks.matrix, matrix, rtol=1e-9, atol=1e-15)
     assert np.allclose(blocks.adc, adc, rtol=1e-9)
     assert (blocks.offset_x, blocks.offset_y) == (1.5e-10, -2.5e-10)
@@ -366,3 +403,32 @@ def test_a_run_without_its_record_is_listed_as_failed(tmp_path):
     found = model_records.runs(tmp_path)
     assert found == [("tt", None, "model_records: ngspice failed on model_codes.sp: Error")]
     assert "- tt: failed, model_records: ngspice failed on model_codes.sp: Error" in model_records.failures(found)
+
+
+def write_thd_record(folder, name, band_mhz):
+    from bioquad import model_records
+    run = folder / "spec" / "model_thd" / name
+    run.mkdir(parents=True)
+    (run / "command.log").write_text("model_thd: thd_dbc = -43.1\n")
+    record = {"kind": "thd", "corner": name, "band_mhz": band_mhz,
+              "rows": [{"peak_pp_mv": float(amplitude * 1e3), "thd_dbc": -60.0} for amplitude in model_records.AMPLITUDES_PP],
+              "summary": {"code": 8, "thd_dbc": -43.1, "thd_transistor_dbc": -43.2, "thd_err_db": 0.1}}
+    if band_mhz is None:
+        del record["band_mhz"]
+    (run / model_records.RESULTS).write_text(json.dumps(record))
+
+
+def test_thd_table_names_the_tone_of_each_range(tmp_path):
+    from bioquad import model_records
+    write_thd_record(tmp_path, "tt", 4)
+    write_thd_record(tmp_path, "tt_band_mhz_1.0", 1)
+    lines = model_records.thd_table(model_records.runs(tmp_path))
+    assert "| tt | 400 | 8 | -43.1 | -43.2 | +0.1 |" in lines
+    assert "| tt_band_mhz_1.0 | 100 | 8 | -43.1 | -43.2 | +0.1 |" in lines
+
+
+def test_thd_record_without_its_range_raises(tmp_path):
+    from bioquad import model_records
+    write_thd_record(tmp_path, "tt", None)
+    with pytest.raises(ValueError):
+        model_records.thd_table(model_records.runs(tmp_path))
