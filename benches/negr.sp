@@ -34,6 +34,13 @@ rsp sp p 1k
 rsn sn n 1k
 xon p n vbt vpt vdd vss bq_negr
 
+* CELL, TEST HIGH, 30 MV ACROSS
+* The Y cell's condition once the test step has settled. The sources sit on the nodes, since the
+* cell's DC difference current through 1 kohm would take millivolts off the 30 mV.
+vp_dc p_dc 0 dc {vcm+0.015} ac 0.5
+vn_dc n_dc 0 dc {vcm-0.015} ac 0.5 180
+xon_dc p_dc n_dc vbt vpt vdd vss bq_negr
+
 * CELL, TEST LOW
 vp_off sp_off 0 dc {vcm} ac 0.5
 vn_off sn_off 0 dc {vcm} ac 0.5 180
