@@ -203,3 +203,61 @@ Minor cases from the same review:
   the other (about 8 fF), past the 5 fF budget for p against n. No row depends on it.
 - Only the flat core is extracted, so the model's block benches measure at the core's ports.
 - f0 moves about 4% from 1.62 to 1.98 V at a fixed code, so the datasheet names the trim supply.
+
+Review of the two ranges
+------------------------
+
+Before the 1 MHz range was built, one reviewer with no part in the plan read it with the cells,
+the sign-off configuration and the datasheet, and found D1 to D4 and the minor cases by hand
+calculation. D4 concerns the single trim at test, which is open in ``signoff/pending`` (rows
+``trim_once`` and ``supply_term``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 32 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - In the 1 MHz range at ff_cold, near code 2, I_u is about 0.47 uA while the start-up's
+       pull-up gives about 0.6 uA into a sense of one U_n at I_u. The kick never releases, so
+       I_u stays near 0.6 uA below about code 9 and no code reaches the window.
+     - serious
+     - Sense of four U_n, at least 2.5 times the pull-up in both ranges. The kick current is
+       printed and held under 1% of I_u once the core runs.
+     - rows ``startup_1m``, ``startup_kick``, ``startup_kick_1m`` and ``f3db_1m`` at ff_cold;
+       row ``band_step`` (lowband 0 to 1 and back while powered)
+   * - D2
+     - In the 1 MHz range the first negr pair (w=10 l=0.5 at 2*I_u) and the l=1 units reach
+       weak inversion at different rates, so its ratio to g2 falls to about 1.07, and with 30 mV
+       held on Y the loop stays damped.
+     - serious
+     - One U_n a side at 2.5*I_u on a tail of five U_n (doc/design_notes.rst), 2.21*g2 or more
+       over X and Y with 30 mV on Y in both ranges.
+     - rows ``negr_margin``, ``negr_margin_1m``, ``negr_xy``, ``negr_xy_1m``,
+       ``testmode_start_1m``, ``testmode_freq_1m``
+   * - D3
+     - The testmode bench waited 15 us before counting and took 8442 of about 11,700 CPU
+       seconds of CI. With the 1 MHz rows CI was estimated at 43 to 54 minutes.
+     - serious
+     - The bench follows the datasheet's procedure (count from 1 us after the step at 4 MHz
+       and 4 us at 1 MHz) and checks the decay over the counted window.
+     - a timed ``bash .ci/run`` on a clean clone (README)
+
+Minor cases from the same review:
+
+- THD in the 1 MHz range does not hold by matching, because the level stays while Id/gm falls.
+  It is -50.3, -43.2 and -42.1 dBc at tt, ss_cold and ff_cold (locked row ``thd_1m``). The case
+  ran just after R_B was fixed rather than before, and it did not move R_B.
+- gm*R of the reference rises less than estimated toward weak inversion, so R_B/R_A is 3.5
+  rather than 3.7 to 4.0. Every nominal corner's 1 MHz code is within two of its 4 MHz code and
+  on codes 1 to 14 (rows ``best_code`` and ``best_code_1m``).
+- A code kept across ranges would be off by up to two steps, so the datasheet gives a code per
+  range and switching ranges rewrites trim0 to trim3 (row ``trim_procedure_1m``).
+- vpt settles slowly in the 1 MHz range, so the count starts 4 us after the step there (rows
+  ``testmode_freq_1m`` and ``testmode_count_1m``).
+- The top's wires add about 4 fF to X. The top is not drawn yet (``bioquad_layout`` in
+  ``signoff/pending``).
