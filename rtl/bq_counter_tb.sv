@@ -145,6 +145,11 @@ module bq_counter_tb;
         measure("4.4 MHz", 1000.0 / 4.4, 0.0);
         measure("3.7 MHz", 1000.0 / 3.7, 1.9);
 
+        // the 1 MHz range
+        measure("1 MHz", 1000.0, 0.0);
+        measure("0.9 MHz", 1000.0 / 0.9, 3.3);
+        measure("1.1 MHz", 1000.0 / 1.1, 7.1);
+
         // phase of the oscillator against the clock
         for (int step = 1; step < 10; step++)
             measure($sformatf("4 MHz, phase %.2f ns", step * 1.11), 250.0, step * 1.11);

@@ -2,7 +2,7 @@
 
 Bioquad is a fully differential gm-C anti-alias lowpass for the SAR ADC of a SKY130 microcontroller.
 It is a second-order Butterworth section with its -3 dB frequency trimmed to 4 MHz by a 4-bit code,
-and a test mode that turns the filter into an oscillator near f0 so that a production tester can
+or to 1 MHz with the static `lowband` pin high, and a test mode that turns the filter into an oscillator near f0 so that a production tester can
 read it in microseconds. It runs from 1.62 to 1.98 V over -40 to 85 C, with the output common mode
 at 1.0 V set from a bench reference (vcm).
 
@@ -13,7 +13,10 @@ outp/outn), and two self-connected cells make the floating conductance g2 = gm/2
 comes from the wiring and from matching. The cell is a multi-tanh doublet (two NMOS pairs of six
 units against one, leaning opposite ways), which keeps its incremental gm within a few percent
 over a 100 mV differential swing. The bias is a constant-gm reference whose resistor is trimmed in
-binary segments, so f0 follows 1/(R*C) and the code moves it in steps of at most 7%. Every main
+binary segments, so f0 follows 1/(R*C) and the code moves it in steps of at most 7%. The 1 MHz
+range adds a second string R_B of the same unit in series, 3.5 times R_A segment for segment and
+switched by the same code pins, which a band switch shorts in the 4 MHz range. C1 and C3 stay
+fixed, so every current falls about five times and the node impedances scale together. Every main
 device of the cells is a copy of one NMOS pair unit, one NMOS tail unit biased from its own diode
 units, or one PMOS unit, and the lone side of each doublet pair is two series stacks of l=1
 devices at 4.5 times a pair unit's gate area, for matching. The test-mode boost is a 7/12 copy of
@@ -30,9 +33,9 @@ test-mode timing.
 ![Core layout](doc/bq_core_layout.png)
 
 ```
-                 trim0..3   test
-                    |        |
-              +-----v--------v------+  vbn, vbt, vpt
+              trim0..3 lowband test
+                    |     |     |
+              +-----v-----v-----v---+  vbn, vbt, vpt
               |      bq_bias        |------------------------------+
               +---------------------+                              |
                                                                    |
@@ -58,15 +61,15 @@ With `test` high, two negative-conductance cells drive X and Y to about -g2, the
 boost raises its gm to 1.58 gm, and the filter oscillates near f0. The comparator squares X into
 `tmout`, and the reciprocal counter `bq_counter` (`rtl/bq_counter.sv`) times it for the tester.
 It counts the 100 MHz clock from the first to the seventeenth rising edge of `tmout` after a rising
-edge of `start`, which is 16 whole periods (about 390 counts at 4.1 MHz). `tmout`, `start` and
+edge of `start`, which is 16 whole periods (about 390 counts at 4.1 MHz and 1600 at 1 MHz). `tmout`, `start` and
 `sclk` each pass a two-flop synchroniser, and the release of `rst_n` is synchronised the same way.
 If 16 periods have not arrived 65,535 cycles after `start`, `done` and `timeout` rise and the count
 reads 65535. When `done` rises the count is loaded into a shift register and `sdo` shows bit 15,
 and each rising edge of `sclk` (up to 25 MHz) shifts out the next bit within 30 ns. Before `done`,
 `sclk` is ignored and `sdo` stays low.
 
-- The self-checking testbench (`rtl/bq_counter_tb.sv`) runs a square-wave oscillator model at 3.6,
-  3.7, 3.9, 4, 4.17 and 4.4 MHz and at several phases against the clock, a dead or stuck and a
+- The self-checking testbench (`rtl/bq_counter_tb.sv`) runs a square-wave oscillator model at 0.9,
+  1, 1.1, 3.6, 3.7, 3.9, 4, 4.17 and 4.4 MHz and at several phases against the clock, a dead or stuck and a
   too-slow oscillator, a readout while counting, a restart while counting and after a time-out, and
   a reset in the middle of a count. Every count is read out serially and must lie within one count
   of 16 periods over 10 ns.
@@ -77,7 +80,8 @@ and each rising edge of `sclk` (up to 25 MHz) shifts out the next bit within 30 
   and a 5% derate, then times 6_final.odb with its extracted parasitics, one corner at a time.
 - In the testmode bench the counter runs inside ngspice through d_cosim (Icarus, one input and one
   output vector, `benches/counter_cosim.sv`), clocked by a 100 MHz bench clock with 1 ns edges. It is
-  started 15 us after the step, read out at 10 MHz, and its count is held to within one count of
+  started 1 us after the step in the 4 MHz range and 4 us after it in the 1 MHz range, read out at
+  10 MHz, and its count is held to within one count of
   16 periods of the simulated `tmout` over the same window.
 
 ## Model

@@ -177,7 +177,7 @@ Notes:
 
 | Parameter | Conditions | Value | Limit | Source |
 |---|---|---|---|---|
-| Testbench failures | 3.6 to 4.4 MHz, dead and slow oscillator, restart, reset and readout while counting | 0 | 0 | RTL in Icarus, R1 |
+| Testbench failures | 0.9 to 1.1 and 3.6 to 4.4 MHz, dead and slow oscillator, restart, reset and readout while counting | 0 | 0 | RTL in Icarus, R1 |
 | Unknown outputs after reset | inputs at 0, 1, x and z, clock running and stopped | 0 | 0 | RTL in Icarus, R1 |
 | Route violations | stock OpenROAD flow, sky130hd, 100 MHz | 0 | 0 | flow, R1 |
 | Worst setup slack | ss_100C_1v60 and ff_n40C_1v95, 5% derate, extracted parasitics | +1.777 ns (slow) | at least 0 | flow, R1 |
