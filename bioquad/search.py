@@ -40,9 +40,18 @@ def ac_sweep(band, points_per_decade=40):
     return f"ac dec {points_per_decade} {low:g} {high:g}"
 
 
+def trim_pins(corner, code):
+    """Control lines that set the code on the trim drivers.
+
+    The drivers are altered in place, because alterparam needs a reset that parses the whole
+    netlist again for every code.
+    """
+    return "\n".join(f"alter vtrim{bit} = {corner.vdd * ((code >> bit) & 1):g}" for bit in range(4))
+
+
 def sweep(corner, codes=CODES, name="search"):
     band = corner.band
-    loop = "\n".join(f"alterparam code={code}\nreset\n{ac_sweep(band)}\n{RESPONSE}\nwrdata {name}{code}.txt gain phase\n"
+    loop = "\n".join(f"{trim_pins(corner, code)}\n{ac_sweep(band)}\n{RESPONSE}\nwrdata {name}{code}.txt gain phase\n"
                       for code in codes)
     run(corner, name, fixture(corner, AC_INPUT), loop)
     figures, low, high, responses = {}, {}, {}, {}
@@ -60,7 +69,7 @@ def resonance(corner, search, code, name="resonance"):
     """f0 and Q at one code of a sweep, from a dense sweep around the coarse estimate and the sweep's DC gain."""
     dc_gain = search.figures[code].dc_gain_db
     centre = measure.resonance(*search.responses[code], dc_gain).f0_hz
-    control = (f"alterparam code={code}\nreset\n"
+    control = (f"{trim_pins(corner, code)}\n"
                f"ac lin {POINTS} {centre * (1 - SPAN):g} {centre * (1 + SPAN):g}\n{RESPONSE}\nwrdata {name}.txt gain phase\n")
     run(corner, name, fixture(corner, AC_INPUT), control)
     data = table(corner, f"{name}.txt", ["gain", "phase"])

@@ -102,12 +102,18 @@ def tones(*terms):
     return "\n".join(lines)
 
 
+# The operating point of the whole circuit falls back from plain Newton iteration to gmin stepping
+# (seen in the trim and testmode decks), so the first attempt is skipped. That failed attempt took
+# about 40% of each code's AC sweep.
+OPTIONS = ".option noopiter"
+
+
 def run(corner, name, body, control):
     """Write and run one deck; return its log. Any ngspice error or a missing output file raises."""
     corner.folder.mkdir(parents=True, exist_ok=True)
     deck = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
-    deck.write_text(f"* {name} at {corner.name}\n{cells(corner)}\n{body}\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+    deck.write_text(f"* {name} at {corner.name}\n{cells(corner)}\n{body}\n{OPTIONS}\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
                     f"{control}\n.endc\n.end\n")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True)
     log.write_text(done.stdout + done.stderr)

@@ -1,5 +1,6 @@
 """Test-mode bench: f0 at the best code, then test asserted with a 20 mV differential input step."""
 
+import argparse
 import dataclasses
 import math
 import subprocess
@@ -13,7 +14,7 @@ from .simulate import ROOT, Corner, SimulationError, command, fixture, report, r
 STEP_S = 1e-6
 STEP = 0.02
 PERIODS = 16
-STEP_MAX_S = 2e-9     # 4 MHz range, scaled by the band
+STEP_MAX_S = 2e-9     # 4 MHz range, scaled by the band in a run without the counter
 
 # The datasheet's procedure starts the count 1 us after the step (4 us in the 1 MHz range), and
 # the run ends once the count is read. A loop that is barely damped still toggles tmout for a
@@ -28,7 +29,7 @@ SLOWEST = 0.85        # lowest oscillation that the run leaves room for, as a fr
 CLOCK_S = 10e-9
 LEAD_S = 400e-9           # clock running and reset held before start
 RELEASE_S = 105e-9        # reset released, after the clock starts
-BIT_S = 100e-9
+BIT_S = 50e-9             # sclk at 20 MHz
 BITS = 16
 ARMED_S = 30e-9           # start's synchroniser and edge detector
 DONE_S = 200e-9           # done's synchroniser, and margin
@@ -52,19 +53,48 @@ class Timeline:
         count = start + ARMED_S + (PERIODS + 1) / (SLOWEST * band.target_hz) + DONE_S
         read = clock + BIT_S * math.ceil((count - clock) / BIT_S) + 55e-9
         stop = read + BITS * BIT_S + 50e-9 if counter else count
-        return cls(clock, clock + RELEASE_S, start, read, stop, band.seconds(STEP_MAX_S))
+
+        # With bq_counter in the run the step stays at 2 ns in both ranges. A step that is rejected
+        # after d_cosim has passed a clock edge sends Icarus back in time, which it cannot undo, and
+        # 8 ns steps in the 1 MHz range did so after a comparator edge.
+        step_max = STEP_MAX_S if counter else band.seconds(STEP_MAX_S)
+        return cls(clock, clock + RELEASE_S, start, read, stop, step_max)
 
 
-def counter_deck(timeline):
+COUNTER_INPUTS = "counter_inputs.txt"
+
+
+def counter_inputs(timeline):
+    """The tester's digital inputs as d_source lines: time, then clock, rst_n, start and sclk."""
+    picoseconds = {name: round(getattr(timeline, name) * 1e12) for name in ("clock_s", "release_s", "start_s", "read_s", "stop_s")}
+    clock, half_clock = round(CLOCK_S * 1e12), round(CLOCK_S * 1e12) // 2
+    bit, half_bit = round(BIT_S * 1e12), round(BIT_S * 1e12) // 2
+    stop = picoseconds["stop_s"]
+    times = {0, picoseconds["release_s"], picoseconds["start_s"]}
+    times.update(range(picoseconds["clock_s"], stop, half_clock))
+    times.update(range(picoseconds["read_s"], stop, half_bit))
+
+    def level(time, first, period, high):
+        return time >= first and (time - first) % period < high
+
+    lines = []
+    for time in sorted(times):
+        states = (level(time, picoseconds["clock_s"], clock, half_clock), time >= picoseconds["release_s"],
+                  time >= picoseconds["start_s"], level(time, picoseconds["read_s"], bit, half_bit))
+        lines.append(f"{time * 1e-12:.9e} " + " ".join("1s" if state else "0s" for state in states))
+    return "\n".join(lines) + "\n"
+
+
+def counter_deck():
+    # The clock, reset, start and sclk are digital sources. As analog pulses behind bridges their
+    # 1 ns edges set a breakpoint every 5 ns and made the run about 1.5 times as long.
     return f"""* COUNTER THROUGH D_COSIM
-vclock clock 0 pulse(0 {{vdd}} {timeline.clock_s:g} 1n 1n {CLOCK_S / 2 - 1e-9:g} {CLOCK_S:g})
-vreset reset_n 0 pwl(0 0 {timeline.release_s:g} 0 {timeline.release_s + 1e-9:g} {{vdd}})
-vstart start 0 pwl(0 0 {timeline.start_s:g} 0 {timeline.start_s + 1e-9:g} {{vdd}})
-vsclk sclk 0 pulse(0 {{vdd}} {timeline.read_s:g} 1n 1n {BIT_S / 2 - 1e-9:g} {BIT_S:g})
+.model counter_source d_source(input_file="{COUNTER_INPUTS}")
 .model counter_in adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}})
 .model counter_out dac_bridge(out_low=0 out_high={{vdd}})
 .model counter_logic d_cosim simulation="ivlng" sim_args=["bq_counter.vvp"]
-acounter_in [clock reset_n start tmout sclk] [clock_d reset_n_d start_d tmout_d sclk_d] counter_in
+atester [clock_d reset_n_d start_d sclk_d] counter_source
+acounter_in [tmout] [tmout_d] counter_in
 acounter [clock_d reset_n_d start_d tmout_d sclk_d] [sdo_d done_d timeout_d] counter_logic
 acounter_out [sdo_d done_d timeout_d] [counter_sdo counter_done counter_timeout] counter_out
 """
@@ -132,7 +162,8 @@ def oscillate(corner, code, name="testmode", saves=(), probes=None, counter=Fals
     body = fixture(corner, step_sources(), test=test) + f".param code={code}\n"
     if counter:
         compile_counter(corner)
-        body += counter_deck(timeline)
+        (corner.folder / COUNTER_INPUTS).write_text(counter_inputs(timeline))
+        body += counter_deck()
         saves = [*saves, *COUNTER_VECTORS.values()]
     control = "\n".join([f"save {' '.join([*NODES, *saves])}",
                          f"tran 1n {timeline.stop_s * 1e6:g}u 0 {timeline.step_max_s:g}",
@@ -172,15 +203,23 @@ def read_counter(corner, data, timeline):
     return count, expected
 
 
-def main():
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="testmode", allow_abbrev=False)
+    parser.add_argument("--no-counter", dest="counter", action="store_false",
+                        help="time tmout alone, without bq_counter in the run")
+    counter = parser.parse_args(arguments).counter
+
     corner = Corner.from_environment()
     search = trimmed(corner)
     code = search.best
     f0 = resonance(at_vcm(corner), search, code).f0_hz
-    result = oscillate(corner, code, counter=True)
+    result = oscillate(corner, code, counter=counter)
     data, window, before = result.data, result.window, result.before
     frequency = result.oscillation.frequency_hz
-    count, expected = read_counter(corner, data, Timeline.of(corner.band))
+    figures = {}
+    if counter:
+        count, expected = read_counter(corner, data, Timeline.of(corner.band))
+        figures = {"count": count, "count_err": count - expected}
 
     report({"code": code, "f0_mhz": f0 / 1e6, "f3db_mhz": search.figures[code].f3db_hz / 1e6,
             "fosc_mhz": frequency / 1e6, "start_us": result.oscillation.start_s * 1e6,
@@ -189,7 +228,7 @@ def main():
             "y_peak_mv": np.max(np.abs(data["ydiff"][window])) / 2 * 1e3,
             "x_cm_shift_mv": (np.mean(data["xcm"][window]) - np.mean(data["xcm"][before])) * 1e3,
             "y_cm_shift_mv": (np.mean(data["ycm"][window]) - np.mean(data["ycm"][before])) * 1e3,
-            "count": count, "count_err": count - expected})
+            **figures})
 
 
 if __name__ == "__main__":

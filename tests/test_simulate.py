@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from bioquad import simulate
+from bioquad import search, simulate
 
 
 def test_environment_missing_fails(monkeypatch):
@@ -128,3 +128,12 @@ def test_a_netlist_with_part_of_a_file_stops_the_run(corner):
     corner.netlist.write_text(".subckt bq_rstack a b vss\n.ends\n")
     with pytest.raises(simulate.SimulationError, match="bq_rstack.*but not bq_bias"):
         simulate.cells(corner)
+
+
+def test_trim_pins_set_each_bit_of_the_code(corner):
+    levels = {}
+    for line in search.trim_pins(corner, 9).split("\n"):
+        name, value = re.fullmatch(r"alter (vtrim\d) = (\S+)", line).groups()
+        levels[name] = float(value)
+    assert levels == {"vtrim0": corner.vdd, "vtrim1": 0.0, "vtrim2": 0.0, "vtrim3": corner.vdd}
+    assert " = 0" not in search.trim_pins(corner, 15) and f" = {corner.vdd:g}" not in search.trim_pins(corner, 0)

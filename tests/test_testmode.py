@@ -30,12 +30,13 @@ def test_timeline_follows_the_range():
     # The count starts 1 us after the step at 4 MHz and 4 us after it at 1 MHz, half a clock off its edges.
     fast, slow = testmode.Timeline.of(Band(4)), testmode.Timeline.of(Band(1))
     assert fast.start_s == pytest.approx(2.005e-6) and slow.start_s == pytest.approx(5.005e-6)
-    assert (fast.step_max_s, slow.step_max_s) == (pytest.approx(2e-9), pytest.approx(8e-9))
+    assert (fast.step_max_s, slow.step_max_s) == (pytest.approx(2e-9), pytest.approx(2e-9))
+    assert testmode.Timeline.of(Band(1), counter=False).step_max_s == pytest.approx(8e-9)
     for timeline, f_c in ((fast, 4e6), (slow, 1e6)):
         # Room for 17 edges at 0.85 of f_c before the first sclk edge, then 16 bits
         assert timeline.read_s - timeline.start_s > 17 / (0.85 * f_c)
         assert timeline.stop_s - timeline.read_s > 16 * testmode.BIT_S
-        assert (timeline.read_s - timeline.clock_s) % 100e-9 == pytest.approx(55e-9, abs=1e-12)
+        assert (timeline.read_s - timeline.clock_s) % 10e-9 == pytest.approx(5e-9, abs=1e-12)
     assert testmode.Timeline.of(Band(1), counter=False).stop_s < slow.read_s
 
 
@@ -107,3 +108,45 @@ def test_read_counter_not_done_fails(corner):
     data["timeout"] = data["done"]
     with pytest.raises(simulate.SimulationError, match="not done"):
         testmode.read_counter(corner, data, timeline)
+
+
+def parse_inputs(text):
+    rows = [line.split() for line in text.strip().split("\n")]
+    time = np.array([float(row[0]) for row in rows])
+    states = np.array([[state == "1s" for state in row[1:]] for row in rows])
+    assert all(state in ("0s", "1s") for row in rows for state in row[1:]) and all(len(row) == 5 for row in rows)
+    return time, states
+
+
+def rising(time, state):
+    return time[1:][state[1:] & ~state[:-1]]
+
+
+@pytest.mark.parametrize("mhz", [4, 1])
+def test_counter_inputs_follow_the_timeline(mhz):
+    timeline = testmode.Timeline.of(Band(mhz))
+    time, states = parse_inputs(testmode.counter_inputs(timeline))
+    assert time[0] == 0 and np.all(np.diff(time) > 0) and not states[0].any()
+    clock, reset_n, start, sclk = states.T
+
+    # 100 MHz from clock_s to the end, reset released and start raised once, 16 or more sclk edges at 20 MHz
+    edges = rising(time, clock)
+    assert edges[0] == pytest.approx(timeline.clock_s, abs=1e-12)
+    assert np.allclose(np.diff(edges), testmode.CLOCK_S, atol=1e-12)
+    assert edges[-1] > timeline.stop_s - testmode.CLOCK_S
+    falling = time[1:][~clock[1:] & clock[:-1]]
+    assert np.allclose(falling - edges[:falling.size], testmode.CLOCK_S / 2, atol=1e-12)
+    assert rising(time, reset_n) == pytest.approx([timeline.release_s], abs=1e-12)
+    assert rising(time, start) == pytest.approx([timeline.start_s], abs=1e-12)
+    shifts = rising(time, sclk)
+    assert shifts[0] == pytest.approx(timeline.read_s, abs=1e-12) and shifts.size >= testmode.BITS
+    assert np.allclose(np.diff(shifts), testmode.BIT_S, atol=1e-12)
+
+    # start and every sclk edge sit half a clock away from the clock's rising edges
+    for event in (timeline.start_s, *shifts):
+        assert (event - timeline.clock_s) % testmode.CLOCK_S == pytest.approx(testmode.CLOCK_S / 2, abs=1e-12)
+
+
+def test_main_refuses_an_unknown_option():
+    with pytest.raises(SystemExit):
+        testmode.main(["--no-count"])

@@ -2,7 +2,8 @@
 
 Bioquad is a fully differential gm-C lowpass that sits in front of the SAR ADC of a SKY130
 microcontroller as its anti-alias filter. It is a second-order Butterworth section whose -3 dB
-frequency is trimmed to 4 MHz by a 4-bit code, and it runs from 1.62 to 1.98 V over -40 to 85 C.
+frequency is trimmed to 4 MHz by a 4-bit code, or to 1 MHz with the `lowband` pin high, and it
+runs from 1.62 to 1.98 V over -40 to 85 C.
 A test mode turns the filter into an oscillator near f0, and a small counter (`bq_counter`) lets a
 production tester read that frequency in about 6 us.
 
@@ -29,15 +30,24 @@ resistor and f0 follows 1/(R·C). The test-mode boost is a 7/12 copy of the doub
 density. The 4-bit code shorts binary segments of R, from 2.03·R_min at code 0 to R_min at
 code 15, so a higher code gives a higher f0.
 
+The 1 MHz range keeps C1 and C3 and lowers every current about five times through R alone. A
+second string R_B of the same resistor unit sits in series with R_A, each of its segments 3.5
+times R_A's, with its own four switches on the same code pins, so a code step keeps its
+percentage in both ranges. A band switch shorts R_B while `lowband` is low. Q, DC gain and the
+step percentages hold by the same matching, since the node impedances scale together. R in the
+1 MHz range is 4.5 times R_A rather than 4 times, because gm·R of the reference rises as the
+devices move toward weak inversion, and this ratio puts each corner's 1 MHz code within two codes
+of its 4 MHz code.
+
 In test mode the `test` pin turns on two negative-conductance cells (one across X, one across Y),
 a boost on the feedback cell and a comparator on X. With both node pairs at about -g2 the loop
 oscillates near f0, and the comparator squares X into `tmout`. With `test` low, every test-mode
 tail is off and `tmout` is held low.
 
 ```
-             trim0..3  test
-                 |       |
-            +----v-------v----+ vbn, vbt, vpt
+        trim0..3 lowband test
+                 |    |    |
+            +----v----v----v--+ vbn, vbt, vpt
             |     bq_bias     |-----------------------------+
             +-----------------+                             |
   inp --+   +-------------------------------------------+   |
@@ -71,6 +81,7 @@ It measures 290.9 by 134.6 um, and extraction adds 94.0 to 99.6 fF of wiring to 
 | outp, outn | analog | output | common mode = vcm | filter output, into the ADC's sampling switch and capacitor |
 | vcm | analog | input | 1.0 V | output common-mode reference, gate load only |
 | trim0..trim3 | digital | input | 0 or vdd, static | trim code, trim3 the MSB, code 0 the lowest f0 |
+| lowband | digital | input | 0 or vdd, static | 1 MHz range when high, 4 MHz range when low |
 | test | digital | input | 0 or vdd | test mode when high |
 | tmout | digital | output | 0 to vdd, one CMOS input load | comparator output in test mode, low otherwise |
 | vdd | supply | | 1.62 to 1.98 V | supply |
