@@ -54,6 +54,15 @@ crossings: venv
 	-$(WITH_VENV) signoff run benches/crossings.toml --only spec -j $(JOBS)
 	$(WITH_VENV) python3 benches/crossings_table.py doc/crossings.md
 
+.PHONY: mismatch
+
+# once, outside CI: the mismatch samples of our own rows at typical, into doc/records/mismatch.md
+# A missed sample must not stop the table, which counts the misses itself.
+mismatch: venv
+	$(WITH_VENV) $(MAKE) layout
+	-$(WITH_VENV) signoff run benches/mismatch.toml --only spec -j $(JOBS)
+	$(WITH_VENV) python3 benches/mismatch_table.py doc/records/mismatch.md "commit $$(git rev-parse --short HEAD)"
+
 .PHONY: plots supply
 
 # the datasheet's plots from a results folder: make plots RESULTS=... RUN="CI run of commit ..."

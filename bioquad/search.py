@@ -53,7 +53,7 @@ def sweep(corner, codes=CODES, name="search"):
     band = corner.band
     loop = "\n".join(f"{trim_pins(corner, code)}\n{ac_sweep(band)}\n{RESPONSE}\nwrdata {name}{code}.txt gain phase\n"
                       for code in codes)
-    run(corner, name, fixture(corner, AC_INPUT), loop)
+    run(corner, name, fixture(corner, AC_INPUT), loop, outputs=[f"{name}{code}.txt" for code in codes])
     figures, low, high, responses = {}, {}, {}, {}
     for code in codes:
         data = table(corner, f"{name}{code}.txt", ["gain", "phase"])

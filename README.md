@@ -79,10 +79,11 @@ and each rising edge of `sclk` (up to 25 MHz) shifts out the next bit within 30 
   OpenROAD flow on sky130hd at 100 MHz with the slow (ss_100C_1v60) and fast (ff_n40C_1v95) corners
   and a 5% derate, then times 6_final.odb with its extracted parasitics, one corner at a time.
 - In the testmode bench the counter runs inside ngspice through d_cosim (Icarus, one input and one
-  output vector, `benches/counter_cosim.sv`), clocked by a 100 MHz bench clock with 1 ns edges. It is
-  started 1 us after the step in the 4 MHz range and 4 us after it in the 1 MHz range, read out at
-  10 MHz, and its count is held to within one count of
-  16 periods of the simulated `tmout` over the same window.
+  output vector, `benches/counter_cosim.sv`). Its clock (100 MHz), rst_n, start and sclk are the
+  tester's digital signals and come from a d_source event list, while `tmout` reaches it through an
+  adc_bridge at vdd/2. It is started 1 us after the step in the 4 MHz range and 4 us after it in the
+  1 MHz range, read out at 20 MHz, and its count is held to within one count of 16 periods of the
+  simulated `tmout` over the same window.
 
 ## Model
 
@@ -169,20 +170,25 @@ the reviews of the plan.
 
 ## Benches
 
-Inputs come from a 1 kohm source per side around the input common mode. Each output drives the
+Every bench reads the range from `band_mhz` (4 or 1, `SIGNOFF_BAND_MHZ` for the Python benches),
+drives `lowband` to match, and scales its frequencies and times by band_mhz/4. A missing or other
+value stops the bench. Inputs come from a 1 kohm source per side around the input common mode. Each output drives the
 ADC model: a 300 ohm sampling switch into a 0.5 pF MIM capacitor, reset to vcm while it holds.
 Each switch is a behavioural conductance that its control sets smoothly (300 ohm on, 1 Gohm off),
 an ideal element that stands for the ADC's own switch outside the IP, and the source resistors are
 ideal resistors for the same reason. ngspice's own `sw` element would stay open in AC analysis,
 so a unit test holds the load to 0.5 pF behind 300 ohm in track. AC benches hold the ADC in track,
-and transient benches sample at 10 MS/s with 1 ns edges. The trim and test pins are driven as
+and transient benches sample at 10 MS/s with 1 ns edges. The trim, lowband and test pins are driven as
 static levels through 1 kohm.
 
-The trim bench sweeps the 16 codes and reports the best code's f3db, peaking and DC gain, and f0
+The trim bench sweeps the 16 codes (each set by altering the trim drivers, without re-reading the
+netlist) and reports the best code's f3db, peaking and DC gain, and f0
 (where the differential phase passes -90 degrees, from a second sweep of 0.05% steps around it)
 with Q. The test-mode bench runs the same search, asserts test with a 20 mV differential step,
-and compares the oscillation with that f0. It fails a run whose swing on X decays over its last
-periods, and it runs the counter through d_cosim as above. The negr and comp block benches bias
+and compares the oscillation with that f0. It fails a run whose swing on X decays by more than 10% per 32 periods
+over the counted window, and it runs the counter through d_cosim as above. The 30 mismatch samples
+of test mode at tt (`make mismatch`, outside CI) use the bench `testmode_mismatch`, the same run
+without the counter, since mismatch does not reach the logic. The negr and comp block benches bias
 their cell from bq_bias at the corner's best code and feed it through 1 kohm per side. The counter
 and flow benches run once (no corner bears on them), and the model bench is described above.
 
@@ -239,7 +245,7 @@ A pending row that names a signoff item turns the verdict into SIGNOFF OPEN. The
 stands in `signoff/pending` (supply current) is the project's own and names no signoff item, and
 CI prints it at its end.
 
-Four planted faults, each a patch that signoff applies to a copy, must turn a passing row into a
+Five planted faults, each a patch that signoff applies to a copy, must turn a passing row into a
 failing one:
 
 | Patch | Slip | Caught by |
@@ -248,17 +254,18 @@ failing one:
 | `g2_boost_tail_on_vbn.patch` | both g2 cells' boost tail gates on vbn instead of vss, in the schematic and the layout | model_q, on the model |
 | `layout_doublet_gate.patch` | the lone side of one doublet pair drawn with its gates on the wrong input | lvs (core.toml) |
 | `counter_fifteen_periods.patch` | the counter stops at the sixteenth edge, so it times 15 periods | counter_bench |
+| `rb_segments_single_units.patch` | R_B's bit segments drawn with single resistor units instead of stacks of seven | f3db_1m, at the fast corners |
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| `cells/` | SPICE, one block a file: bq_ota, bq_cmfb, bq_bias, bq_negr, bq_comp, bq_core, bioquad |
+| `cells/` | SPICE, one block a file: bq_ota, bq_cmfb, bq_bias, bq_negr, bq_comp, bq_core, bioquad, and bioquad_loops (the top with the loop lines as ports, for the stability bench) |
 | `rtl/` | the counter bq_counter, its self-checking testbench and its reset test |
 | `flow/` | the counter's OpenROAD-flow-scripts configuration and constraints |
 | `layout/` | the core's drawing script, the PNG script and the wiring measurement |
-| `benches/` | plain ngspice decks (offset, power, stab, startup, bias, negr, comp), the shared fixture, the ADC load, the counter's d_cosim wrapper, and the configurations of the records outside CI (crossings, supply, model records) with their table scripts |
-| `bioquad/` | the command benches (trim, main, thd, testmode, headroom, negr, comp, model, counter, flow, supply), the model and the measurement code |
+| `benches/` | plain ngspice decks (offset, power, stab, startup, bias, negr, comp), the shared fixture, the range's parameters (`band.spice`), the ADC load, the counter's d_cosim wrapper, and the configurations of the records outside CI (crossings, supply, model records) with their table scripts |
+| `bioquad/` | the command benches (trim, main, thd, testmode, headroom, negr, comp, model, counter, flow, supply), the ranges (`band.py`), the model and the measurement code |
 | `tests/` | unit tests, test inputs in `tests/cases/` (with `rc.sp`, the ngspice deck that wrote `rc_ac.txt` and `rc_tran.txt`), planted faults in `tests/faults/` and the planted patch of the model's tests in `tests/planted/` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `doc/` | the datasheet with its plots and their script (`plots.py`), design review, design notes, the records of the longer runs and the layout picture |
