@@ -251,22 +251,31 @@ the 400 kHz tone. They are not harmonics and THD does not count them.
 ## Trim
 
 The production trim is a gain-ratio search over the 16 codes. It needs two sine tones and an
-amplitude measurement, either through the ADC or at the tester.
+amplitude measurement, either through the ADC or at the tester. Each range has its own code, so a
+part keeps two codes and rewrites trim0..trim3 whenever `lowband` changes.
 
-1. Power the part at vdd = 1.80 V with vcm = 1.0 V and test low. The trim supply must be 1.80 V,
-   because f0 at a fixed code moves with the supply (below).
-2. For each code from 0 to 15, measure the differential gain at 400 kHz and at 4 MHz with the same
-   input amplitude. At 200 mV pp differential THD at 400 kHz is -50.6 dBc or better at every
-   corner, so that level or less keeps the measurement linear.
-3. Take the code whose gain at 4 MHz lies nearest 3 dB below its own gain at 400 kHz, the lower
-   code on a tie, and hold it on trim3..trim0.
+| Range | lowband | Low tone | High tone | Code steps at tt (run R1) |
+|---|---|---|---|---|
+| 4 MHz | 0 | 400 kHz | 4 MHz | 3.1% at code 1 to 5.7% at code 15 |
+| 1 MHz | 1 | 100 kHz | 1 MHz | 3.2% at code 1 to 6.2% at code 15 |
+
+1. Power the part at vdd = 1.80 V with vcm = 1.0 V, test low and `lowband` set for the range. The
+   trim supply must be 1.80 V, because f0 at a fixed code moves with the supply (below).
+2. For each code from 0 to 15, measure the differential gain at the low and the high tone with the
+   same input amplitude. At 200 mV pp differential THD is -50.6 dBc or better at 400 kHz and
+   -42.1 dBc or better at 100 kHz at every corner, so that level or less keeps the measurement
+   linear.
+3. Take the code whose gain at the high tone lies nearest 3 dB below its own gain at the low tone,
+   the lower code on a tie, and store it as that range's code.
+4. Repeat for the other range.
 
 The trim bench runs this procedure on the 16 simulated responses at each corner. In run R1 it picks
-the best code at four corners. At ff_hot it picks code 2 (3.937 MHz) where code 3 (4.060 MHz)
-lies nearer 4 MHz, because the two codes sit almost equally either side of it and the search
-compares gains in dB. The picked codes give 3.937 to 3.991 MHz (row `trim_procedure`). One code
-step moves f3db by 3.1% at code 1 to 5.7% at code 15 (tt, run R3), so the trimmed f3db lands
-within about 3% of 4 MHz before supply and temperature move it.
+the best code at every corner of both ranges, and the picked codes give 3.954 to 4.058 MHz and
+0.992 to 1.015 MHz (rows `trim_procedure` and `trim_procedure_1m`). The trimmed f3db therefore
+lands within about 3% of the range's corner before supply and temperature move it. The 1 MHz code
+lies within two codes of the 4 MHz code at every corner (R1: 9 and 8 at tt, 14 and 14 at ss_cold,
+3 and 1 at ff_hot, 14 and 13 at ss_hot, 2 and 2 at ff_cold), but one code is 3 to 6% of f3db, so
+the range's own code must be used.
 
 At the code trimmed at 1.80 V, f0 moves as follows (run R2, E, no mismatch):
 
@@ -292,14 +301,18 @@ not been simulated.
 ## Test mode
 
 The tester reads f0 through the oscillation frequency. While test is high the outputs oscillate,
-so the ADC's samples are not valid, and `tmout` stays low whenever test is low.
+so the ADC's samples are not valid, and `tmout` stays low whenever test is low. The procedure is
+the same in both ranges, with a longer wait in the 1 MHz range.
 
 1. Assert `test` and apply a 20 mV differential step to the inputs. `tmout` starts toggling
-   20 to 33 ns after the step (`testmode.start_us`).
-2. Wait 1 us, then raise `start`. The oscillation grows for its first few periods, and the first
-   16 periods after the step read 0.39 to 0.48% fast against the settled frequency. Every 16-period
-   window that begins at the fourth edge (0.73 to 0.76 us after the step) or later is within 0.04%
-   of it. These figures are from run R1's testmode transients, printed by doc/plots.py.
+   21 to 34 ns after the step in the 4 MHz range and 84 to 144 ns after it in the 1 MHz range
+   (`testmode.start_us`).
+2. Wait 1 us (4 us in the 1 MHz range), then raise `start`. The oscillation grows for its first
+   few periods, and in the 4 MHz range the first 16 periods after the step read PLOTFAST fast
+   against the settled frequency. Every 16-period window that begins at the fourth edge
+   (PLOTEDGE after the step) or later is within PLOTSETTLED of it. These figures are from run
+   R1's testmode transients, printed by doc/plots.py. In the 1 MHz range the wait also covers the
+   settling of vpt, whose current falls with I_u.
 3. The counter arms 20 to 30 ns after `start` rises. It counts `clk` from the first rising edge of
    `osc` after that to the seventeenth, which is 16 whole periods, and raises `done` 20 to 30 ns
    after the seventeenth edge.
@@ -308,27 +321,28 @@ so the ADC's samples are not valid, and `tmout` stays low whenever test is low.
    Fifteen edges read the 16 bits.
 
 The count is 16·f_clk/f_osc, so f_osc = 1.6e9/count Hz, with a resolution of one count (0.26% at
-4 MHz). If 16 periods have not arrived 65535 clock cycles (655 us) after `start`, the count
-saturates at 65535 and `done` and `timeout` rise together.
+4 MHz, 0.065% at 1 MHz). If 16 periods have not arrived 65535 clock cycles (655 us) after `start`,
+the count saturates at 65535 and `done` and `timeout` rise together.
 
-| Step | Time | Source |
-|---|---|---|
-| test and step to toggling | 20 to 33 ns (inside the wait) | E, R1 |
-| settling wait before `start` | 1.00 us | recommended |
-| `start` synchroniser | 20 to 30 ns | counter RTL |
-| first `osc` edge after arming | up to one period, 0.25 us | 1/f_osc, E, R1 |
-| 16 periods | 3.83 to 3.97 us | 16/f_osc, E, R1 |
-| `osc` synchroniser to `done` | 20 to 30 ns | counter RTL |
-| readout at 25 MHz, first sclk edge 40 ns after done | 0.63 us | 15 edges of 40 ns, last bit valid 30 ns after its edge |
-| **Total, test to last bit** | **at most 5.91 us** | |
+| Step | 4 MHz range | 1 MHz range | Source |
+|---|---|---|---|
+| test and step to toggling | 21 to 34 ns (inside the wait) | 84 to 144 ns (inside the wait) | E, R1 |
+| settling wait before `start` | 1.00 us | 4.00 us | recommended |
+| `start` synchroniser | 20 to 30 ns | 20 to 30 ns | counter RTL |
+| first `osc` edge after arming | up to one period, 0.25 us | up to one period, 0.98 us | 1/f_osc, E, R1 |
+| 16 periods | 3.83 to 3.97 us | 15.39 to 15.64 us | 16/f_osc, E, R1 |
+| `osc` synchroniser to `done` | 20 to 30 ns | 20 to 30 ns | counter RTL |
+| readout at 25 MHz, first sclk edge 40 ns after done | 0.63 us | 0.63 us | 15 edges of 40 ns, last bit valid 30 ns after its edge |
+| **Total, test to last bit** | **at most 5.91 us** | **at most 21.31 us** | |
 
-Without the settling wait the total is 4.91 us and the count reads up to 0.48% fast. The
+Without the settling wait the 4 MHz total is 4.91 us and the count reads up to PLOTFAST fast. The
 synchroniser latencies are read from the counter's RTL.
 
 In the testmode bench the counter runs inside the circuit's transient through d_cosim, on a
-100 MHz clock with 1 ns edges. `start` rises 15 us after the step and the count is read out at
-10 MHz. It reads 383 to 397 over the five corners, within 0.82 counts of 16 periods of the
-simulated `tmout` over the same window (run R1).
+100 MHz clock from a d_source event list. `start` rises 1 us after the step in the 4 MHz range and
+4 us after it in the 1 MHz range, and the count is read out at 20 MHz. It reads 383 to 397 and
+1538 to 1564 over the five corners, within 0.65 counts of 16 periods of the simulated `tmout` over
+the same window (run R1).
 
 ![Test mode at tt](testmode.png)
 
