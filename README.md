@@ -110,63 +110,103 @@ a corner, then 10,000 draws on the model).
 ## Results
 
 Every figure below is from the `signoff run` of both configurations inside `bash .ci/run` on a
-clean clone of commit bf2deda, at the corners of the locked limits files. Rows marked extracted
+clean clone of commit CIRUN, at the corners of the locked limits files. Rows marked extracted
 simulate Magic's extraction of the drawn core (C only) with the bias, the negative-conductance
 cells and the comparator on the schematic. Rows marked schematic simulate schematics alone, and
 rows marked model come from the model fitted to the extracted core. Rows at typical only give
 their single value under tt, and mismatch rows give the range of 30 fixed-seed samples.
 
+### 4 MHz range
+
 | Figure | Netlist | Limit | tt | ss_cold | ff_hot | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
-| -3 dB frequency at the best code (MHz) | extracted | 3.8 to 4.2 | 3.964 | 3.991 | 4.060 | 3.962 | 3.954 |
+| -3 dB frequency at the best code (MHz) | extracted | 3.8 to 4.2 | 3.963 | 3.989 | 4.058 | 3.959 | 3.954 |
 | Best code | extracted | 1 to 14 (own row) | 9 | 14 | 3 | 14 | 2 |
-| -3 dB frequency, 30 samples (MHz) | extracted | 3.8 to 4.2 | | 3.903 to 4.099 | 3.941 to 4.061 | 3.901 to 4.091 | 3.931 to 4.063 |
+| -3 dB frequency, 30 samples (MHz) | extracted | 3.8 to 4.2 | | 3.898 to 4.115 | 3.940 to 4.054 | 3.899 to 4.103 | 3.933 to 4.065 |
 | Passband peaking (dB) | extracted | at most 1 | 0 | 0 | 0 | 0 | 0 |
 | DC gain (dB) | extracted | -1.0 to +0.3 | -0.362 | -0.365 | -0.368 | -0.425 | -0.347 |
-| DC gain, 30 samples (dB) | extracted | -1.0 to +0.3 (own row) | -0.53 to -0.20 | -0.55 to -0.17 | -0.51 to -0.21 | -0.56 to -0.28 | -0.55 to -0.14 |
-| THD, 200 mV pp differential at 400 kHz (dBc) | extracted | at most -38 | -59.4 | -51.7 | -66.4 | -63.3 | -50.6 |
-| 16 MHz rejection against 0.5 MHz from power-up (dB) | extracted | at least 20 | 23.34 | 23.27 | 22.87 | 23.30 | 23.38 |
-| Model f0 against the transistors (%) | model | -3 to +3 | +0.041 | +0.040 | +0.040 | +0.040 | +0.041 |
+| DC gain, 30 samples (dB) | extracted | -1.0 to +0.3 (own row) | see below | -0.52 to -0.12 | -0.49 to -0.17 | -0.53 to -0.25 | -0.51 to -0.08 |
+| THD, 200 mV pp differential at 400 kHz (dBc) | extracted | at most -38 | -59.2 | -51.7 | -66.6 | -63.6 | -50.6 |
+| 16 MHz rejection against 0.5 MHz from power-up (dB) | extracted | at least 20 | 23.35 | 23.28 | 22.88 | 23.32 | 23.38 |
+| Model f0 against the transistors (%) | model | -3 to +3 | +0.041 | +0.040 | +0.040 | +0.039 | +0.041 |
 | Model Q | model | 0.68 to 0.72 (own row) | 0.686 | 0.688 | 0.685 | 0.685 | 0.686 |
 | Output noise to 10 MHz, estimate from .noise (uVrms) | model | at most 300 (stretch) | 131.4 | 110.4 | 150.8 | 139.1 | 119.4 |
-| Test mode, step to toggling (us) | extracted | at most 20 | 0.025 | 0.029 | 0.022 | 0.020 | 0.033 |
-| Test mode, frequency against f0 (%) | extracted | within 10 | -1.00 | -1.87 | -0.66 | -1.41 | -1.35 |
-| Test mode against f0, 30 samples (%) | extracted | within 10 (own row) | -2.17 to +0.40 | | | | |
-| Counter count through d_cosim, less 16 periods of tmout | extracted | within 1 (own row) | -0.82 | +0.58 | -0.14 | +0.12 | -0.11 |
-| X CM loop phase margin, test low / high (deg) | extracted | at least 45 | 68.0 / 69.0 | 72.0 / 73.2 | 65.4 / 66.5 | 71.0 / 72.2 | 65.6 / 66.7 |
-| Y CM loop phase margin, test low / high (deg) | extracted | at least 45 | 85.9 / 86.8 | 95.0 / 96.2 | 79.5 / 80.4 | 90.3 / 91.2 | 82.2 / 83.0 |
-| Least tail headroom in the oscillation / at turn-on (mV) | schematic | at least 50 (own rows) | 211 / 138 | 168 / 102 | 249 / 172 | 172 / 91 | 235 / 172 |
-| Bias settling after a 1 us ramp (us) | schematic | at most 5 | 0.41 | 0.68 | 0.23 | 0.58 | 0.28 |
-| Unit current at code 8 (uA) | schematic | 1.5 to 5 (own row) | 3.01 | 2.15 | 4.08 | 2.99 | 3.00 |
-| Negative conductance over g2 | schematic | 1.10 to 1.25 (own row) | 1.195 | 1.170 | 1.199 | 1.230 | 1.150 |
-| Output offset, sigma of 30 samples (mV) | extracted | at most 8 | 1.89 | | | | |
+| Test mode, step to toggling (us) | extracted | at most 20 | 0.026 | 0.030 | 0.023 | 0.021 | 0.034 |
+| Test mode, frequency against f0 (%) | extracted | within 10 | -0.99 | -1.87 | -0.62 | -1.35 | -1.15 |
+| Counter count through d_cosim, less 16 periods of tmout | extracted | within 1 (own row) | +0.08 | +0.38 | -0.15 | +0.07 | -0.34 |
+| X CM loop phase margin, test low / high (deg) | extracted | at least 45 | 68.0 / 69.1 | 72.0 / 73.3 | 65.4 / 66.5 | 71.0 / 72.2 | 65.6 / 66.7 |
+| Y CM loop phase margin, test low / high (deg) | extracted | at least 45 | 85.9 / 87.0 | 95.0 / 96.4 | 79.5 / 80.7 | 90.3 / 91.5 | 82.2 / 83.3 |
+| Least tail headroom in the oscillation / at turn-on (mV) | schematic | at least 50 (own rows) | 197 / 97 | 151 / 64 | 233 / 129 | 161 / 53 | 218 / 136 |
+| Bias settling after a 1 us ramp (us) | schematic | at most 5 | 0.45 | 0.77 | 0.28 | 0.67 | 0.29 |
+| Unit current at code 8 (uA) | schematic | 1.5 to 5 (own row) | 3.00 | 2.14 | 4.08 | 2.99 | 2.99 |
+| Negative conductance over g2 | schematic | 1.10 to 1.25 (own row) | 1.157 | 1.137 | 1.186 | 1.149 | 1.167 |
+| Output offset, sigma of 30 samples (mV) | extracted | at most 8 | 2.07 | | | | |
 | Supply power, code 8 (mW) | extracted | at most 0.6 | 0.425 | | | | |
-| Core f3db at its best code, core.toml (MHz) | extracted | 3.8 to 4.2 | 3.964 | 3.991 | 4.060 | | |
+| Core f3db at its best code, core.toml (MHz) | extracted | 3.8 to 4.2 | 3.963 | 3.989 | 4.058 | | |
+
+### 1 MHz range
+
+| Figure | Netlist | Limit | tt | ss_cold | ff_hot | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|---|
+| -3 dB frequency at the best code (MHz) | extracted | 0.95 to 1.05 | 0.993 | 1.015 | 1.007 | 1.011 | 0.992 |
+| Best code | extracted | 1 to 14 (own row) | 8 | 14 | 1 | 13 | 2 |
+| -3 dB frequency, 30 samples (MHz) | extracted | 0.95 to 1.05 | | | | 0.975 to 1.026 | 0.984 to 1.016 |
+| Passband peaking (dB) | extracted | at most 1 | 0 | 0 | 0 | 0 | 0 |
+| DC gain (dB) | extracted | -1.0 to +0.3 | -0.355 | -0.346 | -0.369 | -0.374 | -0.356 |
+| DC gain, 30 samples (dB) | extracted | -1.0 to +0.3 (own row) | | | | -0.53 to -0.15 | -0.59 to -0.05 |
+| THD, 200 mV pp differential at 100 kHz (dBc) | extracted | at most -38 | -50.3 | -43.2 | -52.7 | -55.4 | -42.1 |
+| 4 MHz rejection against 125 kHz from power-up (dB) | extracted | at least 20 | 23.14 | 22.82 | 22.86 | 22.80 | 23.18 |
+| Model f0 against the transistors (%) | model | -3 to +3 | +0.010 | +0.008 | +0.008 | +0.009 | +0.009 |
+| Model Q | model | 0.68 to 0.72 (own row) | 0.684 | 0.686 | 0.683 | 0.684 | 0.684 |
+| Output noise to 10 MHz, estimate from .noise (uVrms) | model | at most 300 (stretch) | 122.6 | 104.6 | 140.0 | 129.7 | 112.8 |
+| Test mode, step to toggling (us) | extracted | at most 20 | 0.109 | 0.125 | 0.094 | 0.084 | 0.144 |
+| Test mode, frequency against f0 (%) | extracted | within 10 | -0.43 | -1.15 | -0.51 | -0.96 | -0.46 |
+| Counter count through d_cosim, less 16 periods of tmout | extracted | within 1 (own row) | -0.33 | +0.03 | -0.65 | -0.10 | -0.04 |
+| X CM loop phase margin, test low / high (deg) | extracted | at least 45 | 49.4 / 50.0 | 54.7 / 55.4 | 45.9 / 46.6 | 52.8 / 53.5 | 46.3 / 46.9 |
+| Y CM loop phase margin, test low / high (deg) | extracted | at least 45 | 92.6 / 93.1 | 100.9 / 101.6 | 86.7 / 87.3 | 96.7 / 97.3 | 88.9 / 89.4 |
+| Least tail headroom in the oscillation / at turn-on (mV) | schematic | at least 50 (own rows) | 295 / 239 | 241 / 195 | 341 / 277 | 286 / 221 | 292 / 247 |
+| Bias settling after a 1 us ramp (us) | schematic | at most 5 | 1.27 | 2.08 | 0.90 | 1.62 | 1.11 |
+| Unit current at code 8 (uA) | schematic | 0.3 to 1.25 (own row) | 0.631 | 0.439 | 0.866 | 0.638 | 0.610 |
+| Negative conductance over g2 | schematic | 1.10 to 1.25 (own row) | 1.229 | 1.198 | 1.248 | 1.236 | 1.209 |
+
+The DC gain of 30 samples at tt (own row `dc_gain_mismatch_tt`) and the test-mode frequency of 30
+samples at tt (own row `testmode_freq_mismatch`) run outside CI by `make mismatch`, and
+doc/records/mismatch.md keeps their last run.
 
 The counter and its flow run once, at no simulated corner. Its self-checking testbench reports
 0 failures and its reset test 0 unknown outputs. The stock OpenROAD flow routes it with 0
 violations in 433 cells, with a worst setup slack of +1.777 ns at the slow corner and a worst hold
 slack of +0.098 ns at the fast corner, both with the 5% derate.
 
-The 100 us ramp settles before the ramp ends at every corner (0 us). In test mode the X and Y
-common modes move by at most 3.1 and 2.5 mV, the comparator's hysteresis is 3.2 to 9.6 mV, and it
-gives 20 edges for a 25 mV, 4 MHz sine at every corner. At tt and ss_cold an input common mode of
-0.95 or 1.10 V moves f3db by less than 0.1%. The trim switches take 0.20 to 0.39% of R_min. f0
-sits 3.1 to 3.6% above f3db on the extracted core, with Q of 0.684 to 0.687. The counter reads 383
-to 397 counts over the five corners.
+The 100 us ramp settles before the ramp ends at every corner of both ranges (0 us), the start-up's
+kick current is at most 0.0003% of I_u once the core runs, and a lowband step from 0 to 1 and back
+while powered settles in 0.96 to 1.26 us. The band switch takes 0.05 to 0.10% of R_min and the
+trim switches 0.20 to 0.40%. In test mode the X and Y common modes move by at most 4.3 mV, and X
+and Y together give 2.21 to 2.27 times g2 with 30 mV held on Y at the cold corners (2.21 to
+2.41 at every corner, schematic). The
+comparator's hysteresis is 3.2 to 9.6 mV in the 4 MHz range and 6.3 to 11.7 mV in the 1 MHz range,
+and it gives 20 edges for a 25 mV sine at f_c at every corner of both ranges. At tt and ss_cold an
+input common mode of 0.95 or 1.10 V moves f3db by less than 0.1%. f0 sits 3.1 to 3.8% above f3db
+on the extracted core in both ranges, with Q of 0.683 to 0.687. The counter reads 383 to 397
+counts in the 4 MHz range and 1538 to 1564 in the 1 MHz range.
 
 The drawn core measures 290.9 by 134.6 um (39,146 um2) and passes DRC in KLayout and Magic with no
 error and LVS with a unique match. Extraction adds 96.8 fF (xp), 99.6 fF (xn), 94.0 fF (outp) and
 95.7 fF (outn) of wiring on the filter nodes, within the budget of 100 fF a node, 20 fF between X
-and Y and 5 fF between p and n. Each block's shortest bench was also run once at five crossings
-of the ranges on commit f2aebff, with no row missed (doc/crossings.md).
+and Y and 5 fF between p and n. Each block's shortest bench was run once at five crossings of the
+ranges on commit f2aebff, before the 1 MHz range (doc/crossings.md), with no row missed. It has not
+been run on this circuit or in the 1 MHz range, and stands in `signoff/pending`.
 
-Every row of both limits files and every own row is met. One design budget stands open in
-`signoff/pending`: the supply at tt is 236 uA against the budget of 230 uA (inside the locked
-0.6 mW). The least margins are the negative conductance at ff_cold (1.150 against 1.10), the
-model's Q at ff_hot (0.685 against 0.68) and the wiring on xn (99.6 against 100 fF).
-doc/design_notes.rst keeps each design failure with its cause and fix, and doc/design_review.rst
-the reviews of the plan.
+Every row of both limits files and every own row in CI is met. The open items in
+`signoff/pending` are design budgets and parts of the plan not built yet: the supply at tt is
+236 uA against the budget of 230 uA (inside the locked 0.6 mW), the X common-mode loop keeps 45.9
+to 55.4 degrees in the 1 MHz range against the 60 degree budget (the locked 45 degrees are met),
+the single trim at test and its supply term are not built, and the bias, the negative-conductance
+cell, the comparator and the top are not drawn. The least margins are the X loop's phase margin at
+ff_hot in the 1 MHz range (45.9 against 45 degrees), the test-tail turn-on headroom at ss_hot
+(53 against 50 mV), the model's Q at ff_hot in the 1 MHz range (0.683 against 0.68) and the
+wiring on xn (99.6 against 100 fF). doc/design_notes.rst keeps each design failure with its cause
+and fix, and doc/design_review.rst the reviews of the plan.
 
 ## Benches
 
