@@ -39,15 +39,21 @@ def table(config, values):
     return lines
 
 
-def main(output):
-    config = tomllib.loads(CONFIG.read_text())
+def read_values(path, name):
+    """The rows of a values.csv that signoff wrote; a missing or empty file ends the script."""
     try:
-        with VALUES.open() as handle:
+        with path.open() as handle:
             values = list(csv.DictReader(handle))
     except OSError as error:
-        sys.exit(f"crossings: {error}")
+        sys.exit(f"{name}: {error}")
     if not values:
-        sys.exit(f"crossings: {VALUES} holds no values")
+        sys.exit(f"{name}: {path} holds no values")
+    return values
+
+
+def main(output):
+    config = tomllib.loads(CONFIG.read_text())
+    values = read_values(VALUES, "crossings")
     header = Path(output).read_text().split("| Row |")[0] if Path(output).exists() else "# Crossings\n\n"
     lines = table(config, values)
     misses = sum(line.count("**missed**") for line in lines)

@@ -1,9 +1,10 @@
 """Writes doc/records/mismatch.md from the values of `signoff run benches/mismatch.toml`."""
 
-import csv
 import sys
 import tomllib
 from pathlib import Path
+
+from crossings_table import read_values
 
 CONFIG = Path("benches/mismatch.toml")
 VALUES = Path("build/signoff/mismatch/spec/values.csv")
@@ -31,13 +32,7 @@ def summary(config, values, run):
 
 def main(output, run):
     config = tomllib.loads(CONFIG.read_text())
-    try:
-        with VALUES.open() as handle:
-            values = list(csv.DictReader(handle))
-    except OSError as error:
-        sys.exit(f"mismatch: {error}")
-    if not values:
-        sys.exit(f"mismatch: {VALUES} holds no values")
+    values = read_values(VALUES, "mismatch")
     Path(output).write_text("\n".join(summary(config, values, run)) + "\n")
 
 

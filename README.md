@@ -22,8 +22,8 @@ units, or one PMOS unit, and the lone side of each doublet pair is two series st
 devices at 4.5 times a pair unit's gate area, for matching. The test-mode boost is a 7/12 copy of
 the doublet at the same density. The reference (three units against 48, with long PMOS
 mirror legs) holds f0 before trim to a sigma of 1.05 to 1.70% a corner (16 mismatch samples at
-code 8, extracted core, `make model-records` on f2aebff), so every mismatch sample trims into the
-5% window.
+code 8, extracted core, `make model-records` on f2aebff, the circuit before the 1 MHz range), and
+every mismatch sample trims into the 5% window in both ranges.
 
 The core (the four cells, both CMFB amplifiers and the filter capacitors) is drawn by
 `layout/bq_core.py`, and every row below that names it simulates its extraction. The datasheet
@@ -61,7 +61,7 @@ With `test` high, two negative-conductance cells drive X and Y to about -g2, the
 boost raises its gm to 1.58 gm, and the filter oscillates near f0. The comparator squares X into
 `tmout`, and the reciprocal counter `bq_counter` (`rtl/bq_counter.sv`) times it for the tester.
 It counts the 100 MHz clock from the first to the seventeenth rising edge of `tmout` after a rising
-edge of `start`, which is 16 whole periods (about 390 counts at 4.1 MHz and 1600 at 1 MHz). `tmout`, `start` and
+edge of `start`, which is 16 whole periods (about 390 counts at 4.1 MHz and 1550 at 1.03 MHz). `tmout`, `start` and
 `sclk` each pass a two-flop synchroniser, and the release of `rst_n` is synchronised the same way.
 If 16 periods have not arrived 65,535 cycles after `start`, `done` and `timeout` rise and the count
 reads 65535. When `done` rises the count is loaded into a shift register and `sdo` shows bit 15,
@@ -97,8 +97,10 @@ y-parameters, and the cells are fitted to them between 0.25 and 2 times f0. Each
 net phase and includes the capacitance that feeds past the cell, so the feedback and g2 cells show
 a small lead. The bench also takes the DC short-circuit currents for the offset and .noise of the
 held nodes for the noise, which is an estimate from .noise integrated by the model from 1 kHz to
-10 MHz. The model is held to the extracted core at the same corner and code on f0 (locked row
-model_f0) and on its Q (own row model_q, the 0.68 to 0.72 budget). The design-formula code gives
+10 MHz. The model is held to the extracted core at the same corner and code on f0 (locked rows
+model_f0 and model_f0_1m) and on its Q (own rows model_q and model_q_1m, the 0.68 to 0.72 budget),
+in both ranges. The ADC in track is fitted as its 300 ohm switch in series with the capacitor and
+the hold switch's off conductance across it, which matters near 1 MHz. The design-formula code gives
 g2 = 88.86 uS and gm = 177.72 uS for 4 MHz, Q = 1/sqrt(2) and C = 5 pF, and its tests are shown to
 fail on a copy with Q and 1/(2Q) swapped (`tests/planted/design_q_swapped.patch`).
 
@@ -110,7 +112,7 @@ a corner, then 10,000 draws on the model).
 ## Results
 
 Every figure below is from the `signoff run` of both configurations inside `bash .ci/run` on a
-clean clone of commit CIRUN, at the corners of the locked limits files. Rows marked extracted
+clean clone of commit 6c1bd64, at the corners of the locked limits files. Rows marked extracted
 simulate Magic's extraction of the drawn core (C only) with the bias, the negative-conductance
 cells and the comparator on the schematic. Rows marked schematic simulate schematics alone, and
 rows marked model come from the model fitted to the extracted core. Rows at typical only give
@@ -125,7 +127,7 @@ their single value under tt, and mismatch rows give the range of 30 fixed-seed s
 | -3 dB frequency, 30 samples (MHz) | extracted | 3.8 to 4.2 | | 3.898 to 4.115 | 3.940 to 4.054 | 3.899 to 4.103 | 3.933 to 4.065 |
 | Passband peaking (dB) | extracted | at most 1 | 0 | 0 | 0 | 0 | 0 |
 | DC gain (dB) | extracted | -1.0 to +0.3 | -0.362 | -0.365 | -0.368 | -0.425 | -0.347 |
-| DC gain, 30 samples (dB) | extracted | -1.0 to +0.3 (own row) | see below | -0.52 to -0.12 | -0.49 to -0.17 | -0.53 to -0.25 | -0.51 to -0.08 |
+| DC gain, 30 samples (dB) | extracted | -1.0 to +0.3 (own row) | -0.49 to -0.15 (1) | -0.52 to -0.12 | -0.49 to -0.17 | -0.53 to -0.25 | -0.51 to -0.08 |
 | THD, 200 mV pp differential at 400 kHz (dBc) | extracted | at most -38 | -59.2 | -51.7 | -66.6 | -63.6 | -50.6 |
 | 16 MHz rejection against 0.5 MHz from power-up (dB) | extracted | at least 20 | 23.35 | 23.28 | 22.88 | 23.32 | 23.38 |
 | Model f0 against the transistors (%) | model | -3 to +3 | +0.041 | +0.040 | +0.040 | +0.039 | +0.041 |
@@ -169,9 +171,10 @@ their single value under tt, and mismatch rows give the range of 30 fixed-seed s
 | Unit current at code 8 (uA) | schematic | 0.3 to 1.25 (own row) | 0.631 | 0.439 | 0.866 | 0.638 | 0.610 |
 | Negative conductance over g2 | schematic | 1.10 to 1.25 (own row) | 1.229 | 1.198 | 1.248 | 1.236 | 1.209 |
 
-The DC gain of 30 samples at tt (own row `dc_gain_mismatch_tt`) and the test-mode frequency of 30
-samples at tt (own row `testmode_freq_mismatch`) run outside CI by `make mismatch`, and
-doc/records/mismatch.md keeps their last run.
+(1) The DC gain of 30 samples at tt (own row `dc_gain_mismatch_tt`) and the test-mode frequency of
+30 samples at tt (own row `testmode_freq_mismatch`, -1.93 to +0.17% against each sample's f0) run
+outside CI by `make mismatch`. doc/records/mismatch.md keeps their run on commit 6c1bd64, with no
+sample missed.
 
 The counter and its flow run once, at no simulated corner. Its self-checking testbench reports
 0 failures and its reset test 0 unknown outputs. The stock OpenROAD flow routes it with 0
@@ -222,11 +225,14 @@ and transient benches sample at 10 MS/s with 1 ns edges. The trim, lowband and t
 static levels through 1 kohm.
 
 The trim bench sweeps the 16 codes (each set by altering the trim drivers, without re-reading the
-netlist) and reports the best code's f3db, peaking and DC gain, and f0
-(where the differential phase passes -90 degrees, from a second sweep of 0.05% steps around it)
-with Q. The test-mode bench runs the same search, asserts test with a 20 mV differential step,
-and compares the oscillation with that f0. It fails a run whose swing on X decays by more than 10% per 32 periods
-over the counted window, and it runs the counter through d_cosim as above. The 30 mismatch samples
+netlist) and reports the best code's f3db, peaking and DC gain, and f0 (where the differential
+phase passes -90 degrees, from a second sweep of 0.05% steps around it) with Q. A mismatch sample
+leaves out f0 and Q, which no row reads there. The same search opens most benches, and a search
+deck is kept in build/runs under a digest of its text with every include read in, so a bench whose
+deck is identical at the same corner and sample takes its responses from there. The test-mode
+bench runs the search, asserts test with a 20 mV differential step, and compares the oscillation
+with that f0. It fails a run whose swing on X decays by more than 10% per 32 periods over the
+counted window, and it runs the counter through d_cosim as above. The 30 mismatch samples
 of test mode at tt (`make mismatch`, outside CI) use the bench `testmode_mismatch`, the same run
 without the counter, since mismatch does not reach the logic. The negr and comp block benches bias
 their cell from bq_bias at the corner's best code and feed it through 1 kohm per side. The counter
@@ -246,9 +252,34 @@ make main-tt        # builds the environment and the core, then the whole circui
 bash .ci/run        # installs what is needed, runs the unit tests, then signoff on every configuration
 ```
 
-On a clean clone with an empty HOME, `bash .ci/run` takes about half an hour on 8 cores: 31.5
-minutes for commit b194ecd, of which the spec rows of signoff/bioquad.toml took 29, and 28.7
-minutes for commit d2038ea, which gave the same figures as bf2deda.
+On a clean clone with an empty HOME, `bash .ci/run` took 33.1 minutes on 8 cores for commit
+6c1bd64: about a minute for the environment, the unit tests and the layout, 30.2 minutes for the
+spec rows of signoff/bioquad.toml, 1.7 minutes for its planted faults and half a minute for
+signoff/core.toml. All 8 cores were busy until the last minute of the spec rows. Each bench's
+share, summed over its runs from the run folders' file times (so a minute here is a minute of one
+core), was:
+
+| Bench | Runs | 4 MHz range (min) | 1 MHz range (min) | Both (min) |
+|---|---|---|---|---|
+| trim | 194 | 54.4 | 27.2 | 81.7 |
+| testmode | 10 | 14.0 | 26.1 | 40.1 |
+| main | 10 | 13.9 | 13.2 | 27.1 |
+| thd | 10 | 11.0 | 10.7 | 21.7 |
+| comp | 10 | 5.4 | 11.5 | 16.9 |
+| headroom | 10 | 7.7 | 6.1 | 13.7 |
+| startup | 20 | 4.8 | 4.2 | 9.0 |
+| offset | 30 | 8.8 | | 8.8 |
+| flow | 1 | 4.1 | | 4.1 |
+| bias | 10 | 1.9 | 1.9 | 3.8 |
+| bandstep | 5 | 3.6 | | 3.6 |
+| stab | 20 | 1.5 | 1.4 | 3.0 |
+| model | 10 | 1.4 | 1.5 | 2.9 |
+| power | 1 | 0.7 | | 0.7 |
+| negr | 10 | 0.2 | 0.2 | 0.5 |
+| counter | 1 | 0.0 | | 0.0 |
+
+A search that another bench's identical deck has already run is taken from build/runs (section
+Benches), so a bench's share depends on the order in which signoff starts the runs.
 
 `make bench BENCH=trim CORNER=ss_cold` runs any one bench at one corner, `make layout` writes
 build/gds/bq_core.gds, and `make layout-png` redraws doc/bq_core_layout.png from it. Longer runs
@@ -257,6 +288,7 @@ outside CI each write their record into doc/:
 | Target | Record |
 |---|---|
 | `make crossings` | each block's shortest bench at five crossings of the ranges, doc/crossings.md |
+| `make mismatch` | the 30 samples at tt of our own rows dc_gain_mismatch_tt and testmode_freq_mismatch, doc/records/mismatch.md |
 | `make supply` | f0 against supply at the code trimmed at 1.80 V, doc/supply.md |
 | `make model-records` | the model over every code, THD against amplitude and f0 over mismatch, doc/records/ |
 | `make plots RESULTS=... RUN=...` | the datasheet's curves from a results folder of `signoff run` |
@@ -280,10 +312,12 @@ configurations are signed off:
   the schematic), and holds the extracted wiring of the filter nodes to its budget.
 
 Both limits files are unchanged copies of the specification's locked files. Only a last line of
-SIGNOFF PASS is signed off, and both configurations end in it in the CI run of commit bf2deda.
-A pending row that names a signoff item turns the verdict into SIGNOFF OPEN. The design budget that
-stands in `signoff/pending` (supply current) is the project's own and names no signoff item, and
-CI prints it at its end.
+SIGNOFF PASS is signed off, and both configurations end in it in the CI run of commit 6c1bd64.
+A pending row that names a signoff item turns the verdict into SIGNOFF OPEN. The rows that stand
+in `signoff/pending` are the project's own and name no signoff item: two design budgets (supply
+current, and the X loop's phase margin in the 1 MHz range), the single trim at test and its supply
+term, the blocks and the top not yet drawn, and the records made before the 1 MHz range. CI prints
+them at its end.
 
 Five planted faults, each a patch that signoff applies to a copy, must turn a passing row into a
 failing one:
@@ -304,7 +338,7 @@ failing one:
 | `rtl/` | the counter bq_counter, its self-checking testbench and its reset test |
 | `flow/` | the counter's OpenROAD-flow-scripts configuration and constraints |
 | `layout/` | the core's drawing script, the PNG script and the wiring measurement |
-| `benches/` | plain ngspice decks (offset, power, stab, startup, bias, negr, comp), the shared fixture, the range's parameters (`band.spice`), the ADC load, the counter's d_cosim wrapper, and the configurations of the records outside CI (crossings, supply, model records) with their table scripts |
+| `benches/` | plain ngspice decks (offset, power, stab, startup, bandstep, bias, negr, comp), the bias lines' gate load (`filter_load.spice`), the shared fixture, the range's parameters (`band.spice`), the ADC load, the counter's d_cosim wrapper, and the configurations of the records outside CI (crossings, mismatch, supply, model records) with their table scripts |
 | `bioquad/` | the command benches (trim, main, thd, testmode, headroom, negr, comp, model, counter, flow, supply), the ranges (`band.py`), the model and the measurement code |
 | `tests/` | unit tests, test inputs in `tests/cases/` (with `rc.sp`, the ngspice deck that wrote `rc_ac.txt` and `rc_tran.txt`), planted faults in `tests/faults/` and the planted patch of the model's tests in `tests/planted/` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
