@@ -255,9 +255,11 @@ bash .ci/run        # installs what is needed, runs the unit tests, then signoff
 On a clean clone with an empty HOME, `bash .ci/run` took 33.1 minutes on 8 cores for commit
 6c1bd64: about a minute for the environment, the unit tests and the layout, 30.2 minutes for the
 spec rows of signoff/bioquad.toml, 1.7 minutes for its planted faults and half a minute for
-signoff/core.toml. All 8 cores were busy until the last minute of the spec rows. Each bench's
-share, summed over its runs from the run folders' file times (so a minute here is a minute of one
-core), was:
+signoff/core.toml. A second run, of commit 9a1bdd9 (documents and records on top of 6c1bd64), gave
+the same value for every row in 26.5 minutes on the same machine, so the same work can vary by a
+fifth from run to run. All 8 cores were busy until the last minute of the spec rows. Each bench's
+share in the run of 6c1bd64, summed over its runs from the run folders' file times (so a minute
+here is a minute of one core), was:
 
 | Bench | Runs | 4 MHz range (min) | 1 MHz range (min) | Both (min) |
 |---|---|---|---|---|
