@@ -13,17 +13,17 @@ def main():
 
     # The code is trimmed at vcm; an input common mode elsewhere is then applied at that code.
     if abs(corner.vicm - corner.vcm) > 1e-6:
-        offcm = sweep(corner, [best], name="offcm")
-        figures, peak = offcm.figures[best], lambda: resonance(corner, offcm, best, name="offcm_resonance")
+        at, swept, name = corner, sweep(corner, [best], name="offcm"), "offcm_resonance"
     else:
-        figures, peak = search.figures[best], lambda: resonance(at_vcm(corner), search, best)
+        at, swept, name = at_vcm(corner), search, "resonance"
+    figures = swept.figures[best]
 
     # A mismatch sample (signoff sets SIGNOFF_SEED) skips f0 and Q, which no row reads there. Their
     # dense sweep was a seventh of each of the 180 sample runs in CI.
     resonant = {}
     if not os.environ.get("SIGNOFF_SEED"):
-        found = peak()
-        resonant = {"f0_mhz": found.f0_hz / 1e6, "q": found.q}
+        peak = resonance(at, swept, best, name=name)
+        resonant = {"f0_mhz": peak.f0_hz / 1e6, "q": peak.q}
 
     report({"best_code": best, "f3db_mhz": figures.f3db_hz / 1e6, "peak_db": figures.peak_db,
             "dc_gain_db": figures.dc_gain_db, **resonant,
