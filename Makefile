@@ -63,6 +63,15 @@ mismatch: venv
 	-$(WITH_VENV) signoff run benches/mismatch.toml --only spec -j $(JOBS)
 	$(WITH_VENV) python3 benches/mismatch_table.py doc/records/mismatch.md "commit $$(git rev-parse --short HEAD)"
 
+.PHONY: once-record
+
+# once, outside CI: the single trim at test over 30 samples at ss_cold and ff_hot in both ranges, into doc/records/once.md
+# A missed sample must not stop the table, which lists the misses itself.
+once-record: venv
+	$(WITH_VENV) $(MAKE) layout
+	-$(WITH_VENV) signoff run benches/once.toml --only spec -j $(JOBS)
+	$(WITH_VENV) python3 benches/once_table.py doc/records/once.md "commit $$(git rev-parse --short HEAD)"
+
 .PHONY: plots supply
 
 # the datasheet's plots from a results folder: make plots RESULTS=... RUN="CI run of commit ..."

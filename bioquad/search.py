@@ -21,6 +21,7 @@ class Search:
     high_db: dict         # gain at f_c by code
     responses: dict       # (frequency, gain_db, phase_deg) by code
     target_hz: float
+    log: str = ""
 
     @property
     def best(self):
@@ -49,11 +50,17 @@ def trim_pins(corner, code):
     return "\n".join(f"alter vtrim{bit} = {corner.vdd * ((code >> bit) & 1):g}" for bit in range(4))
 
 
-def sweep(corner, codes=CODES, name="search"):
+def sweep(corner, codes=CODES, name="search", setup="", stored=True):
+    """AC sweeps of the codes in one session, after the control lines in setup.
+
+    A sweep that is not stored runs every time, and neither takes its outputs from build/runs nor
+    leaves them there.
+    """
     band = corner.band
     loop = "\n".join(f"{trim_pins(corner, code)}\n{ac_sweep(band)}\n{RESPONSE}\nwrdata {name}{code}.txt gain phase\n"
                       for code in codes)
-    run(corner, name, fixture(corner, AC_INPUT), loop, outputs=[f"{name}{code}.txt" for code in codes])
+    outputs = [f"{name}{code}.txt" for code in codes] if stored else ()
+    log = run(corner, name, fixture(corner, AC_INPUT), setup + loop, outputs=outputs)
     figures, low, high, responses = {}, {}, {}, {}
     for code in codes:
         data = table(corner, f"{name}{code}.txt", ["gain", "phase"])
@@ -62,7 +69,7 @@ def sweep(corner, codes=CODES, name="search"):
         low[code] = measure.gain_at(frequency, gain, band.hz(LOW_HZ))
         high[code] = measure.gain_at(frequency, gain, band.hz(HIGH_HZ))
         responses[code] = (frequency, gain, data["phase"])
-    return Search(figures, low, high, responses, band.target_hz)
+    return Search(figures, low, high, responses, band.target_hz, log)
 
 
 def resonance(corner, search, code, name="resonance"):

@@ -1,12 +1,13 @@
-* R_B unit: seven trim-resistor units in series, the twin of two R_A units at R_B/R_A = 3.5
+* R_B unit: three trim-resistor units and an n+ diffusion resistor of four units' value in series,
+* the twin of two R_A units at R_B/R_A = 3.5
+* The diffusion (TC about 0.14%/K against 0.02%/K for the poly unit with its heads) lowers R_B
+* at cold, because in the 1 MHz range the cells' gm falls about 4.5% from 27 to -40 C at a fixed
+* code while a unit of the reference holds.
 .subckt bq_rstack a b vss
 xr1 a m1 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
 xr2 m1 m2 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
 xr3 m2 m3 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
-xr4 m3 m4 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
-xr5 m4 m5 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
-xr6 m5 m6 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
-xr7 m6 b vss sky130_fd_pr__res_high_po w=2.85 l=0.99
+xr4 m3 b vss sky130_fd_pr__res_generic_nd w=2 l=17.2
 .ends bq_rstack
 
 .subckt bq_bias trim0 trim1 trim2 trim3 lowband test vbn vbt vpt vdd vss
@@ -21,64 +22,92 @@ xm1c ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.5
 * M2, 48 U_n, K = 16
 * K = 16 puts about 100 mV across R at tt, so the offset between M1 and M2 moves I_u by
 * only about 1% (one sigma).
-xm2_1 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2_2 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2_3 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2_4 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2_5 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2_6 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2_7 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2_8 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2_9 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2_10 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2_11 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2_12 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2_13 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2_14 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2_15 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2_16 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2_17 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2_18 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2_19 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2_20 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2_21 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2_22 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2_23 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2_24 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2_25 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2_26 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2_27 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2_28 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2_29 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2_30 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2_31 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2_32 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2_33 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2_34 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2_35 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2_36 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2_37 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2_38 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2_39 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2_40 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2_41 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2_42 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2_43 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2_44 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2_45 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2_46 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2_47 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2_48 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* M2's drain is held by its cascode, because on the PMOS diode its Vds followed vdd and its
+* DIBL moved I_u by 8 to 10% per volt.
+xm2_1 m2d ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_2 m2d ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_3 m2d ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_4 m2d ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_5 m2d ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_6 m2d ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_7 m2d ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_8 m2d ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_9 m2d ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_10 m2d ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_11 m2d ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_12 m2d ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_13 m2d ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_14 m2d ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_15 m2d ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_16 m2d ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_17 m2d ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_18 m2d ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_19 m2d ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_20 m2d ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_21 m2d ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_22 m2d ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_23 m2d ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_24 m2d ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_25 m2d ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_26 m2d ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_27 m2d ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_28 m2d ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_29 m2d ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_30 m2d ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_31 m2d ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_32 m2d ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_33 m2d ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_34 m2d ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_35 m2d ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_36 m2d ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_37 m2d ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_38 m2d ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_39 m2d ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_40 m2d ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_41 m2d ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_42 m2d ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_43 m2d ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_44 m2d ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_45 m2d ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_46 m2d ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_47 m2d ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2_48 m2d ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* M2 CASCODE
+* sixteen U_n at 3*I_u, sized with vcas so that M2 keeps 0.12 to 0.17 V and the cascode
+* 0.15 to 0.21 V of Vds at 1.62 V in the 4 MHz range (0.06 to 0.09 V and 0.3 V in the 1 MHz range)
+xmc_1 pgate vcas m2d vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmc_2 pgate vcas m2d vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmc_3 pgate vcas m2d vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmc_4 pgate vcas m2d vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmc_5 pgate vcas m2d vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmc_6 pgate vcas m2d vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmc_7 pgate vcas m2d vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmc_8 pgate vcas m2d vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmc_9 pgate vcas m2d vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmc_10 pgate vcas m2d vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmc_11 pgate vcas m2d vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmc_12 pgate vcas m2d vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmc_13 pgate vcas m2d vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmc_14 pgate vcas m2d vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmc_15 pgate vcas m2d vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmc_16 pgate vcas m2d vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* cascode gate, one U_pm leg into a narrow diode, about 0.80 V at tt
+xpc vcas pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmb vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PMOS mirror, three U_pm a side
-* U_pm (w=6 l=6) runs at gm/Id of 6.6 at tt and 8.8 at ss_cold, which holds each mirror leg
-* to about 0.7% (one sigma) and still leaves M2 0.12 V of Vds at ss_cold and code 15.
-xp1a ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xp1b ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xp1c ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xp2a pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xp2b pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xp2c pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* U_pm is w=12 l=4. At l=6 the legs' current rose 0.8 to 2.1% per volt of Vds against the
+* diode's (the 1 MHz range the worst), and at l=4 it rises 0.6 to 0.8%. The width keeps the
+* gate area near that of the old w=6 l=6 unit for matching and lowers Vsg, which leaves room
+* under pgate for M2's cascode at 1.62 V.
+xp1a ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xp1b ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xp1c ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xp2a pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xp2b pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xp2c pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * START-UP
 * pull-up, four in series, 0.2 to 0.6 uA
@@ -242,9 +271,9 @@ xswband rmid lowband_b vss vss sky130_fd_pr__nfet_01v8 w=130 l=0.15 ad=37.7 as=3
 * Three U_pm legs feed three diode units at 3*I_u. The diode unit is U_t (w=12 l=2), the
 * unit of every tail on vbn, so the mirror ratio to the filter's tails holds by matching.
 * The diodes are apart from the core, so the filter's tails never load the core gates.
-xpn1 vbn pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xpn2 vbn pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xpn3 vbn pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpn1 vbn pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xpn2 vbn pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xpn3 vbn pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xdn1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xdn2 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xdn3 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -255,10 +284,10 @@ xin testb test vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd
 
 * VBT OUTPUT
 * four U_pm legs, opened by the series switch while test is low
-xpt1 tsource pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xpt2 tsource pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xpt3 tsource pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xpt4 tsource pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpt1 tsource pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xpt2 tsource pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xpt3 tsource pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xpt4 tsource pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xst vbt testb tsource vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * diodes, four U_n, the unit of every test tail
 xdt1 vbt vbt vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58

@@ -238,6 +238,16 @@ without the counter, since mismatch does not reach the logic. The negr and comp 
 their cell from bq_bias at the corner's best code and feed it through 1 kohm per side. The counter
 and flow benches run once (no corner bears on them), and the model bench is described above.
 
+The once bench stands for a part trimmed once at test. It sweeps the 16 codes at the corner's own
+process, resistor and capacitor corner but at 27 C and 1.80 V, picks the production procedure's
+code there, and reads f3db at that code at the run's supply and temperature. The trim deck has a
+header of its own, signoff's header with the temperature line and the supply line replaced, and the
+bench stops when either line is missing from the header or appears in it twice. Each deck prints
+the supply of its operating point and the temperature of the input resistor, and a run whose values
+differ from the ones asked for fails. Both decks hold the same circuit under the same
+`.option seed`, so a mismatch sample is trimmed and read on the same draw. Neither deck takes its
+responses from build/runs.
+
 Every bench that lists bq_core simulates signoff's extraction of it. The Python benches include a
 schematic from `cells/` only where signoff's netlist does not define that cell, and stop if any
 subcircuit is defined twice. The one exception is `headroom`, which probes the tails' Vds and
@@ -292,6 +302,7 @@ outside CI each write their record into doc/:
 | `make crossings` | each block's shortest bench at five crossings of the ranges, doc/crossings.md |
 | `make mismatch` | the 30 samples at tt of our own rows dc_gain_mismatch_tt and testmode_freq_mismatch, doc/records/mismatch.md |
 | `make supply` | f0 against supply at the code trimmed at 1.80 V, doc/supply.md |
+| `make once-record` | f3db of 30 samples at ss_cold and ff_hot in both ranges, each trimmed once at 27 C and 1.80 V and read at the four ends of supply and temperature, doc/records/once.md |
 | `make model-records` | the model over every code, THD against amplitude and f0 over mismatch, doc/records/ |
 | `make plots RESULTS=... RUN=...` | the datasheet's curves from a results folder of `signoff run` |
 | `make counter`, `make flow` | the counter's Icarus benches and its OpenROAD flow alone |
@@ -340,8 +351,8 @@ failing one:
 | `rtl/` | the counter bq_counter, its self-checking testbench and its reset test |
 | `flow/` | the counter's OpenROAD-flow-scripts configuration and constraints |
 | `layout/` | the core's drawing script, the PNG script and the wiring measurement |
-| `benches/` | plain ngspice decks (offset, power, stab, startup, bandstep, bias, negr, comp), the bias lines' gate load (`filter_load.spice`), the shared fixture, the range's parameters (`band.spice`), the ADC load, the counter's d_cosim wrapper, and the configurations of the records outside CI (crossings, mismatch, supply, model records) with their table scripts |
-| `bioquad/` | the command benches (trim, main, thd, testmode, headroom, negr, comp, model, counter, flow, supply), the ranges (`band.py`), the model and the measurement code |
+| `benches/` | plain ngspice decks (offset, power, stab, startup, bandstep, bias, negr, comp), the bias lines' gate load (`filter_load.spice`), the shared fixture, the range's parameters (`band.spice`), the ADC load, the counter's d_cosim wrapper, and the configurations of the records outside CI (crossings, mismatch, supply, once, model records) with their table scripts |
+| `bioquad/` | the command benches (trim, once, main, thd, testmode, headroom, negr, comp, model, counter, flow, supply), the ranges (`band.py`), the model and the measurement code |
 | `tests/` | unit tests, test inputs in `tests/cases/` (with `rc.sp`, the ngspice deck that wrote `rc_ac.txt` and `rc_tran.txt`), planted faults in `tests/faults/` and the planted patch of the model's tests in `tests/planted/` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `doc/` | the datasheet with its plots and their script (`plots.py`), design review, design notes, the records of the longer runs and the layout picture |
