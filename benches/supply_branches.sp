@@ -46,9 +46,9 @@ dc vsupply 1.62 1.98 0.36
 * BRANCH CURRENTS AT 1.62 AND 1.98 V
 let m1 = @m.xdut.xm1a.msky130_fd_pr__nfet_01v8[id]
 let m2 = @m.xdut.xm2_1.msky130_fd_pr__nfet_01v8[id]
-let p1 = -@m.xdut.xp1a.msky130_fd_pr__pfet_01v8[id]
-let p2 = -@m.xdut.xp2a.msky130_fd_pr__pfet_01v8[id]
-let leg = -@m.xdut.xpn1.msky130_fd_pr__pfet_01v8[id]
+let p1 = abs(@m.xdut.xp1a.msky130_fd_pr__pfet_01v8[id])
+let p2 = abs(@m.xdut.xp2a.msky130_fd_pr__pfet_01v8[id])
+let leg = abs(@m.xdut.xpn1.msky130_fd_pr__pfet_01v8[id])
 let tail = -i(vcopy)
 let gmu = i(vddown) - i(vdup)
 let span = 0.36

@@ -8,6 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from bioquad.band import Band, BandError
 from bioquad.measure import MeasureError, read_printed
 
 CORNERS = ["tt", "ss_cold", "ff_hot", "ss_hot", "ff_cold"]
@@ -16,17 +17,20 @@ EXTRACTED = "* bq_core, extracted by Magic"
 
 
 def runs(folder):
-    found = defaultdict(dict)
+    """Figures by range, corner and supply, from run folders named CORNER[_band_mhz_B]_vdd_V."""
+    found = defaultdict(lambda: defaultdict(dict))
     for log in sorted((folder / "spec" / "supply").glob("*/command.log")):
-        corner = log.parent.name.split("_vdd_")[0]
+        name = log.parent.name.split("_vdd_")[0]
+        corner, _, band = name.partition("_band_mhz_")
         try:
             figures = read_printed(log.read_text(), FIGURES)
-        except (OSError, MeasureError) as error:
+            band = Band.parse(band or "4")
+        except (OSError, MeasureError, BandError) as error:
             sys.exit(f"supply table: {log}: {error}")
         cells = log.parent / "cells.spice"
         if not cells.is_file() or EXTRACTED not in cells.read_text():
             sys.exit(f"supply table: {cells} does not hold the extracted core")
-        found[corner][round(figures["vdd_v"], 3)] = figures
+        found[band.mhz][corner][round(figures["vdd_v"], 3)] = figures
     if not found:
         sys.exit(f"supply table: no runs in {folder / 'spec' / 'supply'}")
     return found
@@ -40,7 +44,7 @@ def revision():
     return commit + (", with uncommitted changes to the circuit" if changed else "")
 
 
-def table(found):
+def table(found, band=Band(4)):
     corners = [corner for corner in CORNERS if corner in found] + sorted(set(found) - set(CORNERS))
     supplies = sorted({supply for runs in found.values() for supply in runs})
     columns = " | ".join(f"{supply:.2f} V" for supply in supplies)
@@ -62,42 +66,51 @@ def table(found):
                       + f" | {spans[-1]:.2f} |")
         f3db.append(f"| {corner} | {code} | "
                     + " | ".join(f"{runs[supply]['f3db_mhz']:.3f}" if supply in runs else "not run" for supply in supplies) + " |")
-    misses = sum(1 for runs in found.values() for figures in runs.values() if not 3.8 <= figures["f3db_mhz"] <= 4.2)
+    low, high = 0.95 * band.mhz, 1.05 * band.mhz
+    misses = sum(1 for runs in found.values() for figures in runs.values() if not low <= figures["f3db_mhz"] <= high)
     return shifts, f3db, supplies, max(spans), misses
 
 
 def main(folder, output):
     folder = Path(folder)
     found = runs(folder)
-    shifts, f3db, supplies, widest, misses = table(found)
-    trim_vdd = {figures["trim_vdd_v"] for runs in found.values() for figures in runs.values()}
+    trim_vdd = {figures["trim_vdd_v"] for corners in found.values() for runs in corners.values() for figures in runs.values()}
     if len(trim_vdd) != 1:
         sys.exit(f"supply table: the runs trim at different supplies {sorted(trim_vdd)}")
     text = [
         "# f0 against supply at a fixed code",
         "",
         f"Written by benches/supply_table.py from the runs in {folder} (`make supply`, which runs "
-        f"`signoff sim benches/supply.toml supply` at each corner with `--at vdd=...`), on the circuit of commit {revision()}. "
-        "Every run simulates Magic's extraction of the drawn core (C only) with the bias, the negative-conductance "
-        "cells and the comparator on the schematic, into the ADC load, with no mismatch.",
+        f"`signoff sim benches/supply.toml supply` at each corner of both ranges with `--at vdd=...`), on the circuit "
+        f"of commit {revision()}. Every run simulates Magic's extraction of the drawn core (C only) with the bias, the "
+        "negative-conductance cells and the comparator on the schematic, into the ADC load, with no mismatch.",
         "",
-        f"Each run trims at {trim_vdd.pop():.2f} V with the production procedure (the code whose gain at 4 MHz lies "
-        "nearest 3 dB below its gain at 400 kHz), holds that code, and measures f0 (phase of -90 degrees) and f3db at "
-        "the run's own supply. The shift is against f0 at the trim supply. The span is the largest less the smallest "
-        "shift over the supplies run. The corner's process, temperature, resistors and capacitors are those of the "
-        "locked corners, whatever their own supply.",
-        "",
-        "f0 at each supply against f0 at the trim supply, same code (%):",
-        "",
-        *shifts,
-        "",
-        "f3db at each supply, same code (MHz):",
-        "",
-        *f3db,
-        "",
-        f"The widest span is {widest:.2f}% of f0 over {supplies[0]:.2f} to {supplies[-1]:.2f} V. "
-        f"{misses} of the {sum(len(runs) for runs in found.values())} runs put f3db outside 3.8 to 4.2 MHz at the held code.",
+        f"Each run trims at {trim_vdd.pop():.2f} V and the corner's own temperature with the production procedure "
+        "(the code whose gain at f_c lies nearest 3 dB below its gain at f_c/10), holds that code, and measures f0 "
+        "(phase of -90 degrees) and f3db at the run's own supply. The shift is against f0 at the trim supply. The span "
+        "is the largest less the smallest shift over the supplies run. The corner's process, temperature, resistors "
+        "and capacitors are those of the locked corners, whatever their own supply.",
     ]
+    for mhz in sorted(found, reverse=True):
+        band = Band(mhz)
+        shifts, f3db, supplies, widest, misses = table(found[mhz], band)
+        low, high = 0.95 * mhz, 1.05 * mhz
+        text += [
+            "",
+            f"## {mhz} MHz range",
+            "",
+            "f0 at each supply against f0 at the trim supply, same code (%):",
+            "",
+            *shifts,
+            "",
+            "f3db at each supply, same code (MHz):",
+            "",
+            *f3db,
+            "",
+            f"The widest span is {widest:.2f}% of f0 over {supplies[0]:.2f} to {supplies[-1]:.2f} V. "
+            f"{misses} of the {sum(len(runs) for runs in found[mhz].values())} runs put f3db outside {low:g} to {high:g} MHz "
+            "at the held code.",
+        ]
     Path(output).write_text("\n".join(text) + "\n")
 
 

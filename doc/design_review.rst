@@ -211,8 +211,7 @@ Review of the two ranges
 
 Before the 1 MHz range was built, one reviewer with no part in the plan read it with the cells,
 the sign-off configuration and the datasheet, and found D1 to D4 and the minor cases by hand
-calculation. D4 concerns the single trim at test, which is open in ``signoff/pending`` (rows
-``trim_once`` and ``supply_term``).
+calculation. D4, the single trim at test, was built after the 1 MHz range.
 
 .. list-table::
    :header-rows: 1
@@ -248,6 +247,18 @@ calculation. D4 concerns the single trim at test, which is open in ``signoff/pen
      - The bench follows the datasheet's procedure (count from 1 us after the step at 4 MHz
        and 4 us at 1 MHz) and checks the decay over the counted window.
      - a timed ``bash .ci/run`` on a clean clone (README)
+   * - D4
+     - Each corner was trimmed at its own supply and temperature, so no row read a part trimmed
+       once at 27 C and 1.80 V at the far ends. At 4 MHz a reading at 1.62 V fell about 2.2% below
+       the trim, and in the 1 MHz range the top step is about 6.4%.
+     - serious
+     - The ``once`` bench trims by the production procedure at 27 C and 1.80 V and reads f3db at
+       the four ends of supply and temperature. M2 of the reference is cascoded and the mirror
+       legs are l=4, which takes the supply term at a fixed code from 2.3 to 3.6% down to under
+       1% over 1.62 to 1.98 V. The once bench also showed the 1 MHz range 4 to 5% low at -40 C,
+       and part of R_B is now n+ diffusion (doc/design_notes.rst).
+     - rows ``f3db_once``, ``f3db_once_1m``, ``f3db_supply``, ``f3db_supply_1m``; the
+       30-sample record doc/records/once.md (``make once-record``); doc/supply.md
 
 Minor cases from the same review:
 

@@ -33,8 +33,8 @@ def test_trim_supply_from_environment(monkeypatch):
         supply.trim_supply()
 
 
-def write_run(folder, corner, vdd, code, shift, f3db, extracted=True):
-    run = folder / "spec" / "supply" / f"{corner}_vdd_{vdd}"
+def write_run(folder, corner, vdd, code, shift, f3db, extracted=True, band=None):
+    run = folder / "spec" / "supply" / (f"{corner}_vdd_{vdd}" if band is None else f"{corner}_band_mhz_{band}_vdd_{vdd}")
     run.mkdir(parents=True)
     figures = {"code": code, "trim_vdd_v": 1.8, "vdd_v": vdd, "f0_trim_mhz": 4.1, "f3db_trim_mhz": 4.0,
                "f0_mhz": 4.1 * (1 + shift / 100), "f3db_mhz": f3db, "q": 0.69, "f0_shift_pct": shift,
@@ -50,12 +50,30 @@ def test_table_spans_and_misses(tmp_path):
     write_run(tmp_path, "tt", 1.98, 9, 1.25, 4.05)
     write_run(tmp_path, "ss_cold", 1.62, 14, -2.0, 3.75)
     write_run(tmp_path, "ss_cold", 1.98, 14, 0.5, 4.0)
-    shifts, f3db, supplies, widest, misses = table.table(table.runs(tmp_path))
+    found = table.runs(tmp_path)
+    assert list(found) == [4]
+    shifts, f3db, supplies, widest, misses = table.table(found[4])
     assert supplies == [1.62, 1.98]
     assert widest == pytest.approx(2.75)
     assert misses == 1
     assert shifts[2].startswith("| tt | 9 |") and shifts[2].endswith("| 2.75 |")
     assert shifts[3].startswith("| ss_cold | 14 |") and shifts[3].endswith("| 2.50 |")
+
+
+def test_table_keeps_the_ranges_apart(tmp_path):
+    table = load_table()
+    write_run(tmp_path, "ss_cold", 1.62, 14, -0.4, 3.98, band="4.0")
+    write_run(tmp_path, "ss_cold", 1.62, 13, -0.5, 0.94, band="1.0")
+    write_run(tmp_path, "ss_cold", 1.98, 13, 0.4, 0.96, band="1.0")
+    found = table.runs(tmp_path)
+    assert sorted(found) == [1, 4]
+    assert table.table(found[4])[4] == 0
+    assert table.table(found[1], table.Band(1))[4] == 1
+    # 0.96 MHz judged against the 4 MHz window would be a second miss
+    assert table.table(found[1])[4] == 2
+    write_run(tmp_path / "garbled", "tt", 1.62, 9, -0.4, 3.98, band="2.0")
+    with pytest.raises(SystemExit):
+        table.runs(tmp_path / "garbled")
 
 
 def test_table_refuses_bad_runs(tmp_path):
@@ -72,4 +90,4 @@ def test_table_refuses_bad_runs(tmp_path):
     write_run(tmp_path / "codes", "tt", 1.62, 9, -1.5, 3.95)
     write_run(tmp_path / "codes", "tt", 1.98, 10, 1.0, 4.0)
     with pytest.raises(SystemExit):
-        table.table(table.runs(tmp_path / "codes"))
+        table.table(table.runs(tmp_path / "codes")[4])
