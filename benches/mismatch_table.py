@@ -11,11 +11,12 @@ VALUES = Path("build/signoff/mismatch/spec/values.csv")
 
 
 def summary(config, values, run):
-    lines = ["# Mismatch sweeps at typical", "",
-             f"Written by benches/mismatch_table.py from `make mismatch` ({run}). Each row runs 30 fixed-seed samples at tt "
-             "in the 4 MHz range on Magic's extraction of the drawn core (C only), with the bias, the "
-             "negative-conductance cells and the comparator on the schematic.", "",
-             "| Row | Limit | Unit | Samples with a value | Least | Greatest | Missed |", "|---|---|---|---|---|---|---|"]
+    lines = ["# Mismatch sweeps of our own rows", "",
+             f"Written by benches/mismatch_table.py from `make mismatch` ({run}). Each row runs 30 fixed-seed samples at "
+             "its corner in the 4 MHz range on Magic's extraction of the drawn core (C only), with the bias, the "
+             "negative-conductance cells and the comparator on the schematic. A sample whose run failed, for example "
+             "one whose test-mode oscillation decays, has no value and counts as missed.", "",
+             "| Row | Corner | Limit | Unit | Samples with a value | Least | Greatest | Missed |", "|---|---|---|---|---|---|---|---|"]
     misses = 0
     for row in config["spec"]:
         numbers = [float(record["value"]) for record in values if record["row"] == row["name"]]
@@ -24,7 +25,7 @@ def summary(config, values, run):
         misses += len(missed) + row["samples"] - len(numbers)
         limit = ", ".join(f"{word} {row[key]:g}" for key, word in (("min", "at least"), ("max", "at most")) if key in row)
         least, greatest = (f"{min(numbers):.4g}", f"{max(numbers):.4g}") if numbers else ("none", "none")
-        lines.append(f"| {row['name']} | {limit} | {row.get('unit', '')} | {len(numbers)} of {row['samples']} | "
+        lines.append(f"| {row['name']} | {', '.join(row['corners'])} | {limit} | {row.get('unit', '')} | {len(numbers)} of {row['samples']} | "
                      f"{least} | {greatest} | {len(missed)} |")
     lines += ["", f"{misses} samples missed their row or gave no value."]
     return lines
