@@ -7,7 +7,7 @@ import os
 import re
 
 from . import measure
-from .search import at_vcm, sweep
+from .search import CODES, at_vcm, sweep
 from .simulate import Corner, SimulationError, command, report
 from .supply import TRIM_VDD, solved_supply
 
@@ -21,7 +21,7 @@ SETS_VDD = re.compile(r"\.param\s.*\bvdd\s*=", re.I)
 
 
 def trim_header(text, temperature=TRIM_TEMP, supply=TRIM_VDD):
-    """The corner's header with its one temperature line and its one supply line set to the trim conditions."""
+    """The corner's header with its one temperature line and its one supply line replaced, by default with the trim conditions."""
     lines = text.splitlines()
     for setter, form, line, what in ((SETS_TEMP, TEMP_LINE, f".temp {temperature:g}", "temperature"),
                                      (SETS_VDD, VDD_LINE, f".param vdd={supply:g}", "supply")):
@@ -58,37 +58,39 @@ def solved_temperature(log, name, expected):
     return found
 
 
+def at_conditions(corner, name, codes, temperature, supply, own_header=True):
+    """Sweep the codes at one temperature and supply, and check both in the operating point.
+
+    With own_header the deck gets the corner's header with those two lines replaced; without it
+    the header is signoff's, so a supply or temperature that did not reach it fails the run.
+    """
+    if own_header:
+        header = corner.folder / f"{name}_header.spice"
+        header.write_text(trim_header(corner.header.read_text(), temperature, supply))
+        corner = dataclasses.replace(corner, header=header, vdd=supply)
+    search = sweep(corner, codes, name=name, setup=conditions(name), stored=False)
+    return search, solved_supply(search.log, name, supply), solved_temperature(search.log, name, temperature)
+
+
 def main():
     corner = Corner.from_environment()
     temperature = run_temperature()
+    corner.folder.mkdir(parents=True, exist_ok=True)
 
     # TRIM AT 27 C AND 1.80 V
     # The trim deck gets a header of its own, since a later .param vdd does not override the
     # header's. Its sample is the read deck's because ngspice draws the mismatch from the header's
-    # .option seed as it reads the netlist, before any analysis, and both decks hold the same circuit.
-    corner.folder.mkdir(parents=True, exist_ok=True)
-    header = corner.folder / "trim_header.spice"
-    header.write_text(trim_header(corner.header.read_text()))
-    at_trim = dataclasses.replace(at_vcm(corner), header=header, vdd=TRIM_VDD)
-    trimmed = sweep(at_trim, name="trim", setup=conditions("trim"), stored=False)
-    trim_vdd = solved_supply(trimmed.log, "trim", TRIM_VDD)
-    trim_temp = solved_temperature(trimmed.log, "trim", TRIM_TEMP)
+    # .option seed as it reads the netlist, before any analysis, and every deck holds the same circuit.
+    trimmed, trim_vdd, trim_temp = at_conditions(at_vcm(corner), "trim", CODES, TRIM_TEMP, TRIM_VDD)
     code = trimmed.procedure
     reference = trimmed.figures[code]
 
     # THE SAME CODE AT THIS RUN'S SUPPLY AND TEMPERATURE
-    held = sweep(corner, [code], name="read", setup=conditions("read"), stored=False)
-    vdd = solved_supply(held.log, "read", corner.vdd)
-    temp = solved_temperature(held.log, "read", temperature)
+    held, vdd, temp = at_conditions(corner, "read", [code], temperature, corner.vdd, own_header=False)
     figures = held.figures[code]
 
     # THE SAME CODE AT 1.80 V AND THIS RUN'S TEMPERATURE
-    header = corner.folder / "nominal_header.spice"
-    header.write_text(trim_header(corner.header.read_text(), temperature=temperature))
-    nominal = sweep(dataclasses.replace(corner, header=header, vdd=TRIM_VDD), [code], name="nominal",
-                    setup=conditions("nominal"), stored=False)
-    solved_supply(nominal.log, "nominal", TRIM_VDD)
-    solved_temperature(nominal.log, "nominal", temperature)
+    nominal, _, _ = at_conditions(corner, "nominal", [code], temperature, TRIM_VDD)
     at_nominal = nominal.figures[code]
 
     report({"code": code, "trim_vdd_v": trim_vdd, "trim_temp_c": trim_temp, "vdd_v": vdd, "temp_c": temp,

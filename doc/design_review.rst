@@ -237,7 +237,9 @@ calculation. D4, the single trim at test, was built after the 1 MHz range.
        held on Y the loop stays damped.
      - serious
      - One U_n a side at 2.5*I_u on a tail of five U_n (doc/design_notes.rst), 2.21*g2 or more
-       over X and Y with 30 mV on Y in both ranges.
+       over X and Y with 30 mV on Y in both ranges. The pair is now w=7.5 on a tail of 4.8 units,
+       which holds the ratio at 1.17 to 1.23 (doc/design_notes.rst, negative-conductance ratio at
+       the top of its band).
      - rows ``negr_margin``, ``negr_margin_1m``, ``negr_xy``, ``negr_xy_1m``,
        ``testmode_start_1m``, ``testmode_freq_1m``
    * - D3

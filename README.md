@@ -14,16 +14,20 @@ comes from the wiring and from matching. The cell is a multi-tanh doublet (two N
 units against one, leaning opposite ways), which keeps its incremental gm within a few percent
 over a 100 mV differential swing. The bias is a constant-gm reference whose resistor is trimmed in
 binary segments, so f0 follows 1/(R*C) and the code moves it in steps of at most 7%. The 1 MHz
-range adds a second string R_B of the same unit in series, 3.5 times R_A segment for segment and
-switched by the same code pins, which a band switch shorts in the 4 MHz range. C1 and C3 stay
+range adds a second string R_B in series, 3.5 times R_A segment for segment and
+switched by the same code pins, which a band switch shorts in the 4 MHz range. Each R_B segment is
+part poly unit and part n+ diffusion, whose larger temperature coefficient holds the 1 MHz
+range's f3db over temperature after one trim. C1 and C3 stay
 fixed, so every current falls about five times and the node impedances scale together. Every main
 device of the cells is a copy of one NMOS pair unit, one NMOS tail unit biased from its own diode
 units, or one PMOS unit, and the lone side of each doublet pair is two series stacks of l=1
 devices at 4.5 times a pair unit's gate area, for matching. The test-mode boost is a 7/12 copy of
 the doublet at the same density. The reference (three units against 48, with long PMOS
-mirror legs) holds f0 before trim to a sigma of 1.05 to 1.70% a corner (16 mismatch samples at
-code 8, extracted core, `make model-records` on f2aebff, the circuit before the 1 MHz range), and
-every mismatch sample trims into the 5% window in both ranges.
+mirror legs) held f0 before trim to a sigma of 1.05 to 1.70% a corner (16 mismatch samples at
+code 8, extracted core, `make model-records` on f2aebff, the circuit before the 1 MHz range and
+the reference's cascode), and every mismatch sample trims into the 5% window in both ranges. The
+reference's large side M2 is cascoded, so a part trimmed once at 27 C and 1.80 V holds f3db
+within 0.5% over the supply range at a fixed code.
 
 The core (the four cells, both CMFB amplifiers and the filter capacitors) is drawn by
 `layout/bq_core.py`, and every row below that names it simulates its extraction. The datasheet
@@ -112,69 +116,78 @@ a corner, then 10,000 draws on the model).
 ## Results
 
 Every figure below is from the `signoff run` of both configurations inside `bash .ci/run` on a
-clean clone of commit 6c1bd64, at the corners of the locked limits files. Rows marked extracted
+clean clone of commit c533adf, at the corners of the locked limits files. Rows marked extracted
 simulate Magic's extraction of the drawn core (C only) with the bias, the negative-conductance
 cells and the comparator on the schematic. Rows marked schematic simulate schematics alone, and
 rows marked model come from the model fitted to the extracted core. Rows at typical only give
-their single value under tt, and mismatch rows give the range of 30 fixed-seed samples.
+their single value under tt, and mismatch rows give the range of 30 fixed-seed samples. The rows
+of a part trimmed once give, under tt, ss_cold and ff_hot, that process with its resistor and
+capacitor corner read at 1.62 and 1.98 V and at -40 and 85 C.
 
 ### 4 MHz range
 
 | Figure | Netlist | Limit | tt | ss_cold | ff_hot | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
-| -3 dB frequency at the best code (MHz) | extracted | 3.8 to 4.2 | 3.963 | 3.989 | 4.058 | 3.959 | 3.954 |
-| Best code | extracted | 1 to 14 (own row) | 9 | 14 | 3 | 14 | 2 |
-| -3 dB frequency, 30 samples (MHz) | extracted | 3.8 to 4.2 | | 3.898 to 4.115 | 3.940 to 4.054 | 3.899 to 4.103 | 3.933 to 4.065 |
+| -3 dB frequency at the best code (MHz) | extracted | 3.8 to 4.2 | 4.074 | 4.005 | 3.953 | 3.977 | 3.930 |
+| Best code | extracted | 1 to 14 (own row) | 10 | 14 | 3 | 14 | 3 |
+| -3 dB frequency, 30 samples (MHz) | extracted | 3.8 to 4.2 | | 3.890 to 4.103 | 3.946 to 4.058 | 3.897 to 4.106 | 3.939 to 4.066 |
+| -3 dB frequency after one trim at 27 C and 1.80 V, ends of supply and temperature (MHz) | extracted | 3.8 to 4.2 (own row) | 4.037 to 4.069 | 3.977 to 4.032 | 3.903 to 3.953 | | |
+| f3db at 1.62 / 1.98 V against 1.80 V, same code and temperature (%) | extracted | -0.5 to +0.5 (own row) | -0.36 to +0.30 | -0.38 to +0.31 | -0.37 to +0.32 | | |
 | Passband peaking (dB) | extracted | at most 1 | 0 | 0 | 0 | 0 | 0 |
-| DC gain (dB) | extracted | -1.0 to +0.3 | -0.362 | -0.365 | -0.368 | -0.425 | -0.347 |
-| DC gain, 30 samples (dB) | extracted | -1.0 to +0.3 (own row) | -0.49 to -0.15 (1) | -0.52 to -0.12 | -0.49 to -0.17 | -0.53 to -0.25 | -0.51 to -0.08 |
-| THD, 200 mV pp differential at 400 kHz (dBc) | extracted | at most -38 | -59.2 | -51.7 | -66.6 | -63.6 | -50.6 |
-| 16 MHz rejection against 0.5 MHz from power-up (dB) | extracted | at least 20 | 23.35 | 23.28 | 22.88 | 23.32 | 23.38 |
-| Model f0 against the transistors (%) | model | -3 to +3 | +0.041 | +0.040 | +0.040 | +0.039 | +0.041 |
+| DC gain (dB) | extracted | -1.0 to +0.3 | -0.364 | -0.365 | -0.367 | -0.426 | -0.347 |
+| DC gain, 30 samples (dB) | extracted | -1.0 to +0.3 (own row) | (1) | -0.58 to -0.16 | -0.54 to -0.21 | -0.58 to -0.28 | -0.58 to -0.13 |
+| THD, 200 mV pp differential at 400 kHz (dBc) | extracted | at most -38 | -59.5 | -51.7 | -59.4 | -63.6 | -50.6 |
+| 16 MHz rejection against 0.5 MHz from power-up (dB) | extracted | at least 20 | 22.88 | 23.21 | 23.32 | 23.25 | 23.48 |
+| Model f0 against the transistors (%) | model | -3 to +3 | +0.039 | +0.040 | +0.042 | +0.039 | +0.042 |
 | Model Q | model | 0.68 to 0.72 (own row) | 0.686 | 0.688 | 0.685 | 0.685 | 0.686 |
-| Output noise to 10 MHz, estimate from .noise (uVrms) | model | at most 300 (stretch) | 131.4 | 110.4 | 150.8 | 139.1 | 119.4 |
-| Test mode, step to toggling (us) | extracted | at most 20 | 0.026 | 0.030 | 0.023 | 0.021 | 0.034 |
-| Test mode, frequency against f0 (%) | extracted | within 10 | -0.99 | -1.87 | -0.62 | -1.35 | -1.15 |
-| Counter count through d_cosim, less 16 periods of tmout | extracted | within 1 (own row) | +0.08 | +0.38 | -0.15 | +0.07 | -0.34 |
-| X CM loop phase margin, test low / high (deg) | extracted | at least 45 | 68.0 / 69.1 | 72.0 / 73.3 | 65.4 / 66.5 | 71.0 / 72.2 | 65.6 / 66.7 |
-| Y CM loop phase margin, test low / high (deg) | extracted | at least 45 | 85.9 / 87.0 | 95.0 / 96.4 | 79.5 / 80.7 | 90.3 / 91.5 | 82.2 / 83.3 |
-| Least tail headroom in the oscillation / at turn-on (mV) | schematic | at least 50 (own rows) | 197 / 97 | 151 / 64 | 233 / 129 | 161 / 53 | 218 / 136 |
-| Bias settling after a 1 us ramp (us) | schematic | at most 5 | 0.45 | 0.77 | 0.28 | 0.67 | 0.29 |
-| Unit current at code 8 (uA) | schematic | 1.5 to 5 (own row) | 3.00 | 2.14 | 4.08 | 2.99 | 2.99 |
-| Negative conductance over g2 | schematic | 1.10 to 1.25 (own row) | 1.157 | 1.137 | 1.186 | 1.149 | 1.167 |
-| Output offset, sigma of 30 samples (mV) | extracted | at most 8 | 2.07 | | | | |
-| Supply power, code 8 (mW) | extracted | at most 0.6 | 0.425 | | | | |
-| Core f3db at its best code, core.toml (MHz) | extracted | 3.8 to 4.2 | 3.963 | 3.989 | 4.058 | | |
+| Output noise to 10 MHz, estimate from .noise (uVrms) | model | at most 300 (stretch) | 131.4 | 110.4 | 150.7 | 139.0 | 119.4 |
+| Test mode, step to toggling (us) | extracted | at most 20 | 0.024 | 0.029 | 0.022 | 0.020 | 0.032 |
+| Test mode, frequency against f0 (%) | extracted | within 10 | -1.13 | -1.91 | -0.73 | -1.54 | -1.22 |
+| Counter count through d_cosim, less 16 periods of tmout | extracted | within 1 (own row) | +0.44 | -0.15 | +0.13 | -0.01 | +0.07 |
+| X CM loop phase margin, test low / high (deg) | extracted | at least 45 | 67.6 / 68.7 | 72.0 / 73.1 | 64.9 / 65.9 | 70.9 / 72.1 | 64.9 / 65.9 |
+| Y CM loop phase margin, test low / high (deg) | extracted | at least 45 | 86.0 / 87.0 | 95.1 / 96.3 | 79.6 / 80.7 | 90.3 / 91.4 | 82.3 / 83.3 |
+| Least tail headroom in the oscillation / at turn-on (mV) | schematic | at least 50 (own rows) | 204 / 113 | 162 / 77 | 238 / 143 | 166 / 70 | 227 / 148 |
+| Bias settling after a 1 us ramp (us) | schematic | at most 5 | 0.47 | 0.76 | 0.29 | 0.67 | 0.34 |
+| Unit current at code 8 (uA) | schematic | 1.5 to 5 (own row) | 2.94 | 2.13 | 3.98 | 2.97 | 2.88 |
+| Negative conductance over g2 | schematic | 1.10 to 1.25 (own row) | 1.199 | 1.174 | 1.223 | 1.201 | 1.193 |
+| Output offset, sigma of 30 samples (mV) | extracted | at most 8 | 2.09 | | | | |
+| Supply power, code 8 (mW) | extracted | at most 0.6 | 0.421 | | | | |
+| Core f3db at its best code, core.toml (MHz) | extracted | 3.8 to 4.2 | 4.074 | 4.005 | 3.953 | | |
 
 ### 1 MHz range
 
 | Figure | Netlist | Limit | tt | ss_cold | ff_hot | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
-| -3 dB frequency at the best code (MHz) | extracted | 0.95 to 1.05 | 0.993 | 1.015 | 1.007 | 1.011 | 0.992 |
-| Best code | extracted | 1 to 14 (own row) | 8 | 14 | 1 | 13 | 2 |
-| -3 dB frequency, 30 samples (MHz) | extracted | 0.95 to 1.05 | | | | 0.975 to 1.026 | 0.984 to 1.016 |
+| -3 dB frequency at the best code (MHz) | extracted | 0.95 to 1.05 | 0.988 | 0.977 | 0.996 | 0.976 | 0.997 |
+| Best code | extracted | 1 to 14 (own row) | 9 | 13 | 4 | 13 | 4 |
+| -3 dB frequency, 30 samples (MHz) | extracted | 0.95 to 1.05 | | | | 0.973 to 1.027 | 0.983 to 1.020 |
+| -3 dB frequency after one trim at 27 C and 1.80 V, ends of supply and temperature (MHz) | extracted | 0.95 to 1.05 (own row) | 0.972 to 0.981 | 0.976 to 0.985 | 0.988 to 0.997 | | |
+| f3db at 1.62 / 1.98 V against 1.80 V, same code and temperature (%) | extracted | -0.5 to +0.5 (own row) | -0.44 to +0.39 | -0.44 to +0.39 | -0.47 to +0.40 | | |
 | Passband peaking (dB) | extracted | at most 1 | 0 | 0 | 0 | 0 | 0 |
-| DC gain (dB) | extracted | -1.0 to +0.3 | -0.355 | -0.346 | -0.369 | -0.374 | -0.356 |
-| DC gain, 30 samples (dB) | extracted | -1.0 to +0.3 (own row) | | | | -0.53 to -0.15 | -0.59 to -0.05 |
-| THD, 200 mV pp differential at 100 kHz (dBc) | extracted | at most -38 | -50.3 | -43.2 | -52.7 | -55.4 | -42.1 |
-| 4 MHz rejection against 125 kHz from power-up (dB) | extracted | at least 20 | 23.14 | 22.82 | 22.86 | 22.80 | 23.18 |
-| Model f0 against the transistors (%) | model | -3 to +3 | +0.010 | +0.008 | +0.008 | +0.009 | +0.009 |
+| DC gain (dB) | extracted | -1.0 to +0.3 | -0.355 | -0.346 | -0.370 | -0.374 | -0.356 |
+| DC gain, 30 samples (dB) | extracted | -1.0 to +0.3 (own row) | | | | -0.58 to -0.18 | -0.65 to -0.08 |
+| THD, 200 mV pp differential at 100 kHz (dBc) | extracted | at most -38 | -50.2 | -42.8 | -52.6 | -55.0 | -42.2 |
+| 4 MHz rejection against 125 kHz from power-up (dB) | extracted | at least 20 | 23.23 | 23.47 | 23.05 | 23.41 | 23.10 |
+| Model f0 against the transistors (%) | model | -3 to +3 | +0.010 | +0.011 | +0.009 | +0.011 | +0.009 |
 | Model Q | model | 0.68 to 0.72 (own row) | 0.684 | 0.686 | 0.683 | 0.684 | 0.684 |
-| Output noise to 10 MHz, estimate from .noise (uVrms) | model | at most 300 (stretch) | 122.6 | 104.6 | 140.0 | 129.7 | 112.8 |
-| Test mode, step to toggling (us) | extracted | at most 20 | 0.109 | 0.125 | 0.094 | 0.084 | 0.144 |
-| Test mode, frequency against f0 (%) | extracted | within 10 | -0.43 | -1.15 | -0.51 | -0.96 | -0.46 |
-| Counter count through d_cosim, less 16 periods of tmout | extracted | within 1 (own row) | -0.33 | +0.03 | -0.65 | -0.10 | -0.04 |
-| X CM loop phase margin, test low / high (deg) | extracted | at least 45 | 49.4 / 50.0 | 54.7 / 55.4 | 45.9 / 46.6 | 52.8 / 53.5 | 46.3 / 46.9 |
-| Y CM loop phase margin, test low / high (deg) | extracted | at least 45 | 92.6 / 93.1 | 100.9 / 101.6 | 86.7 / 87.3 | 96.7 / 97.3 | 88.9 / 89.4 |
-| Least tail headroom in the oscillation / at turn-on (mV) | schematic | at least 50 (own rows) | 295 / 239 | 241 / 195 | 341 / 277 | 286 / 221 | 292 / 247 |
-| Bias settling after a 1 us ramp (us) | schematic | at most 5 | 1.27 | 2.08 | 0.90 | 1.62 | 1.11 |
-| Unit current at code 8 (uA) | schematic | 0.3 to 1.25 (own row) | 0.631 | 0.439 | 0.866 | 0.638 | 0.610 |
-| Negative conductance over g2 | schematic | 1.10 to 1.25 (own row) | 1.229 | 1.198 | 1.248 | 1.236 | 1.209 |
+| Output noise to 10 MHz, estimate from .noise (uVrms) | model | at most 300 (stretch) | 122.5 | 104.3 | 139.8 | 129.3 | 112.8 |
+| Test mode, step to toggling (us) | extracted | at most 20 | 0.104 | 0.124 | 0.089 | 0.083 | 0.134 |
+| Test mode, frequency against f0 (%) | extracted | within 10 | -0.54 | -1.19 | -0.69 | -1.12 | -0.52 |
+| Counter count through d_cosim, less 16 periods of tmout | extracted | within 1 (own row) | -0.31 | +0.32 | -0.12 | -0.91 | -0.42 |
+| X CM loop phase margin, test low / high (deg) | extracted | at least 45 | 49.0 / 49.6 | 54.8 / 55.5 | 45.1 / 45.7 | 52.6 / 53.2 | 45.8 / 46.4 |
+| Y CM loop phase margin, test low / high (deg) | extracted | at least 45 | 92.8 / 93.3 | 100.9 / 101.5 | 87.2 / 87.8 | 96.9 / 97.4 | 89.1 / 89.6 |
+| Least tail headroom in the oscillation / at turn-on (mV) | schematic | at least 50 (own rows) | 302 / 248 | 251 / 207 | 347 / 286 | 295 / 235 | 300 / 254 |
+| Bias settling after a 1 us ramp (us) | schematic | at most 5 | 1.40 | 2.08 | 1.09 | 1.72 | 1.27 |
+| Unit current at code 8 (uA) | schematic | 0.3 to 1.25 (own row) | 0.597 | 0.447 | 0.767 | 0.611 | 0.570 |
+| Negative conductance over g2 | schematic | 1.10 to 1.25 (own row) | 1.217 | 1.192 | 1.230 | 1.224 | 1.202 |
 
 (1) The DC gain of 30 samples at tt (own row `dc_gain_mismatch_tt`) and the test-mode frequency of
-30 samples at tt (own row `testmode_freq_mismatch`, -1.93 to +0.17% against each sample's f0) run
-outside CI by `make mismatch`. doc/records/mismatch.md keeps their run on commit 6c1bd64, with no
-sample missed.
+30 samples at tt (own row `testmode_freq_mismatch`, -2.78 to +0.38% against each sample's f0) and
+at ss_cold (-3.94 to -0.11%) run outside CI by `make mismatch`, and doc/records/mismatch.md keeps
+their run on commit c533adf, with no sample missed. The 30
+samples of a part trimmed once at ss_cold and ff_hot in both ranges are in doc/records/once.md
+(`make once-record`), and f0 against supply at every corner of both ranges is in doc/supply.md
+(`make supply`).
 
 The counter and its flow run once, at no simulated corner. Its self-checking testbench reports
 0 failures and its reset test 0 unknown outputs. The stock OpenROAD flow routes it with 0
@@ -183,15 +196,15 @@ slack of +0.098 ns at the fast corner, both with the 5% derate.
 
 The 100 us ramp settles before the ramp ends at every corner of both ranges (0 us), the start-up's
 kick current is at most 0.0003% of I_u once the core runs, and a lowband step from 0 to 1 and back
-while powered settles in 0.96 to 1.26 us. The band switch takes 0.05 to 0.10% of R_min and the
-trim switches 0.20 to 0.40%. In test mode the X and Y common modes move by at most 4.3 mV, and X
-and Y together give 2.21 to 2.27 times g2 with 30 mV held on Y at the cold corners (2.21 to
-2.41 at every corner, schematic). The
-comparator's hysteresis is 3.2 to 9.6 mV in the 4 MHz range and 6.3 to 11.7 mV in the 1 MHz range,
-and it gives 20 edges for a 25 mV sine at f_c at every corner of both ranges. At tt and ss_cold an
-input common mode of 0.95 or 1.10 V moves f3db by less than 0.1%. f0 sits 3.1 to 3.8% above f3db
-on the extracted core in both ranges, with Q of 0.683 to 0.687. The counter reads 383 to 397
-counts in the 4 MHz range and 1538 to 1564 in the 1 MHz range.
+while powered settles in 0.97 to 1.17 us. The band switch takes 0.05 to 0.10% of R_min and the
+trim switches 0.20 to 0.39%. In test mode the X and Y common modes move by at most 4.3 mV, and X
+and Y together give 2.24 to 2.29 times g2 with 30 mV held on Y at the cold corners (2.24 to
+2.40 at every corner, schematic). The comparator's hysteresis is 3.2 to 9.6 mV in the 4 MHz range
+and 6.3 to 11.8 mV in the 1 MHz range, and it gives 20 edges for a 25 mV sine at f_c at every
+corner of both ranges. At tt and ss_cold an input common mode of 0.95 or 1.10 V moves f3db by
+less than 0.01%. f0 sits 3.1 to 3.7% above f3db on the extracted core in both ranges, with Q of
+0.683 to 0.687. The counter reads 385 to 399 counts in the 4 MHz range and 1557 to 1604 in the
+1 MHz range.
 
 The drawn core measures 290.9 by 134.6 um (39,146 um2) and passes DRC in KLayout and Magic with no
 error and LVS with a unique match. Extraction adds 96.8 fF (xp), 99.6 fF (xn), 94.0 fF (outp) and
@@ -202,14 +215,15 @@ been run on this circuit or in the 1 MHz range, and stands in `signoff/pending`.
 
 Every row of both limits files and every own row in CI is met. The open items in
 `signoff/pending` are design budgets and parts of the plan not built yet: the supply at tt is
-236 uA against the budget of 230 uA (inside the locked 0.6 mW), the X common-mode loop keeps 45.9
-to 55.4 degrees in the 1 MHz range against the 60 degree budget (the locked 45 degrees are met),
-the single trim at test and its supply term are not built, and the bias, the negative-conductance
-cell, the comparator and the top are not drawn. The least margins are the X loop's phase margin at
-ff_hot in the 1 MHz range (45.9 against 45 degrees), the test-tail turn-on headroom at ss_hot
-(53 against 50 mV), the model's Q at ff_hot in the 1 MHz range (0.683 against 0.68) and the
-wiring on xn (99.6 against 100 fF). doc/design_notes.rst keeps each design failure with its cause
-and fix, and doc/design_review.rst the reviews of the plan.
+234 uA against the budget of 230 uA (inside the locked 0.6 mW), the X common-mode loop keeps 45.1
+to 55.5 degrees in the 1 MHz range against the 60 degree budget (the locked 45 degrees are met),
+the bias, the negative-conductance cell, the comparator and the top are not drawn, and the
+crossings and the model records were made on an earlier circuit. The least margins are the X
+loop's phase margin at ff_hot in the 1 MHz range (45.1 against 45 degrees), the supply shift at
+ff_hot in the 1 MHz range at -40 C and 1.62 V (-0.47 against -0.5%), the model's Q at ff_hot in
+the 1 MHz range (0.683 against 0.68) and the wiring on xn (99.6 against 100 fF).
+doc/design_notes.rst keeps each design failure with its cause and fix, and doc/design_review.rst
+the reviews of the plan.
 
 ## Benches
 
@@ -240,12 +254,13 @@ and flow benches run once (no corner bears on them), and the model bench is desc
 
 The once bench stands for a part trimmed once at test. It sweeps the 16 codes at the corner's own
 process, resistor and capacitor corner but at 27 C and 1.80 V, picks the production procedure's
-code there, and reads f3db at that code at the run's supply and temperature. The trim deck has a
+code there, and reads f3db at that code at the run's supply and temperature, and again at 1.80 V
+and the run's temperature for the supply shift at a fixed code. The trim deck has a
 header of its own, signoff's header with the temperature line and the supply line replaced, and the
 bench stops when either line is missing from the header or appears in it twice. Each deck prints
 the supply of its operating point and the temperature of the input resistor, and a run whose values
-differ from the ones asked for fails. Both decks hold the same circuit under the same
-`.option seed`, so a mismatch sample is trimmed and read on the same draw. Neither deck takes its
+differ from the ones asked for fails. Every deck holds the same circuit under the same
+`.option seed`, so a mismatch sample is trimmed and read on the same draw. No deck takes its
 responses from build/runs.
 
 Every bench that lists bq_core simulates signoff's extraction of it. The Python benches include a
@@ -262,33 +277,34 @@ make main-tt        # builds the environment and the core, then the whole circui
 bash .ci/run        # installs what is needed, runs the unit tests, then signoff on every configuration
 ```
 
-On a clean clone with an empty HOME, `bash .ci/run` took 33.1 minutes on 8 cores for commit
-6c1bd64: about a minute for the environment, the unit tests and the layout, 30.2 minutes for the
-spec rows of signoff/bioquad.toml, 1.7 minutes for its planted faults and half a minute for
-signoff/core.toml. A second run, of commit 9a1bdd9 (documents and records on top of 6c1bd64), gave
-the same value for every row in 26.5 minutes on the same machine, so the same work can vary by a
-fifth from run to run. All 8 cores were busy until the last minute of the spec rows. Each bench's
-share in the run of 6c1bd64, summed over its runs from the run folders' file times (so a minute
-here is a minute of one core), was:
+On a clean clone with an empty HOME, `bash .ci/run` took 11.9 minutes on 8 cores for commit
+c533adf: about 40 s for the environment, the unit tests and the layout, 10.2 minutes for the spec
+rows of signoff/bioquad.toml, 1.0 minute for its planted faults and half a minute for
+signoff/core.toml. The CI of earlier commits, with about 8 minutes of one core less work, took
+26.5 and 33.1 minutes on one 8-core host and 10.6 minutes on another, so the time depends on the
+host more than on the work. Each
+bench's share in the run of c533adf, summed over its runs from the run folders' file times (so a
+minute here is a minute of one core), was:
 
 | Bench | Runs | 4 MHz range (min) | 1 MHz range (min) | Both (min) |
 |---|---|---|---|---|
-| trim | 194 | 54.4 | 27.2 | 81.7 |
-| testmode | 10 | 14.0 | 26.1 | 40.1 |
-| main | 10 | 13.9 | 13.2 | 27.1 |
-| thd | 10 | 11.0 | 10.7 | 21.7 |
-| comp | 10 | 5.4 | 11.5 | 16.9 |
-| headroom | 10 | 7.7 | 6.1 | 13.7 |
-| startup | 20 | 4.8 | 4.2 | 9.0 |
-| offset | 30 | 8.8 | | 8.8 |
-| flow | 1 | 4.1 | | 4.1 |
-| bias | 10 | 1.9 | 1.9 | 3.8 |
-| bandstep | 5 | 3.6 | | 3.6 |
-| stab | 20 | 1.5 | 1.4 | 3.0 |
-| model | 10 | 1.4 | 1.5 | 2.9 |
-| power | 1 | 0.7 | | 0.7 |
-| negr | 10 | 0.2 | 0.2 | 0.5 |
-| counter | 1 | 0.0 | | 0.0 |
+| trim | 194 | 17.1 | 10.1 | 27.2 |
+| testmode | 10 | 3.7 | 6.9 | 10.6 |
+| once | 36 | 3.9 | 3.7 | 7.6 |
+| comp | 10 | 2.3 | 5.1 | 7.4 |
+| main | 10 | 3.4 | 3.5 | 6.9 |
+| thd | 10 | 2.6 | 2.9 | 5.5 |
+| headroom | 10 | 2.5 | 1.8 | 4.2 |
+| startup | 20 | 1.3 | 1.3 | 2.5 |
+| offset | 30 | 2.3 |  | 2.3 |
+| flow | 1 | 1.7 |  | 1.7 |
+| model | 10 | 0.7 | 0.7 | 1.4 |
+| bias | 10 | 0.7 | 0.6 | 1.3 |
+| stab | 20 | 0.6 | 0.6 | 1.1 |
+| bandstep | 5 | 0.9 |  | 0.9 |
+| negr | 10 | 0.1 | 0.1 | 0.2 |
+| power | 1 | 0.2 |  | 0.2 |
+| counter | 1 | 0.0 |  | 0.0 |
 
 A search that another bench's identical deck has already run is taken from build/runs (section
 Benches), so a bench's share depends on the order in which signoff starts the runs.
@@ -300,7 +316,7 @@ outside CI each write their record into doc/:
 | Target | Record |
 |---|---|
 | `make crossings` | each block's shortest bench at five crossings of the ranges, doc/crossings.md |
-| `make mismatch` | the 30 samples at tt of our own rows dc_gain_mismatch_tt and testmode_freq_mismatch, doc/records/mismatch.md |
+| `make mismatch` | the 30 samples at tt of our own rows dc_gain_mismatch_tt and testmode_freq_mismatch, and 30 samples of test mode at ss_cold, doc/records/mismatch.md |
 | `make supply` | f0 against supply at the code trimmed at 1.80 V, doc/supply.md |
 | `make once-record` | f3db of 30 samples at ss_cold and ff_hot in both ranges, each trimmed once at 27 C and 1.80 V and read at the four ends of supply and temperature, doc/records/once.md |
 | `make model-records` | the model over every code, THD against amplitude and f0 over mismatch, doc/records/ |
@@ -324,13 +340,14 @@ configurations are signed off:
   an LVS match and its locked row (f3db of the extracted core at its best code, with the bias on
   the schematic), and holds the extracted wiring of the filter nodes to its budget.
 
-Both limits files are unchanged copies of the specification's locked files. Only a last line of
-SIGNOFF PASS is signed off, and both configurations end in it in the CI run of commit 6c1bd64.
-A pending row that names a signoff item turns the verdict into SIGNOFF OPEN. The rows that stand
-in `signoff/pending` are the project's own and name no signoff item: two design budgets (supply
-current, and the X loop's phase margin in the 1 MHz range), the single trim at test and its supply
-term, the blocks and the top not yet drawn, and the records made before the 1 MHz range. CI prints
-them at its end.
+The limits files in signoff/ are unchanged copies of the specification's locked files, among
+them those of the bias, the negative-conductance cell and the comparator, which no configuration
+includes until those blocks are drawn. Only a last line of SIGNOFF PASS is signed off, and both
+configurations end in it in the CI run of commit c533adf. A pending row that names a signoff item
+turns the verdict into SIGNOFF OPEN. The rows that stand in `signoff/pending` are the project's
+own and name no signoff item: two design budgets (supply current, and the X loop's phase margin in
+the 1 MHz range), the blocks and the top not yet drawn, and the records made before the 1 MHz
+range. CI prints them at its end.
 
 Five planted faults, each a patch that signoff applies to a copy, must turn a passing row into a
 failing one:
@@ -341,7 +358,7 @@ failing one:
 | `g2_boost_tail_on_vbn.patch` | both g2 cells' boost tail gates on vbn instead of vss, in the schematic and the layout | model_q, on the model |
 | `layout_doublet_gate.patch` | the lone side of one doublet pair drawn with its gates on the wrong input | lvs (core.toml) |
 | `counter_fifteen_periods.patch` | the counter stops at the sixteenth edge, so it times 15 periods | counter_bench |
-| `rb_segments_single_units.patch` | R_B's bit segments drawn with single resistor units instead of stacks of seven | f3db_1m, at the fast corners |
+| `rb_segments_single_units.patch` | R_B's bit segments drawn with single resistor units instead of stacks worth seven units | f3db_1m, at the fast corners |
 
 ## Files
 
@@ -351,7 +368,7 @@ failing one:
 | `rtl/` | the counter bq_counter, its self-checking testbench and its reset test |
 | `flow/` | the counter's OpenROAD-flow-scripts configuration and constraints |
 | `layout/` | the core's drawing script, the PNG script and the wiring measurement |
-| `benches/` | plain ngspice decks (offset, power, stab, startup, bandstep, bias, negr, comp), the bias lines' gate load (`filter_load.spice`), the shared fixture, the range's parameters (`band.spice`), the ADC load, the counter's d_cosim wrapper, and the configurations of the records outside CI (crossings, mismatch, supply, once, model records) with their table scripts |
+| `benches/` | plain ngspice decks (offset, power, stab, startup, bandstep, bias, negr, comp), the bias lines' gate load (`filter_load.spice`), the shared fixture, the range's parameters (`band.spice`), the ADC load, the counter's d_cosim wrapper, the deck of the reference's branches against supply (`supply_branches.sp`, run from benches/supply.toml), and the configurations of the records outside CI (crossings, mismatch, supply, once, model records) with their table scripts |
 | `bioquad/` | the command benches (trim, once, main, thd, testmode, headroom, negr, comp, model, counter, flow, supply), the ranges (`band.py`), the model and the measurement code |
 | `tests/` | unit tests, test inputs in `tests/cases/` (with `rc.sp`, the ngspice deck that wrote `rc_ac.txt` and `rc_tran.txt`), planted faults in `tests/faults/` and the planted patch of the model's tests in `tests/planted/` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |

@@ -5,7 +5,7 @@ microcontroller as its anti-alias filter. It is a second-order Butterworth secti
 frequency is trimmed to 4 MHz by a 4-bit code, or to 1 MHz with the `lowband` pin high, and it
 runs from 1.62 to 1.98 V over -40 to 85 C.
 A test mode turns the filter into an oscillator near f0, and a small counter (`bq_counter`) lets a
-production tester read that frequency in about 6 us (21 us in the 1 MHz range).
+production tester read that frequency in about 6 us (22 us in the 1 MHz range).
 
 ## Design
 
@@ -26,14 +26,17 @@ CMFB amplifier holds each node pair at vcm.
 
 Every other device of the cells is a copy of one NMOS pair unit, one NMOS tail unit or one PMOS
 unit, biased from the same units of a constant-gm reference, so gm follows 1/R of the reference
-resistor and f0 follows 1/(R·C). The test-mode boost is a 7/12 copy of the doublet at the same
+resistor and f0 follows 1/(R·C). The reference's large side is cascoded, so its current does not
+follow the supply. The test-mode boost is a 7/12 copy of the doublet at the same
 density. The 4-bit code shorts binary segments of R, from 2.03·R_min at code 0 to R_min at
 code 15, so a higher code gives a higher f0.
 
 The 1 MHz range keeps C1 and C3 and lowers every current about five times through R alone. A
-second string R_B of the same resistor unit sits in series with R_A, each of its segments 3.5
-times R_A's, with its own four switches on the same code pins, so a code step keeps its
-percentage in both ranges. A band switch shorts R_B while `lowband` is low. Q, DC gain and the
+second string R_B sits in series with R_A, each of its segments 3.5 times R_A's, with its own
+four switches on the same code pins, so a code step keeps its percentage in both ranges. Each
+R_B stack is three poly units and an n+ diffusion resistor of four units' value. The diffusion's
+larger temperature coefficient offsets the cells' gm, which in this range falls toward -40 C
+against the reference, so one trim at 27 C holds over temperature. A band switch shorts R_B while `lowband` is low. Q, DC gain and the
 step percentages hold by the same matching, since the node impedances scale together. R in the
 1 MHz range is 4.5 times R_A rather than 4 times, because gm·R of the reference rises as the
 devices move toward weak inversion, and this ratio puts each corner's 1 MHz code within two codes
@@ -137,15 +140,18 @@ Source gives the netlist and the run behind each figure:
   cells and the comparator on the schematic.
 - S: schematic only.
 - M: the Python model.
-- R1: the CI run of commit 6c1bd64 (`bash .ci/run`, which runs `signoff run` on signoff/bioquad.toml
+- R1: the CI run of commit c533adf (`bash .ci/run`, which runs `signoff run` on signoff/bioquad.toml
   and signoff/core.toml).
-- R2: the supply record in doc/supply.md, made by `make supply` on commit f2aebff, in the 4 MHz
-  range. That circuit had no R_B, band switch or second range, the first negative-conductance cell
-  and one vpt diode, so its figures are those of an earlier circuit.
-- R3: the model records in doc/records/model_*.md, made by `make model-records` on commit f2aebff,
-  the circuit of R2.
-- R4: the mismatch record in doc/records/mismatch.md, made by `make mismatch` on commit 6c1bd64.
-- R5: `signoff sim signoff/bioquad.toml power --corner tt --at band_mhz=1` on commit 6c1bd64.
+- R2: the supply record in doc/supply.md, made by `make supply` on commit c533adf, the circuit of R1,
+  in both ranges.
+- R3: the model records in doc/records/model_*.md, made by `make model-records` on commit f2aebff.
+  That circuit had no R_B, band switch or second range, the first negative-conductance cell, one
+  vpt diode and the reference without its cascode, so its figures are those of an earlier circuit.
+- R4: the mismatch record in doc/records/mismatch.md, made by `make mismatch` on commit c533adf,
+  the circuit of R1.
+- R5: `signoff sim signoff/bioquad.toml power --corner tt --at band_mhz=1` on commit c533adf.
+- R6: the single-trim record in doc/records/once.md, made by `make once-record` on commit c533adf,
+  the circuit of R1.
 
 Min and Max are over the five corners, and over the samples where a row has them. Typ is tt.
 Limits are the specification's unless marked own.
@@ -154,54 +160,62 @@ Limits are the specification's unless marked own.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|
-| -3 dB frequency | best code | 3.954 | 3.963 | 4.058 | 3.8 to 4.2 | MHz | E, R1 |
-| -3 dB frequency | 30 samples (1) | 3.898 | | 4.115 | 3.8 to 4.2 | MHz | E, R1 |
-| f0 (phase -90 degrees) | best code | 4.084 | 4.092 | 4.202 | | MHz | E, R1 |
+| -3 dB frequency | best code | 3.930 | 4.074 | 4.074 | 3.8 to 4.2 | MHz | E, R1 |
+| -3 dB frequency | 30 samples (1) | 3.890 | | 4.106 | 3.8 to 4.2 | MHz | E, R1 |
+| -3 dB frequency | trimmed once, ends of supply and temperature (4) | 3.903 | | 4.069 | 3.8 to 4.2 (own) | MHz | E, R1 |
+| -3 dB frequency | trimmed once, 30 samples (4) | 3.840 | | 4.134 | 3.8 to 4.2 (own) | MHz | E, R6 |
+| f3db at 1.62 and 1.98 V against 1.80 V | fixed code and temperature (4) | -0.38 | -0.36 | +0.32 | -0.5 to +0.5 (own) | % | E, R1 |
+| f0 (phase -90 degrees) | best code | 4.060 | 4.208 | 4.208 | | MHz | E, R1 |
 | Q | best code | 0.684 | 0.686 | 0.687 | | | E, R1 |
 | Passband peaking | best code | 0 | 0 | 0 | at most 1 | dB | E, R1 |
-| DC gain | | -0.425 | -0.362 | -0.347 | -1.0 to +0.3 | dB | E, R1 |
-| DC gain | 30 samples (2) | -0.534 | | -0.084 | -1.0 to +0.3 (own) | dB | E, R1, R4 |
-| THD | 200 mV pp differential, 400 kHz | -66.6 | -59.2 | -50.6 | at most -38 | dBc | E, R1 |
-| Rejection of 16 MHz against 0.5 MHz | (3) | 22.88 | 23.35 | 23.38 | at least 20 | dB | E, R1 |
-| Output offset, sigma | 30 samples at tt, code 8 | | 2.07 | | at most 8 | mV | E, R1 |
-| Supply power | tt, code 8 | | 0.425 | | at most 0.6 | mW | E, R1 |
-| Supply current | tt, code 8 | | 236 | | at most 230 (own budget, missed) | uA | E, R1 |
-| f0 against supply, fixed code | 1.62 to 1.98 V (4) | -2.06 | | +1.60 | | % | E, R2 |
-| Model f0 against transistors | same corner and code | +0.039 | +0.041 | +0.041 | -3 to +3 | % | M, E, R1 |
-| Model f3db against transistors | same corner and code | +0.084 | +0.099 | +0.153 | | % | M, E, R1 |
+| DC gain | | -0.426 | -0.364 | -0.347 | -1.0 to +0.3 | dB | E, R1 |
+| DC gain | 30 samples (2) | -0.578 | | -0.125 | -1.0 to +0.3 (own) | dB | E, R1, R4 |
+| THD | 200 mV pp differential, 400 kHz | -63.6 | -59.5 | -50.6 | at most -38 | dBc | E, R1 |
+| Rejection of 16 MHz against 0.5 MHz | (3) | 22.88 | 22.88 | 23.48 | at least 20 | dB | E, R1 |
+| Output offset, sigma | 30 samples at tt, code 8 | | 2.09 | | at most 8 | mV | E, R1 |
+| Supply power | tt, code 8 | | 0.421 | | at most 0.6 | mW | E, R1 |
+| Supply current | tt, code 8 | | 234 | | at most 230 (own budget, missed) | uA | E, R1 |
+| f0 against supply, fixed code | 1.62 to 1.98 V (5) | -0.30 | | +0.27 | | % | E, R2 |
+| Model f0 against transistors | same corner and code | +0.039 | +0.039 | +0.042 | -3 to +3 | % | M, E, R1 |
+| Model f3db against transistors | same corner and code | +0.076 | +0.154 | +0.154 | | % | M, E, R1 |
 | Model Q | best code | 0.685 | 0.686 | 0.688 | 0.68 to 0.72 (own) | | M, E, R1 |
-| Output noise to 10 MHz | estimate from .noise (5) | 110.4 | 131.4 | 150.8 | at most 300 (stretch) | uVrms | M, E, R1 |
-| Test mode, step to toggling | 20 mV differential step | 0.021 | 0.026 | 0.034 | at most 20 | us | E, R1 |
-| Test mode frequency | best code | 4.034 | 4.051 | 4.176 | | MHz | E, R1 |
-| Test mode frequency against f0 | best code | -1.87 | -0.99 | -0.62 | -10 to +10 | % | E, R1 |
-| Test mode frequency against f0 | 30 samples at tt | -1.93 | | +0.17 | -10 to +10 (own) | % | E, R4 |
-| Counter count | testmode run, counter through d_cosim | 383 | 395 | 397 | | | E, R1 |
-| Count less 16 periods of `tmout` | same runs, over the 10 ns clock | -0.34 | +0.08 | +0.38 | -1 to +1 (own) | counts | E, R1 |
+| Output noise to 10 MHz | estimate from .noise (6) | 110.4 | 131.4 | 150.7 | at most 300 (stretch) | uVrms | M, E, R1 |
+| Test mode, step to toggling | 20 mV differential step | 0.020 | 0.024 | 0.032 | at most 20 | us | E, R1 |
+| Test mode frequency | best code | 4.011 | 4.161 | 4.161 | | MHz | E, R1 |
+| Test mode frequency against f0 | best code | -1.91 | -1.13 | -0.73 | -10 to +10 | % | E, R1 |
+| Test mode frequency against f0 | 30 samples at tt | -2.78 | | +0.38 | -10 to +10 (own) | % | E, R4 |
+| Test mode frequency against f0 | 30 samples at ss_cold | -3.94 | | -0.11 | -10 to +10 (own) | % | E, R4 |
+| Counter count | testmode run, counter through d_cosim | 385 | 385 | 399 | | | E, R1 |
+| Count less 16 periods of `tmout` | same runs, over the 10 ns clock | -0.15 | +0.44 | +0.44 | -1 to +1 (own) | counts | E, R1 |
 
 ### Summary, 1 MHz range
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|
-| -3 dB frequency | best code | 0.992 | 0.993 | 1.015 | 0.95 to 1.05 | MHz | E, R1 |
-| -3 dB frequency | 30 samples (6) | 0.975 | | 1.026 | 0.95 to 1.05 | MHz | E, R1 |
-| f0 (phase -90 degrees) | best code | 1.028 | 1.028 | 1.050 | | MHz | E, R1 |
+| -3 dB frequency | best code | 0.976 | 0.988 | 0.997 | 0.95 to 1.05 | MHz | E, R1 |
+| -3 dB frequency | 30 samples (7) | 0.973 | | 1.027 | 0.95 to 1.05 | MHz | E, R1 |
+| -3 dB frequency | trimmed once, ends of supply and temperature (4) | 0.972 | | 0.997 | 0.95 to 1.05 (own) | MHz | E, R1 |
+| -3 dB frequency | trimmed once, 30 samples (4) | 0.954 | | 1.028 | 0.95 to 1.05 (own) | MHz | E, R6 |
+| f3db at 1.62 and 1.98 V against 1.80 V | fixed code and temperature (4) | -0.47 | -0.44 | +0.40 | -0.5 to +0.5 (own) | % | E, R1 |
+| f0 (phase -90 degrees) | best code | 1.010 | 1.022 | 1.033 | | MHz | E, R1 |
 | Q | best code | 0.683 | 0.684 | 0.686 | | | E, R1 |
 | Passband peaking | best code | 0 | 0 | 0 | at most 1 | dB | E, R1 |
 | DC gain | | -0.374 | -0.355 | -0.346 | -1.0 to +0.3 | dB | E, R1 |
-| DC gain | 30 samples (6) | -0.585 | | -0.047 | -1.0 to +0.3 (own) | dB | E, R1 |
-| THD | 200 mV pp differential, 100 kHz | -55.4 | -50.3 | -42.1 | at most -38 | dBc | E, R1 |
-| Rejection of 4 MHz against 125 kHz | (7) | 22.80 | 23.14 | 23.18 | at least 20 | dB | E, R1 |
-| Supply power | tt, code 8 | | 0.0894 | | | mW | E, R5 |
-| Supply current | tt, code 8 | | 49.7 | | at most 60 (own budget) | uA | E, R5 |
-| Model f0 against transistors | same corner and code | +0.008 | +0.010 | +0.010 | -3 to +3 | % | M, E, R1 |
-| Model f3db against transistors | same corner and code | +0.052 | +0.052 | +0.112 | | % | M, E, R1 |
+| DC gain | 30 samples (7) | -0.652 | | -0.078 | -1.0 to +0.3 (own) | dB | E, R1 |
+| THD | 200 mV pp differential, 100 kHz | -55.0 | -50.2 | -42.2 | at most -38 | dBc | E, R1 |
+| Rejection of 4 MHz against 125 kHz | (8) | 23.05 | 23.23 | 23.47 | at least 20 | dB | E, R1 |
+| Supply power | tt, code 8 | | 0.0858 | | | mW | E, R5 |
+| Supply current | tt, code 8 | | 47.7 | | at most 60 (own budget) | uA | E, R5 |
+| f0 against supply, fixed code | 1.62 to 1.98 V (5) | -0.39 | | +0.36 | | % | E, R2 |
+| Model f0 against transistors | same corner and code | +0.009 | +0.010 | +0.011 | -3 to +3 | % | M, E, R1 |
+| Model f3db against transistors | same corner and code | +0.049 | +0.078 | +0.112 | | % | M, E, R1 |
 | Model Q | best code | 0.683 | 0.684 | 0.686 | 0.68 to 0.72 (own) | | M, E, R1 |
-| Output noise to 10 MHz | estimate from .noise (5) | 104.6 | 122.6 | 140.0 | at most 300 (stretch) | uVrms | M, E, R1 |
-| Test mode, step to toggling | 20 mV differential step | 0.084 | 0.109 | 0.144 | at most 20 | us | E, R1 |
-| Test mode frequency | best code | 1.023 | 1.023 | 1.040 | | MHz | E, R1 |
-| Test mode frequency against f0 | best code | -1.15 | -0.43 | -0.43 | -10 to +10 | % | E, R1 |
-| Counter count | testmode run, counter through d_cosim | 1538 | 1563 | 1564 | | | E, R1 |
-| Count less 16 periods of `tmout` | same runs, over the 10 ns clock | -0.65 | -0.33 | +0.03 | -1 to +1 (own) | counts | E, R1 |
+| Output noise to 10 MHz | estimate from .noise (6) | 104.3 | 122.5 | 139.8 | at most 300 (stretch) | uVrms | M, E, R1 |
+| Test mode, step to toggling | 20 mV differential step | 0.083 | 0.104 | 0.134 | at most 20 | us | E, R1 |
+| Test mode frequency | best code | 0.998 | 1.017 | 1.027 | | MHz | E, R1 |
+| Test mode frequency against f0 | best code | -1.19 | -0.54 | -0.52 | -10 to +10 | % | E, R1 |
+| Counter count | testmode run, counter through d_cosim | 1557 | 1573 | 1604 | | | E, R1 |
+| Count less 16 periods of `tmout` | same runs, over the 10 ns clock | -0.91 | -0.31 | +0.32 | -1 to +1 (own) | counts | E, R1 |
 
 Notes:
 
@@ -211,12 +225,15 @@ Notes:
    each at its own best code. Every sample also lies inside the design budget of -0.6 to 0 dB.
 3. Both tones at 200 mV pp differential, from a 1 us supply ramp, measured 8 to 12 us after
    power-up.
-4. Trimmed at 1.80 V and held over the supply range, at each of the five corners' process and
-   temperature (see Trim). Made on the earlier circuit of R2.
-5. The noise of the held nodes from .noise, integrated by the model from 1 kHz to 10 MHz at the
+4. Trimmed once at 27 C and 1.80 V by the procedure of the Trim section, at the process and
+   resistor and capacitor corner of tt, ss_cold and ff_hot, and read at 1.62 and 1.98 V and at
+   -40 and 85 C (27 C too for the supply shift). See After one trim.
+5. Trimmed at 1.80 V and held over the supply range, at each of the five corners' process and
+   temperature (see Trim).
+6. The noise of the held nodes from .noise, integrated by the model from 1 kHz to 10 MHz at the
    output. The same integral of the extracted core's own output noise differs by less than 0.1%.
-6. 30 fixed-seed samples at each of ss_hot and ff_cold, each at its own best code.
-7. Both tones at 200 mV pp differential, from a 1 us supply ramp, measured 32 to 48 us after
+7. 30 fixed-seed samples at each of ss_hot and ff_cold, each at its own best code.
+8. Both tones at 200 mV pp differential, from a 1 us supply ramp, measured 32 to 48 us after
    power-up.
 
 ### Counter
@@ -232,42 +249,41 @@ Notes:
 
 ### At each corner, 4 MHz range
 
-Every figure in this table is from run R1 (E, or S where the row says), except the DC gain of the
-samples at tt (R4).
+Every figure in this table is from run R1 (E, or S where the row says).
 
 | Parameter | Conditions | tt | ss_cold | ff_hot | ss_hot | ff_cold | Limit | Unit |
 |---|---|---|---|---|---|---|---|---|
-| Best code | | 9 | 14 | 3 | 14 | 2 | 1 to 14 (own) | |
-| -3 dB frequency | best code | 3.963 | 3.989 | 4.058 | 3.959 | 3.954 | 3.8 to 4.2 | MHz |
-| -3 dB frequency | code 0 / code 15 | 2.894 / 5.301 | 2.252 / 4.222 | 3.709 / 6.675 | 2.301 / 4.176 | 3.714 / 6.907 | | MHz |
-| -3 dB frequency | 30 samples | | 3.898 to 4.115 | 3.940 to 4.054 | 3.899 to 4.103 | 3.933 to 4.065 | 3.8 to 4.2 | MHz |
-| -3 dB frequency | input common mode 0.95 / 1.10 V | 3.963 / 3.962 | 3.989 / 3.989 | | | | 3.8 to 4.2 (own) | MHz |
-| f0 | best code | 4.092 | 4.111 | 4.202 | 4.096 | 4.084 | | MHz |
+| Best code | | 10 | 14 | 3 | 14 | 3 | 1 to 14 (own) | |
+| -3 dB frequency | best code | 4.074 | 4.005 | 3.953 | 3.977 | 3.930 | 3.8 to 4.2 | MHz |
+| -3 dB frequency | code 0 / code 15 | 2.826 / 5.262 | 2.223 / 4.249 | 3.602 / 6.596 | 2.275 / 4.205 | 3.564 / 6.758 | | MHz |
+| -3 dB frequency | 30 samples | | 3.890 to 4.103 | 3.946 to 4.058 | 3.897 to 4.106 | 3.939 to 4.066 | 3.8 to 4.2 | MHz |
+| -3 dB frequency | input common mode 0.95 / 1.10 V | 4.074 / 4.073 | 4.005 / 4.004 | | | | 3.8 to 4.2 (own) | MHz |
+| f0 | best code | 4.208 | 4.128 | 4.092 | 4.114 | 4.060 | | MHz |
 | Q | best code | 0.686 | 0.687 | 0.684 | 0.685 | 0.686 | | |
-| DC gain | | -0.362 | -0.365 | -0.368 | -0.425 | -0.347 | -1.0 to +0.3 | dB |
-| DC gain | 30 samples | -0.49 to -0.15 | -0.52 to -0.12 | -0.49 to -0.17 | -0.53 to -0.25 | -0.51 to -0.08 | -1.0 to +0.3 (own) | dB |
-| THD | 200 mV pp, 400 kHz | -59.2 | -51.7 | -66.6 | -63.6 | -50.6 | at most -38 | dBc |
-| Rejection, 16 against 0.5 MHz | from power-up | 23.35 | 23.28 | 22.88 | 23.32 | 23.38 | at least 20 | dB |
-| X CM loop phase margin | test low / high | 68.0 / 69.1 | 72.0 / 73.3 | 65.4 / 66.5 | 71.0 / 72.2 | 65.6 / 66.7 | at least 45 | deg |
-| Y CM loop phase margin | test low / high | 85.9 / 87.0 | 95.0 / 96.4 | 79.5 / 80.7 | 90.3 / 91.5 | 82.2 / 83.3 | at least 45 | deg |
-| Bias settling after the supply ramp (S) | 1 us / 100 us ramp | 0.45 / 0 | 0.77 / 0 | 0.28 / 0 | 0.67 / 0 | 0.29 / 0 | at most 5 | us |
-| Unit current (S) | code 8 | 3.00 | 2.14 | 4.08 | 2.99 | 2.99 | 1.5 to 5 (own) | uA |
+| DC gain | | -0.364 | -0.365 | -0.367 | -0.426 | -0.347 | -1.0 to +0.3 | dB |
+| DC gain | 30 samples | | -0.58 to -0.16 | -0.54 to -0.21 | -0.58 to -0.28 | -0.58 to -0.13 | -1.0 to +0.3 (own) | dB |
+| THD | 200 mV pp, 400 kHz | -59.5 | -51.7 | -59.4 | -63.6 | -50.6 | at most -38 | dBc |
+| Rejection, 16 against 0.5 MHz | from power-up | 22.88 | 23.21 | 23.32 | 23.25 | 23.48 | at least 20 | dB |
+| X CM loop phase margin | test low / high | 67.6 / 68.7 | 72.0 / 73.1 | 64.9 / 65.9 | 70.9 / 72.1 | 64.9 / 65.9 | at least 45 | deg |
+| Y CM loop phase margin | test low / high | 86.0 / 87.0 | 95.1 / 96.3 | 79.6 / 80.7 | 90.3 / 91.4 | 82.3 / 83.3 | at least 45 | deg |
+| Bias settling after the supply ramp (S) | 1 us / 100 us ramp | 0.47 / 0 | 0.76 / 0 | 0.29 / 0 | 0.67 / 0 | 0.34 / 0 | at most 5 | us |
+| Unit current (S) | code 8 | 2.94 | 2.13 | 3.98 | 2.97 | 2.88 | 1.5 to 5 (own) | uA |
 | Trim switches, share of R_min (S) | four in series | 0.31 | 0.27 | 0.39 | 0.38 | 0.20 | at most 1 (own) | % |
 | Band switch, share of R_min (S) | on | 0.078 | 0.068 | 0.099 | 0.094 | 0.050 | at most 0.25 (own) | % |
-| Range step while powered (S) | lowband 0 to 1 and back | 1.10 | 1.26 | 0.96 | 1.22 | 0.98 | at most 5 (own) | us |
-| Model f0 against transistors (M) | best code | +0.041 | +0.040 | +0.040 | +0.039 | +0.041 | -3 to +3 | % |
+| Range step while powered (S) | lowband 0 to 1 and back | 1.07 | 1.16 | 0.99 | 1.17 | 0.97 | at most 5 (own) | us |
+| Model f0 against transistors (M) | best code | +0.039 | +0.040 | +0.042 | +0.039 | +0.042 | -3 to +3 | % |
 | Model Q (M) | best code | 0.686 | 0.688 | 0.685 | 0.685 | 0.686 | 0.68 to 0.72 (own) | |
-| Output noise to 10 MHz (M) | estimate from .noise | 131.4 | 110.4 | 150.8 | 139.1 | 119.4 | at most 300 (stretch) | uVrms |
-| Test mode, step to toggling | | 0.026 | 0.030 | 0.023 | 0.021 | 0.034 | at most 20 | us |
-| Test mode frequency | | 4.051 | 4.034 | 4.176 | 4.041 | 4.037 | | MHz |
-| Test mode frequency against f0 | | -0.99 | -1.87 | -0.62 | -1.35 | -1.15 | -10 to +10 | % |
-| Counter count | | 395 | 397 | 383 | 396 | 396 | | |
-| Count less 16 periods of `tmout` | | +0.08 | +0.38 | -0.15 | +0.07 | -0.34 | -1 to +1 (own) | counts |
-| X swing in test mode | peak, one node | 46.1 | 32.1 | 59.0 | 51.8 | 36.7 | | mV |
-| X / Y common-mode shift in test mode | | +1.79 / +1.62 | -0.83 / -0.32 | +3.67 / +3.22 | +0.66 / +0.61 | +2.63 / +2.50 | -20 to +20 (own) | mV |
-| Least tail headroom (S) | oscillating / at turn-on | 197 / 97 | 151 / 64 | 233 / 129 | 161 / 53 | 218 / 136 | at least 50 (own) | mV |
-| Negative conductance over g2 (S) | one cell | 1.157 | 1.137 | 1.186 | 1.149 | 1.167 | 1.10 to 1.25 (own) | |
-| X and Y cells over g2 (S) | 30 mV held on Y | 2.27 | 2.21 | 2.33 | 2.27 | 2.26 | at least 2.1 (own, cold corners) | |
+| Output noise to 10 MHz (M) | estimate from .noise | 131.4 | 110.4 | 150.7 | 139.0 | 119.4 | at most 300 (stretch) | uVrms |
+| Test mode, step to toggling | | 0.024 | 0.029 | 0.022 | 0.020 | 0.032 | at most 20 | us |
+| Test mode frequency | | 4.161 | 4.049 | 4.062 | 4.050 | 4.011 | | MHz |
+| Test mode frequency against f0 | | -1.13 | -1.91 | -0.73 | -1.54 | -1.22 | -10 to +10 | % |
+| Counter count | | 385 | 395 | 394 | 395 | 399 | | |
+| Count less 16 periods of `tmout` | | +0.44 | -0.15 | +0.13 | -0.01 | +0.07 | -1 to +1 (own) | counts |
+| X swing in test mode | peak, one node | 51.7 | 37.9 | 62.5 | 62.2 | 38.5 | | mV |
+| X / Y common-mode shift in test mode | | +1.97 / +1.90 | -0.53 / +0.05 | +3.79 / +3.46 | +0.79 / +0.81 | +2.84 / +2.83 | -20 to +20 (own) | mV |
+| Least tail headroom (S) | oscillating / at turn-on | 204 / 113 | 162 / 77 | 238 / 143 | 166 / 70 | 227 / 148 | at least 50 (own) | mV |
+| Negative conductance over g2 (S) | one cell | 1.199 | 1.174 | 1.223 | 1.201 | 1.193 | 1.10 to 1.25 (own) | |
+| X and Y cells over g2 (S) | 30 mV held on Y | 2.34 | 2.27 | 2.40 | 2.36 | 2.29 | at least 2.1 (own, cold corners) | |
 | Comparator hysteresis (S) | | 6.8 | 4.0 | 8.6 | 9.6 | 3.2 | at most 15 (own) | mV |
 
 ### At each corner, 1 MHz range
@@ -276,38 +292,38 @@ Every figure in this table is from run R1 (E, or S where the row says).
 
 | Parameter | Conditions | tt | ss_cold | ff_hot | ss_hot | ff_cold | Limit | Unit |
 |---|---|---|---|---|---|---|---|---|
-| Best code | | 8 | 14 | 1 | 13 | 2 | 1 to 14 (own) | |
-| -3 dB frequency | best code | 0.993 | 1.015 | 1.007 | 1.011 | 0.992 | 0.95 to 1.05 | MHz |
-| -3 dB frequency | code 0 / code 15 | 0.740 / 1.424 | 0.552 / 1.080 | 0.976 / 1.856 | 0.593 / 1.137 | 0.928 / 1.803 | | MHz |
-| -3 dB frequency | 30 samples | | | | 0.975 to 1.026 | 0.984 to 1.016 | 0.95 to 1.05 | MHz |
-| f0 | best code | 1.028 | 1.050 | 1.045 | 1.048 | 1.028 | | MHz |
+| Best code | | 9 | 13 | 4 | 13 | 4 | 1 to 14 (own) | |
+| -3 dB frequency | best code | 0.988 | 0.977 | 0.996 | 0.976 | 0.997 | 0.95 to 1.05 | MHz |
+| -3 dB frequency | code 0 / code 15 | 0.699 / 1.366 | 0.559 / 1.105 | 0.868 / 1.682 | 0.566 / 1.100 | 0.866 / 1.710 | | MHz |
+| -3 dB frequency | 30 samples | | | | 0.973 to 1.027 | 0.983 to 1.020 | 0.95 to 1.05 | MHz |
+| f0 | best code | 1.022 | 1.010 | 1.033 | 1.011 | 1.033 | | MHz |
 | Q | best code | 0.684 | 0.686 | 0.683 | 0.684 | 0.684 | | |
-| DC gain | | -0.355 | -0.346 | -0.369 | -0.374 | -0.356 | -1.0 to +0.3 | dB |
-| DC gain | 30 samples | | | | -0.53 to -0.15 | -0.59 to -0.05 | -1.0 to +0.3 (own) | dB |
-| THD | 200 mV pp, 100 kHz | -50.3 | -43.2 | -52.7 | -55.4 | -42.1 | at most -38 | dBc |
-| Rejection, 4 MHz against 125 kHz | from power-up | 23.14 | 22.82 | 22.86 | 22.80 | 23.18 | at least 20 | dB |
-| X CM loop phase margin | test low / high | 49.4 / 50.0 | 54.7 / 55.4 | 45.9 / 46.6 | 52.8 / 53.5 | 46.3 / 46.9 | at least 45 | deg |
-| Y CM loop phase margin | test low / high | 92.6 / 93.1 | 100.9 / 101.6 | 86.7 / 87.3 | 96.7 / 97.3 | 88.9 / 89.4 | at least 45 | deg |
-| Bias settling after the supply ramp (S) | 1 us / 100 us ramp | 1.27 / 0 | 2.08 / 0 | 0.90 / 0 | 1.62 / 0 | 1.11 / 0 | at most 5 | us |
-| Unit current (S) | code 8 | 0.631 | 0.439 | 0.866 | 0.638 | 0.610 | 0.3 to 1.25 (own) | uA |
-| Trim switches, share of R_min (S) | four in series | 0.31 | 0.28 | 0.40 | 0.39 | 0.20 | at most 1 (own) | % |
-| Model f0 against transistors (M) | best code | +0.010 | +0.008 | +0.008 | +0.009 | +0.009 | -3 to +3 | % |
+| DC gain | | -0.355 | -0.346 | -0.370 | -0.374 | -0.356 | -1.0 to +0.3 | dB |
+| DC gain | 30 samples | | | | -0.58 to -0.18 | -0.65 to -0.08 | -1.0 to +0.3 (own) | dB |
+| THD | 200 mV pp, 100 kHz | -50.2 | -42.8 | -52.6 | -55.0 | -42.2 | at most -38 | dBc |
+| Rejection, 4 MHz against 125 kHz | from power-up | 23.23 | 23.47 | 23.05 | 23.41 | 23.10 | at least 20 | dB |
+| X CM loop phase margin | test low / high | 49.0 / 49.6 | 54.8 / 55.5 | 45.1 / 45.7 | 52.6 / 53.2 | 45.8 / 46.4 | at least 45 | deg |
+| Y CM loop phase margin | test low / high | 92.8 / 93.3 | 100.9 / 101.5 | 87.2 / 87.8 | 96.9 / 97.4 | 89.1 / 89.6 | at least 45 | deg |
+| Bias settling after the supply ramp (S) | 1 us / 100 us ramp | 1.40 / 0 | 2.08 / 0 | 1.09 / 0 | 1.72 / 0 | 1.27 / 0 | at most 5 | us |
+| Unit current (S) | code 8 | 0.597 | 0.447 | 0.767 | 0.611 | 0.570 | 0.3 to 1.25 (own) | uA |
+| Trim switches, share of R_min (S) | four in series | 0.31 | 0.29 | 0.38 | 0.38 | 0.20 | at most 1 (own) | % |
+| Model f0 against transistors (M) | best code | +0.010 | +0.011 | +0.009 | +0.011 | +0.009 | -3 to +3 | % |
 | Model Q (M) | best code | 0.684 | 0.686 | 0.683 | 0.684 | 0.684 | 0.68 to 0.72 (own) | |
-| Output noise to 10 MHz (M) | estimate from .noise | 122.6 | 104.6 | 140.0 | 129.7 | 112.8 | at most 300 (stretch) | uVrms |
-| Test mode, step to toggling | | 0.109 | 0.125 | 0.094 | 0.084 | 0.144 | at most 20 | us |
-| Test mode frequency | | 1.023 | 1.038 | 1.040 | 1.038 | 1.023 | | MHz |
-| Test mode frequency against f0 | | -0.43 | -1.15 | -0.51 | -0.96 | -0.46 | -10 to +10 | % |
-| Counter count | | 1563 | 1542 | 1538 | 1542 | 1564 | | |
-| Count less 16 periods of `tmout` | | -0.33 | +0.03 | -0.65 | -0.10 | -0.04 | -1 to +1 (own) | counts |
-| X swing in test mode | peak, one node | 42.5 | 31.6 | 51.3 | 51.6 | 31.7 | | mV |
-| X / Y common-mode shift in test mode | | +2.29 / +2.54 | +0.12 / +0.53 | +4.13 / +4.25 | +1.48 / +1.70 | +2.83 / +3.16 | -20 to +20 (own) | mV |
-| Least tail headroom (S) | oscillating / at turn-on | 295 / 239 | 241 / 195 | 341 / 277 | 286 / 221 | 292 / 247 | at least 50 (own) | mV |
-| Negative conductance over g2 (S) | one cell | 1.229 | 1.198 | 1.248 | 1.236 | 1.209 | 1.10 to 1.25 (own) | |
-| X and Y cells over g2 (S) | 30 mV held on Y | 2.35 | 2.26 | 2.41 | 2.39 | 2.27 | at least 2.1 (own, cold corners) | |
-| Comparator hysteresis (S) | | 9.4 | 6.5 | 11.1 | 11.7 | 6.3 | at most 15 (own) | mV |
+| Output noise to 10 MHz (M) | estimate from .noise | 122.5 | 104.3 | 139.8 | 129.3 | 112.8 | at most 300 (stretch) | uVrms |
+| Test mode, step to toggling | | 0.104 | 0.124 | 0.089 | 0.083 | 0.134 | at most 20 | us |
+| Test mode frequency | | 1.017 | 0.998 | 1.026 | 0.999 | 1.027 | | MHz |
+| Test mode frequency against f0 | | -0.54 | -1.19 | -0.69 | -1.12 | -0.52 | -10 to +10 | % |
+| Counter count | | 1573 | 1604 | 1559 | 1600 | 1557 | | |
+| Count less 16 periods of `tmout` | | -0.31 | +0.32 | -0.12 | -0.91 | -0.42 | -1 to +1 (own) | counts |
+| X swing in test mode | peak, one node | 39.0 | 29.0 | 46.7 | 47.0 | 29.4 | | mV |
+| X / Y common-mode shift in test mode | | +2.33 / +2.71 | +0.34 / +0.93 | +4.03 / +4.26 | +1.63 / +1.96 | +2.86 / +3.33 | -20 to +20 (own) | mV |
+| Least tail headroom (S) | oscillating / at turn-on | 302 / 248 | 251 / 207 | 347 / 286 | 295 / 235 | 300 / 254 | at least 50 (own) | mV |
+| Negative conductance over g2 (S) | one cell | 1.217 | 1.192 | 1.230 | 1.224 | 1.202 | 1.10 to 1.25 (own) | |
+| X and Y cells over g2 (S) | 30 mV held on Y | 2.32 | 2.24 | 2.37 | 2.36 | 2.25 | at least 2.1 (own, cold corners) | |
+| Comparator hysteresis (S) | | 9.4 | 6.7 | 11.0 | 11.8 | 6.3 | at most 15 (own) | mV |
 
 The benches marked S run at the schematic core's own best code, which differs from the extracted
-core's by one code at ff_hot in both ranges (2 and 0 there).
+core's by one code at tt in the 4 MHz range (9 there).
 
 The model (M) is fitted at each corner and best code to block benches of the extracted core
 (README, section Model). Its longer records are run R3, on the earlier circuit. Over all 16 codes at every corner its f3db
@@ -334,50 +350,94 @@ part keeps two codes and rewrites trim0..trim3 whenever `lowband` changes.
 
 | Range | lowband | Low tone | High tone | Code steps at tt (run R1) |
 |---|---|---|---|---|
-| 4 MHz | 0 | 400 kHz | 4 MHz | 3.1% at code 1 to 5.7% at code 15 |
-| 1 MHz | 1 | 100 kHz | 1 MHz | 3.2% at code 1 to 6.2% at code 15 |
+| 4 MHz | 0 | 400 kHz | 4 MHz | 3.0% at code 1 to 5.8% at code 15 |
+| 1 MHz | 1 | 100 kHz | 1 MHz | 3.3% at code 1 to 6.4% at code 15 |
 
 1. Power the part at vdd = 1.80 V with vcm = 1.0 V, test low and `lowband` set for the range. The
    trim supply must be 1.80 V, because f0 at a fixed code moves with the supply (below).
 2. For each code from 0 to 15, measure the differential gain at the low and the high tone with the
    same input amplitude. At 200 mV pp differential THD is -50.6 dBc or better at 400 kHz and
-   -42.1 dBc or better at 100 kHz at every corner, so that level or less keeps the measurement
+   -42.2 dBc or better at 100 kHz at every corner, so that level or less keeps the measurement
    linear.
 3. Take the code whose gain at the high tone lies nearest 3 dB below its own gain at the low tone,
    the lower code on a tie, and store it as that range's code.
 4. Repeat for the other range.
 
 The trim bench runs this procedure on the 16 simulated responses at each corner. In run R1 it picks
-the best code at every corner of both ranges, and the picked codes give 3.954 to 4.058 MHz and
-0.992 to 1.015 MHz (rows `trim_procedure` and `trim_procedure_1m`). The trimmed f3db therefore
+the best code at every corner of both ranges, and the picked codes give 3.930 to 4.074 MHz and
+0.976 to 0.997 MHz (rows `trim_procedure` and `trim_procedure_1m`). The trimmed f3db therefore
 lands within about 3% of the range's corner before supply and temperature move it. The 1 MHz code
-lies within two codes of the 4 MHz code at every corner (R1: 9 and 8 at tt, 14 and 14 at ss_cold,
-3 and 1 at ff_hot, 14 and 13 at ss_hot, 2 and 2 at ff_cold), but one code is 3 to 6% of f3db, so
+lies within one code of the 4 MHz code at every corner (R1: 10 and 9 at tt, 14 and 13 at ss_cold,
+3 and 4 at ff_hot, 14 and 13 at ss_hot, 3 and 4 at ff_cold), but one code is 3 to 6% of f3db, so
 the range's own code must be used.
 
-At the code trimmed at 1.80 V, f0 moves as follows in the 4 MHz range (run R2, E, no mismatch):
+At the code trimmed at 1.80 V, f0 moves as follows (run R2, E, no mismatch). Each corner trims at
+its own temperature here.
 
-| Corner | Code | 1.62 V | 1.98 V | Span over 1.62 to 1.98 V |
-|---|---|---|---|---|
-| tt | 9 | -1.48% | +1.25% | 2.73% |
-| ss_cold | 14 | -2.06% | +1.57% | 3.63% |
-| ff_hot | 3 | -1.20% | +1.07% | 2.27% |
-| ss_hot | 14 | -1.34% | +1.05% | 2.39% |
-| ff_cold | 3 | -1.86% | +1.60% | 3.46% |
+| Range | Corner | Code | 1.62 V | 1.98 V | Span over 1.62 to 1.98 V |
+|---|---|---|---|---|---|
+| 4 MHz | tt | 10 | -0.22% | +0.21% | 0.42% |
+| 4 MHz | ss_cold | 14 | -0.30% | +0.27% | 0.57% |
+| 4 MHz | ff_hot | 3 | -0.17% | +0.18% | 0.35% |
+| 4 MHz | ss_hot | 14 | -0.17% | +0.18% | 0.35% |
+| 4 MHz | ff_cold | 4 | -0.28% | +0.26% | 0.53% |
+| 1 MHz | tt | 9 | -0.31% | +0.30% | 0.61% |
+| 1 MHz | ss_cold | 13 | -0.38% | +0.35% | 0.73% |
+| 1 MHz | ff_hot | 4 | -0.27% | +0.27% | 0.54% |
+| 1 MHz | ss_hot | 13 | -0.27% | +0.26% | 0.53% |
+| 1 MHz | ff_cold | 4 | -0.39% | +0.36% | 0.75% |
 
-f0 rises with the supply, by up to 3.63% over the range, and f3db at the held code stays between
-3.899 and 4.143 MHz in all 25 runs of the record (doc/supply.md has the 1.71 and 1.89 V points).
-The record was made on the earlier circuit of R2 in the 4 MHz range only, and the supply term of
-the 1 MHz range has not been recorded.
+The reference's output stage M2 is cascoded and its PMOS mirror legs are l=4, so the reference
+itself moves less than 1.6% per volt, and f0 rises with the supply by at most 0.75% over the range.
+doc/supply.md has the 1.71 and 1.89 V points and f3db at each supply.
 
-Temperature moves f0 too. In the 4 MHz range at a fixed code and supply, f3db moves by -3.4 to
-+2.2% from -40 to 85 C, and by -0.5 to -0.8% at the codes that those corners trim to (ss_cold
-against ss_hot and ff_cold against ff_hot in run R1, E, printed by doc/plots.py from the 16
-responses).
+## After one trim
 
-Note that the locked rows trim every corner at its own supply and temperature. A part trimmed once
-at 1.80 V and room temperature, then run at the far end of both ranges with mismatch on top, has
-not been simulated.
+A production part is trimmed once, at 27 C and 1.80 V, and then runs anywhere in 1.62 to 1.98 V
+and -40 to 85 C with that code. The procedure is the one above, run at test:
+
+1. Hold the part at 27 C and supply it at 1.80 V.
+2. Run steps 1 to 4 of the trim procedure for each range and store both codes.
+3. In the application, apply the stored code of the range in use. No retrim is needed over
+   supply or temperature.
+
+The `once` bench simulates this. At a corner's process and resistor and capacitor corner it runs
+the procedure on 16 AC sweeps at 27 C and 1.80 V, keeps the code, and reads f3db at that code at
+the four ends of supply and temperature with the same mismatch draw. Nominal readings (E, R1):
+
+| Range | Process, R and C | Code | At test (MHz) | 1.62 V, -40 C | 1.98 V, -40 C | 1.62 V, 85 C | 1.98 V, 85 C | Limit (own) |
+|---|---|---|---|---|---|---|---|---|
+| 4 MHz | tt, typical | 10 | 4.074 | 4.042 | 4.069 | 4.037 | 4.060 | 3.8 to 4.2 MHz |
+| 4 MHz | ss, high | 14 | 4.022 | 4.005 | 4.032 | 3.977 | 4.001 | 3.8 to 4.2 MHz |
+| 4 MHz | ff, low | 3 | 3.956 | 3.903 | 3.930 | 3.930 | 3.953 | 3.8 to 4.2 MHz |
+| 1 MHz | tt, typical | 9 | 0.988 | 0.972 | 0.981 | 0.973 | 0.979 | 0.95 to 1.05 MHz |
+| 1 MHz | ss, high | 13 | 0.991 | 0.977 | 0.985 | 0.976 | 0.982 | 0.95 to 1.05 MHz |
+| 1 MHz | ff, low | 4 | 1.004 | 0.988 | 0.997 | 0.989 | 0.996 | 0.95 to 1.05 MHz |
+
+Over 30 fixed-seed samples at each of ss and ff (E, R6), every reading lies inside the window:
+
+| Range | Process, R and C | Codes picked | Least f3db (MHz) | Where | Greatest f3db (MHz) | Where |
+|---|---|---|---|---|---|---|
+| 4 MHz | ss, high | 13 to 14 | 3.840 | 1.62 V, 85 C | 4.134 | 1.98 V, -40 C |
+| 4 MHz | ff, low | 2 to 4 | 3.874 | 1.62 V, -40 C | 4.060 | 1.98 V, -40 C |
+| 1 MHz | ss, high | 12 to 14 | 0.954 | 1.62 V, -40 C | 1.028 | 1.98 V, -40 C |
+| 1 MHz | ff, low | 2 to 5 | 0.963 | 1.62 V, -40 C | 1.013 | 1.98 V, 85 C |
+
+The procedure leaves a part within half a code step of the corner (1.5 to 3.2%), and supply and
+temperature then move the nominal parts by -1.6 to +0.3%. In the 1 MHz range the cells' gm falls toward
+-40 C against the reference, and part of R_B is an n+ diffusion resistor whose coefficient offsets
+it, so f3db reads about 1.1% low at either end of the temperature range. At a fixed code and
+temperature, f3db moves from 1.80 V to the supply's ends by (E, R1, rows `f3db_supply` and
+`f3db_supply_1m`):
+
+| Range | Process, R and C | -40 C, 1.62 / 1.98 V | 27 C, 1.62 / 1.98 V | 85 C, 1.62 / 1.98 V | Limit (own) |
+|---|---|---|---|---|---|
+| 4 MHz | tt, typical | -0.36 / +0.30% | -0.33 / +0.27% | -0.31 / +0.26% | -0.5 to +0.5% |
+| 4 MHz | ss, high | -0.38 / +0.31% | -0.34 / +0.28% | -0.34 / +0.27% | -0.5 to +0.5% |
+| 4 MHz | ff, low | -0.37 / +0.32% | -0.33 / +0.28% | -0.32 / +0.27% | -0.5 to +0.5% |
+| 1 MHz | tt, typical | -0.44 / +0.39% | -0.39 / +0.35% | -0.36 / +0.32% | -0.5 to +0.5% |
+| 1 MHz | ss, high | -0.44 / +0.39% | -0.40 / +0.35% | -0.36 / +0.32% | -0.5 to +0.5% |
+| 1 MHz | ff, low | -0.47 / +0.40% | -0.37 / +0.33% | -0.37 / +0.33% | -0.5 to +0.5% |
 
 ## Test mode
 
@@ -386,12 +446,12 @@ so the ADC's samples are not valid, and `tmout` stays low whenever test is low. 
 the same in both ranges, with a longer wait in the 1 MHz range.
 
 1. Assert `test` and apply a 20 mV differential step to the inputs. `tmout` starts toggling
-   21 to 34 ns after the step in the 4 MHz range and 84 to 144 ns after it in the 1 MHz range
+   20 to 32 ns after the step in the 4 MHz range and 83 to 134 ns after it in the 1 MHz range
    (`testmode.start_us`).
 2. Wait 1 us (4 us in the 1 MHz range), then raise `start`. The oscillation grows for its first
-   few periods, and in the 4 MHz range the first 16 periods after the step read 0.32 to 0.60% fast
+   few periods, and in the 4 MHz range the first 16 periods after the step read 0.39 to 0.59% fast
    against the settled frequency. Every 16-period window that begins at the fourth edge
-   (0.73 to 0.76 us after the step) or later is within 0.12% of it. These figures are from run
+   (0.73 to 0.76 us after the step) or later is within 0.09% of it. These figures are from run
    R1's testmode transients, printed by doc/plots.py. In the 1 MHz range the wait also covers the
    settling of vpt, whose current falls with I_u.
 3. The counter arms 20 to 30 ns after `start` rises. It counts `clk` from the first rising edge of
@@ -407,22 +467,22 @@ the count saturates at 65535 and `done` and `timeout` rise together.
 
 | Step | 4 MHz range | 1 MHz range | Source |
 |---|---|---|---|
-| test and step to toggling | 21 to 34 ns (inside the wait) | 84 to 144 ns (inside the wait) | E, R1 |
+| test and step to toggling | 20 to 32 ns (inside the wait) | 83 to 134 ns (inside the wait) | E, R1 |
 | settling wait before `start` | 1.00 us | 4.00 us | recommended |
 | `start` synchroniser | 20 to 30 ns | 20 to 30 ns | counter RTL |
-| first `osc` edge after arming | up to one period, 0.25 us | up to one period, 0.98 us | 1/f_osc, E, R1 |
-| 16 periods | 3.83 to 3.97 us | 15.39 to 15.64 us | 16/f_osc, E, R1 |
+| first `osc` edge after arming | up to one period, 0.25 us | up to one period, 1.00 us | 1/f_osc, E, R1 |
+| 16 periods | 3.85 to 3.99 us | 15.58 to 16.03 us | 16/f_osc, E, R1 |
 | `osc` synchroniser to `done` | 20 to 30 ns | 20 to 30 ns | counter RTL |
 | readout at 25 MHz, first sclk edge 40 ns after done | 0.63 us | 0.63 us | 15 edges of 40 ns, last bit valid 30 ns after its edge |
-| **Total, test to last bit** | **at most 5.91 us** | **at most 21.31 us** | |
+| **Total, test to last bit** | **at most 5.93 us** | **at most 21.72 us** | |
 
-Without the settling wait the 4 MHz total is 4.91 us and the count reads up to 0.60% fast. The
+Without the settling wait the 4 MHz total is 4.93 us and the count reads up to 0.59% fast. The
 synchroniser latencies are read from the counter's RTL.
 
 In the testmode bench the counter runs inside the circuit's transient through d_cosim, on a
 100 MHz clock from a d_source event list. `start` rises 1 us after the step in the 4 MHz range and
-4 us after it in the 1 MHz range, and the count is read out at 20 MHz. It reads 383 to 397 and
-1538 to 1564 over the five corners, within 0.65 counts of 16 periods of the simulated `tmout` over
+4 us after it in the 1 MHz range, and the count is read out at 20 MHz. It reads 385 to 399 and
+1557 to 1604 over the five corners, within 0.91 counts of 16 periods of the simulated `tmout` over
 the same window (run R1).
 
 ![Test mode at tt](testmode.png)
