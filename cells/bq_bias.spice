@@ -75,7 +75,8 @@ xm2_48 m2d ngate rtop vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.
 
 * M2 CASCODE
 * sixteen U_n at 3*I_u, sized with vcas so that M2 keeps 0.12 to 0.17 V and the cascode
-* 0.15 to 0.21 V of Vds at 1.62 V in the 4 MHz range (0.06 to 0.09 V and 0.3 V in the 1 MHz range)
+* 0.15 to 0.21 V of Vds at 1.62 V in the 4 MHz range (0.06 to 0.09 V and 0.30 to 0.44 V in the
+* 1 MHz range)
 xmc_1 pgate vcas m2d vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmc_2 pgate vcas m2d vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmc_3 pgate vcas m2d vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -93,15 +94,15 @@ xmc_14 pgate vcas m2d vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.
 xmc_15 pgate vcas m2d vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmc_16 pgate vcas m2d vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* cascode gate, one U_pm leg into a narrow diode, about 0.80 V at tt
+* cascode gate, one U_pm leg into a narrow diode, about 0.84 V at tt
 xpc vcas pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmb vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PMOS mirror, three U_pm a side
 * U_pm is w=12 l=4. At l=6 the legs' current rose 0.8 to 2.1% per volt of Vds against the
-* diode's (the 1 MHz range the worst), and at l=4 it rises 0.6 to 0.8%. The width keeps the
-* gate area near that of the old w=6 l=6 unit for matching and lowers Vsg, which leaves room
-* under pgate for M2's cascode at 1.62 V.
+* diode's (the 1 MHz range the worst), and at l=4 it rises 0.6 to 0.8%. The width keeps 48 um2
+* of gate for matching (36 um2 at w=6 l=6) and lowers Vsg, which leaves room under pgate for
+* M2's cascode at 1.62 V.
 xp1a ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xp1b ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xp1c ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
