@@ -280,7 +280,9 @@ bash .ci/run        # installs what is needed, runs the unit tests, then signoff
 On a clean clone with an empty HOME, `bash .ci/run` took 11.9 minutes on 8 cores for commit
 c533adf: about 40 s for the environment, the unit tests and the layout, 10.2 minutes for the spec
 rows of signoff/bioquad.toml, 1.0 minute for its planted faults and half a minute for
-signoff/core.toml. The CI of earlier commits, with about 8 minutes of one core less work, took
+signoff/core.toml. A second run, of commit 97eba40 (the once bench's three steps folded into one
+helper, comments and documents on top of c533adf), gave the same value for every row in 12.5
+minutes. The CI of earlier commits, with about 8 minutes of one core less work, took
 26.5 and 33.1 minutes on one 8-core host and 10.6 minutes on another, so the time depends on the
 host more than on the work. Each
 bench's share in the run of c533adf, summed over its runs from the run folders' file times (so a
