@@ -44,6 +44,11 @@ def revision():
     return commit + (", with uncommitted changes to the circuit" if changed else "")
 
 
+def window(band):
+    """The 5% window of f3db around the range's corner, in MHz."""
+    return 0.95 * band.mhz, 1.05 * band.mhz
+
+
 def table(found, band=Band(4)):
     corners = [corner for corner in CORNERS if corner in found] + sorted(set(found) - set(CORNERS))
     supplies = sorted({supply for runs in found.values() for supply in runs})
@@ -66,7 +71,7 @@ def table(found, band=Band(4)):
                       + f" | {spans[-1]:.2f} |")
         f3db.append(f"| {corner} | {code} | "
                     + " | ".join(f"{runs[supply]['f3db_mhz']:.3f}" if supply in runs else "not run" for supply in supplies) + " |")
-    low, high = 0.95 * band.mhz, 1.05 * band.mhz
+    low, high = window(band)
     misses = sum(1 for runs in found.values() for figures in runs.values() if not low <= figures["f3db_mhz"] <= high)
     return shifts, f3db, supplies, max(spans), misses
 
@@ -94,7 +99,7 @@ def main(folder, output):
     for mhz in sorted(found, reverse=True):
         band = Band(mhz)
         shifts, f3db, supplies, widest, misses = table(found[mhz], band)
-        low, high = 0.95 * mhz, 1.05 * mhz
+        low, high = window(band)
         text += [
             "",
             f"## {mhz} MHz range",
