@@ -348,8 +348,8 @@ includes until those blocks are drawn. Only a last line of SIGNOFF PASS is signe
 configurations end in it in the CI run of commit c533adf. A pending row that names a signoff item
 turns the verdict into SIGNOFF OPEN. The rows that stand in `signoff/pending` are the project's
 own and name no signoff item: two design budgets (supply current, and the X loop's phase margin in
-the 1 MHz range), the blocks and the top not yet drawn, and the records made before the 1 MHz
-range. CI prints them at its end.
+the 1 MHz range), the blocks and the top not yet drawn, the records made before the 1 MHz range,
+and the trim searches that some benches still take from build/runs. CI prints them at its end.
 
 Five planted faults, each a patch that signoff applies to a copy, must turn a passing row into a
 failing one:
