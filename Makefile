@@ -112,3 +112,11 @@ model-codes model-thd model-mismatch: model-%: venv
 	-$(WITH_VENV) signoff sim benches/model_records.toml model_$* --corner $(MODEL_CORNERS) \
 		--samples $(if $(filter mismatch,$*),$(MODEL_SAMPLES),0) -j $(MODEL_JOBS) --out build/sim/model_$*
 	$(WITH_VENV) python3 -m bioquad.model_records table $* build/sim/model_$* doc/records/model_$*.md --command "make model-$*"
+
+.PHONY: stab-codes
+
+# once, outside CI: both common-mode loops at each of the 16 codes, at ff_hot in the 1 MHz range
+stab-codes: venv
+	$(WITH_VENV) $(MAKE) layout
+	$(WITH_VENV) signoff sim benches/stab_codes.toml stab_codes --corner ff_hot --at band_mhz=1 --out build/sim/stab_codes
+	grep -h "^bits" build/sim/stab_codes/spec/stab_codes/*/run.log

@@ -20,10 +20,11 @@ rtrim1 trim1s trim1 1k
 rtrim2 trim2s trim2 1k
 rtrim3 trim3s trim3 1k
 rtest tests test 1k
+rpd pds pd 1k
 vlowband lowbands 0 dc {vdd*lowband}
 rlowband lowbands lowband 1k
 
-xdut inp inn outp outn vcm trim0 trim1 trim2 trim3 lowband test tmout vdd vss bioquad
+xdut inp inn outp outn vcm trim0 trim1 trim2 trim3 lowband test pd tmout vdd vss bioquad
 
 * ADC LOAD
 xadcp outp vcm track vdd vss adc_sample

@@ -14,6 +14,7 @@
 .param vicm={vcm}
 vdd vdd 0 dc {vdd}
 vtest tests 0 dc 0
+vpd pds 0 dc 0
 vtrack track 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
 vsp sp 0 dc {vicm}
 vsn sn 0 dc {vicm}

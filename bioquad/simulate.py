@@ -88,11 +88,11 @@ def cells(corner):
                       f'.include "{ROOT / "benches" / "adc.spice"}"'])
 
 
-def fixture(corner, sources, supply="dc {vdd}", test="dc {vdd*testlevel}", track="dc {vdd}"):
+def fixture(corner, sources, supply="dc {vdd}", test="dc {vdd*testlevel}", track="dc {vdd}", pd="dc 0"):
     """The testbench around the top level. sources holds the lines that drive the nodes sp and sn around {vicm}."""
     return "\n".join([f'.include "{ROOT / "benches" / "fixture.spice"}"', f'.include "{ROOT / "benches" / "band.spice"}"',
                       f".param vicm={corner.vicm} testlevel=0",
-                      f"vdd vdd 0 {supply}", f"vtest tests 0 {test}", f"vtrack track 0 {track}", sources, ""])
+                      f"vdd vdd 0 {supply}", f"vtest tests 0 {test}", f"vpd pds 0 {pd}", f"vtrack track 0 {track}", sources, ""])
 
 
 def tones(*terms):

@@ -1,8 +1,8 @@
 * The common-mode loop lines are ports here (CMFB outputs ldxo and ldyo, load gates ldx and
 * ldy) so that the stability bench opens them on the whole circuit; bioquad closes them.
-.subckt bioquad_loops inp inn outp outn vcm trim0 trim1 trim2 trim3 lowband test tmout ldxo ldx ldyo ldy vdd vss
+.subckt bioquad_loops inp inn outp outn vcm trim0 trim1 trim2 trim3 lowband test pd tmout ldxo ldx ldyo ldy vdd vss
 xbias trim0 trim1 trim2 trim3 lowband test vbn vbt vpt vdd vss bq_bias
-xcore inp inn xp xn outp outn vcm ldxo ldx ldyo ldy vbn vbt vpt vdd vss bq_core
+xcore inp inn xp xn outp outn vcm ldxo ldx ldyo ldy lowband pd vbn vbt vpt vdd vss bq_core
 
 * TEST MODE
 * one negative conductance on each node pair
