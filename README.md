@@ -369,7 +369,7 @@ failing one:
 | `cells/` | SPICE, one block a file: bq_ota, bq_cmfb, bq_bias, bq_negr, bq_comp, bq_core, bioquad, and bioquad_loops (the top with the loop lines as ports, for the stability bench) |
 | `rtl/` | the counter bq_counter, its self-checking testbench and its reset test |
 | `flow/` | the counter's OpenROAD-flow-scripts configuration and constraints |
-| `layout/` | the core's drawing script, the PNG script and the wiring measurement |
+| `layout/` | the drawing helpers (`draw.py`), the core's drawing script, the PNG script and the wiring measurement |
 | `benches/` | plain ngspice decks (offset, power, stab, startup, bandstep, bias, negr, comp), the bias lines' gate load (`filter_load.spice`), the shared fixture, the range's parameters (`band.spice`), the ADC load, the counter's d_cosim wrapper, the deck of the reference's branches against supply (`supply_branches.sp`, run from benches/supply.toml), and the configurations of the records outside CI (crossings, mismatch, supply, once, model records) with their table scripts |
 | `bioquad/` | the command benches (trim, once, main, thd, testmode, headroom, negr, comp, model, counter, flow, supply), the ranges (`band.py`), the model and the measurement code |
 | `tests/` | unit tests, test inputs in `tests/cases/` (with `rc.sp`, the ngspice deck that wrote `rc_ac.txt` and `rc_tran.txt`), planted faults in `tests/faults/` and the planted patch of the model's tests in `tests/planted/` |
