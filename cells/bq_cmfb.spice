@@ -14,11 +14,14 @@ xt4 s4 vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=
 * DEGENERATION
 * rdeg in the 4 MHz range, rdeg + rband in the 1 MHz range (um of res_high_po). The loop's
 * crossing is set by 2/R_deg while its second pole, on the load line, follows I_u, so R_deg
-* follows the range.
+* follows the range. rband is two equal segments in series, folded so that X's 170 um fits
+* beside its capacitor quad; each segment brings its own head resistance.
 xr12 s1 m12 vss sky130_fd_pr__res_high_po w=0.35 l=rdeg
-xr12b m12 s2 vss sky130_fd_pr__res_high_po w=0.35 l=rband
+xr12b1 m12 fold12 vss sky130_fd_pr__res_high_po w=0.35 l={rband/2}
+xr12b2 fold12 s2 vss sky130_fd_pr__res_high_po w=0.35 l={rband/2}
 xr34 s3 m34 vss sky130_fd_pr__res_high_po w=0.35 l=rdeg
-xr34b m34 s4 vss sky130_fd_pr__res_high_po w=0.35 l=rband
+xr34b1 m34 fold34 vss sky130_fd_pr__res_high_po w=0.35 l={rband/2}
+xr34b2 fold34 s4 vss sky130_fd_pr__res_high_po w=0.35 l={rband/2}
 * band switches, on in the 4 MHz range; the sources sit at 0.3 to 0.5 V, so NMOS
 xsw12 m12 lowbandb s2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsw34 m34 lowbandb s4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

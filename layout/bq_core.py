@@ -1,7 +1,7 @@
 import sys
 
 from draw import (CAPM, MET1, MET2, MET3, MET4, NWELL, RAIL_GAP, RES_HEAD, VIA3, Canvas, Row, arrange,
-                  check_counts, rail, resistor, segment, tap)
+                  check_counts, length, rail, resistor, segment, tap)
 
 # DEVICE TABLES
 # One row a device group: kind, w and l (um), drain, gate, source, count. Each placement row
@@ -49,22 +49,40 @@ CMFB = {
     "t2": ("n", 12, 2, "s2", "vbn", "vss", 1),
     "t3": ("n", 12, 2, "s3", "vbn", "vss", 1),
     "t4": ("n", 12, 2, "s4", "vbn", "vss", 1),
-    "nd": ("n", 6, 1, "nd", "nd", "vss", 2),
+    "sw12": ("n", 1, 0.15, "m12", "lowbandb", "s2", 1),
+    "sw34": ("n", 1, 0.15, "m34", "lowbandb", "s4", 1),
+    "nd": ("n", 6, 1, "nd", "nd", "vss", 1),
     "nc": ("n", 6, 1, "ld", "nd", "vss", 2),
     "pr": ("p", 6, 0.5, "refd", "refd", "vdd", 4),
-    "pm": ("p", 6, 0.5, "nd", "refd", "vdd", 4),
+    "pm": ("p", 6, 0.5, "nd", "refd", "vdd", 2),
     "pd": ("p", 6, 2, "ld", "ld", "vdd", 2),
+    "cl": ("p", 1, 0.15, "ld", "pdb", "vdd", 1),
+    "bp": ("p", 1, 0.15, "lowbandb", "lowband", "vdd", 1),
+    "bn": ("n", 0.5, 0.15, "lowbandb", "lowband", "vss", 1),
+    "pp": ("p", 1, 0.15, "pdb", "pd", "vdd", 1),
+    "pn": ("n", 0.5, 0.15, "pdb", "pd", "vss", 1),
 }
 CMFB_ROWS = {
-    "pair": "ip rp nd nc nc nd rm im",
+    "pair": "ip rp nc nd nc rm im",
     "tail": "t1 t2 t4 t3",
-    "load": "pr pm pr pm pd pd pm pr pm pr",
+    "load": "pr pm pr pd pd pr pm pr",
 }
-# res_high_po at w = 0.35 um: net a, net b, and the body's length in um or the name of the
-# instance parameter that gives it
-CMFB_RESISTORS = (("s1", "s2", "rdeg"), ("s3", "s4", "rdeg"))
+# The band switches, the inverters and the clamp sit in an island below the cell's resistors, so
+# none of their nets runs in a filter-node channel.
+CMFB_ISLAND = {"n": "sw12 sw34 bn pn", "p": "bp pp cl"}
+# res_high_po at w = 0.35 um, one segment a row from the top: net at the left head, net at the
+# right head, the instance parameter that gives the length in um, and the number of equal series
+# segments it is drawn in. rband is folded in two so that X's fits beside and under its quad.
+CMFB_RESISTORS = (
+    ("m12", "s1", "rdeg", 1),
+    ("m34", "s3", "rdeg", 1),
+    ("m12", "fold12", "rband", 2),
+    ("m34", "fold34", "rband", 2),
+    ("s4", "fold34", "rband", 2),
+    ("s2", "fold12", "rband", 2),
+)
 
-CELLS = {"ota": (OTA, OTA_ROWS, ()), "cmfb": (CMFB, CMFB_ROWS, CMFB_RESISTORS)}
+CELLS = {"ota": (OTA, OTA_ROWS, (), {}), "cmfb": (CMFB, CMFB_ROWS, CMFB_RESISTORS, CMFB_ISLAND)}
 
 # CORE
 # Instances left to right with their port nets and parameters; ports not named keep their own
@@ -72,15 +90,16 @@ CELLS = {"ota": (OTA, OTA_ROWS, ()), "cmfb": (CMFB, CMFB_ROWS, CMFB_RESISTORS)}
 PLACEMENT = (
     ("xg2p", "ota", {"ina": "xp", "inb": "outp", "outa": "xp", "outb": "outp",
                      "lda": "ldx", "ldb": "ldy", "vbt": "vss", "vpt": "vdd"}, {}),
-    ("xcmx", "cmfb", {"inp": "xp", "inn": "xn", "ref": "vcm", "ld": "ldxo"}, {"rdeg": 40}),
+    ("xcmx", "cmfb", {"inp": "xp", "inn": "xn", "ref": "vcm", "ld": "ldxo"}, {"rdeg": 56, "rband": 170}),
     ("xin", "ota", {"ina": "inp", "inb": "inn", "outa": "xn", "outb": "xp", "lda": "ldx", "ldb": "ldx",
                     "vbt": "vss", "vpt": "vdd"}, {}),
     ("xfb", "ota", {"ina": "outp", "inb": "outn", "outa": "xp", "outb": "xn", "lda": "ldx", "ldb": "ldx"}, {}),
-    ("xcmy", "cmfb", {"inp": "outp", "inn": "outn", "ref": "vcm", "ld": "ldyo"}, {"rdeg": 2}),
+    ("xcmy", "cmfb", {"inp": "outp", "inn": "outn", "ref": "vcm", "ld": "ldyo"}, {"rdeg": 2, "rband": 6}),
     ("xg2n", "ota", {"ina": "xn", "inb": "outn", "outa": "xn", "outb": "outn",
                      "lda": "ldx", "ldb": "ldy", "vbt": "vss", "vpt": "vdd"}, {}),
 )
-PORTS = ("inp", "inn", "xp", "xn", "outp", "outn", "vcm", "ldxo", "ldx", "ldyo", "ldy", "vbn", "vbt", "vpt")
+PORTS = ("inp", "inn", "xp", "xn", "outp", "outn", "vcm", "ldxo", "ldx", "ldyo", "ldy", "lowband", "pd", "vbn", "vbt",
+         "vpt")
 GLOBAL = set(PORTS) | {"vdd", "vss"}
 PAIRS = (("xp", "xn"), ("outp", "outn"))
 NODES = {net for pair in PAIRS for net in pair}
@@ -90,6 +109,8 @@ ROWS = (("pair", "n", 1), ("tail", "n", -1), ("load", "p", -1))   # name, kind, 
 CAP_UNIT = 35300
 QUAD_GAP = 6000    # between the columns of a quad, where the drops come down
 QUADS = (("xp", "xn"), ("outp", "outn"))
+QUAD_WIDTH = 2 * CAP_UNIT + QUAD_GAP
+QUAD_CLEAR = 2000  # from a quad to the straps and islands beside it, over met3's 1.2 um to a bottom plate
 
 # WIRING (nm)
 TRACK = 320        # met2 track width
@@ -110,8 +131,9 @@ def naming(instance, ports):
 
 # CHANNELS
 class Channel:
-    def __init__(self, row, flip=False):
-        self.row, self.flip = row, flip
+    def __init__(self, *rows, flip=False):
+        self.rows, self.flip = rows, flip
+        self.row = rows[0]   # all of a channel's rows share one gate line
         self.points = {}    # net: x positions that must be reached
         self.lanes = {}     # net: lane index
         self.spans = {}     # net: (x0, x1)
@@ -163,10 +185,11 @@ class Channel:
                 for a, b in zip(xs, xs[1:]):
                     if b - a < 700:
                         canvas.wire(MET2, a, y, b, y, TRACK)
-        for net, x, local in self.row.pins:
-            y = self.track_y(net)
-            canvas.wire(MET1, x, self.row.y(local - 60), x, y, 230)
-            canvas.stack(x, y, MET1, MET2)
+        for row in self.rows:
+            for net, x, local in row.pins:
+                y = self.track_y(net)
+                canvas.wire(MET1, x, row.y(local - 60), x, y, 230)
+                canvas.stack(x, y, MET1, MET2)
 
 
 # CAPACITORS
@@ -212,14 +235,20 @@ def quad(canvas, x, y, nets):
     return tracks, width, 2 * size + channel
 
 
+def row_ends(row):
+    """Where a row's diffusion starts and ends, with room for its tap strip's contacts."""
+    x, unit, _ = row.placed[-1]
+    return row.placed[0][0] - 500, x + length(unit) + 500
+
+
 def build(path):
     canvas = Canvas("bq_core")
 
     # UNITS
     cells = []   # (instance, cell, parameters, net naming, {row: units})
     for instance, cell, ports, parameters in PLACEMENT:
-        table, orders, _ = CELLS[cell]
-        check_counts(table, orders.values(), instance)
+        table, orders, _, island = CELLS[cell]
+        check_counts(table, [*orders.values(), *island.values()], instance)
         net = naming(instance, ports)
         cells.append((instance, cell, parameters, net,
                       {name: segment(table, orders[name], kind, net) for name, kind, _ in ROWS}))
@@ -230,6 +259,10 @@ def build(path):
         spans.append((x, width))
         x += width
     total = x
+    left, right = -2000, total + 2000
+    centre = total // 2
+    quad_x = [centre - QUAD_WIDTH - 3000, centre + 3000]
+    left_of_quads, right_of_quads = quad_x[0] - QUAD_CLEAR, quad_x[1] + QUAD_WIDTH + QUAD_CLEAR
 
     rows = {}
     for name, kind, sign in ROWS:
@@ -241,21 +274,40 @@ def build(path):
         rows[name] = Row(kind, placed, sign)
     pair, tail, load = rows["pair"], rows["tail"], rows["load"]
 
+    # islands below the resistor blocks, each N part beside its quad and each P part at the die
+    # edge, where vdd comes down
+    islands = []   # (N part, P part)
+    for (x0, _), (_, cell, _, net, _) in zip(spans, cells):
+        parts = CELLS[cell][3]
+        if not parts:
+            continue
+        arranged = {kind: arrange(segment(CELLS[cell][0], parts[kind], kind, net)) for kind in "np"}
+        if x0 < centre:
+            at = {"p": left + 1000, "n": left_of_quads - arranged["n"][1]}
+        else:
+            at = {"n": right_of_quads, "p": right - 1000 - arranged["p"][1]}
+        islands.append(tuple(Row(kind, [(at[kind] + dx, unit, flipped) for dx, unit, flipped in arranged[kind][0]])
+                             for kind in "np"))
+    for index, (n_part, p_part) in enumerate(islands):
+        rows[f"island{index}n"], rows[f"island{index}p"] = n_part, p_part
+
     # A net on a single diffusion column, such as the middle of a stack, needs no track unless a
     # resistor ends on it.
     sites = {}
     for row in rows.values():
         for pin in row.pins:
             sites.setdefault(pin.net, set()).add((row.kind, row.sign, pin.x))
-    heads = {net(end) for _, cell, _, net, _ in cells for a, b, _ in CELLS[cell][2] for end in (a, b)}
+    heads = {net(end) for _, cell, _, net, _ in cells for *ends, _, _ in CELLS[cell][2] for end in ends}
     for row in rows.values():
         row.leave_bare({pin.net for pin in row.pins
                         if pin.net not in GLOBAL | heads and len(sites[pin.net]) == 1})
 
-    channels = {"pair": Channel(pair), "tail": Channel(tail, flip=True), "load": Channel(load, flip=True)}
+    channels = {"pair": Channel(pair), "tail": Channel(tail, flip=True), "load": Channel(load, flip=True),
+                "island": Channel(*(part for island in islands for part in island))}
     for channel in channels.values():
-        for pin in channel.row.pins:
-            channel.add(pin.net, pin.x)
+        for row in channel.rows:
+            for pin in row.pins:
+                channel.add(pin.net, pin.x)
 
     # STRAPS
     # Vertical met3 joins a net's tracks in every channel it uses and carries other nets to them.
@@ -269,6 +321,18 @@ def build(path):
             raise SystemExit(f"{kind} of {net} at {x} nm collides with a strap")
         straps.append((net, x, kind))
 
+    def land(net, head, outward, body, low, high):
+        """A resistor strap at the free place nearest the head, outward first, and inward over no
+        more than half the body, so that its met1 run keeps clear of the other head."""
+        for step in range(80):
+            reach = step * 250
+            for candidate in (head + outward * reach, head - outward * reach):
+                inward = candidate != head + outward * reach
+                if low <= candidate <= high and not (inward and reach > body // 2) and free(candidate):
+                    straps.append((net, candidate, "resistor"))
+                    return candidate
+        raise SystemExit(f"no room for the resistor strap of {net}")
+
     def claim(net, near, low, high, kind):
         for step in range(800):
             for candidate in (near + step * 250, near - step * 250):
@@ -277,40 +341,65 @@ def build(path):
                     return candidate
         raise SystemExit(f"no room for a strap on {net}")
 
-    # resistor heads, beside the quads on their CMFB's side, so the quads can sit just below the
-    # tail channel and the drops stay short
-    centre = total // 2
-    quad_width = 2 * CAP_UNIT + QUAD_GAP
-    quad_x = [centre - quad_width - 3000, centre + 3000]
-    resistors = []   # (start, body, index)
-    for (x0, width), (instance, cell, parameters, net, _) in zip(spans, cells):
-        for index, (a, b, body) in enumerate(CELLS[cell][2]):
-            body = round(1000 * (parameters[body] if isinstance(body, str) else body))
-            if x0 < centre:
-                start = quad_x[0] - 6000 - body - index * 3000
-            else:
-                start = quad_x[1] + quad_width + 6000 + index * 3000
-            for end, head in ((net(a), start - RES_HEAD), (net(b), start + body + RES_HEAD)):
-                reserve(end, head, "resistor")
-                # a net between resistors alone takes a track in the tail channel
-                using = [channel for channel in channels.values() if end in channel.points] or [channels["tail"]]
-                for channel in using:
-                    channel.add(end, head)
-            resistors.append((start, body, index))
-
     # capacitor drops into the middle of each quad, which also join a node's channels, and the
     # quads' vss tabs
     drops = {}
     for qx, nets in zip(quad_x, QUADS):
         for offset, net in zip((-1500, 1500), nets):
-            drops[net] = qx + quad_width // 2 + offset
+            drops[net] = qx + QUAD_WIDTH // 2 + offset
             reserve(net, drops[net], "drop")
             for channel in channels.values():
                 xs = channel.points.get(net, [])
                 if xs and min(xs) <= drops[net] <= max(xs):
                     channel.add(net, drops[net])
-        for tab in (qx + 200, qx + quad_width - 200):
+        for tab in (qx + 200, qx + QUAD_WIDTH - 200):
             reserve("vss", tab, "tab")
+
+    # island supplies: vdd down the die edge beside each P part, vss up beside each N part
+    edges = (left + 250, right - 250)
+    for edge in edges:
+        reserve("vdd", edge, "edge")
+    beside = []
+    for n_part, _ in islands:
+        n0, n1 = row_ends(n_part)
+        if n0 < centre:
+            beside.append(claim("vss", n1, n0, left_of_quads, "island"))
+        else:
+            beside.append(claim("vss", n0, right_of_quads, n1, "island"))
+
+    # RESISTOR BLOCKS
+    # Each CMFB's segments lie in rows with their left ends in line, X's from the left edge on
+    # under its quad and Y's right of its quad. A net that leaves the block takes one strap, short
+    # met1 runs join its heads to it, and a fold joins its two heads where they are.
+    resistors = []   # (start, body, row)
+    landings = {}    # (head x, row): strap x
+    folds = []       # (x, first row, last row)
+    for (x0, width), (instance, cell, parameters, net, _) in zip(spans, cells):
+        listed = CELLS[cell][2]
+        if not listed:
+            continue
+        start = left + 4500 if x0 < centre else right_of_quads + 6000
+        low, high = (left + 1250, left_of_quads) if x0 < centre else (right_of_quads, right - 1250)
+        landed, ends = {}, {}
+        for index, (a, b, name, parts) in enumerate(listed):
+            body = round(1000 * parameters[name] / parts)
+            resistors.append((start, body, index))
+            for end, head, outward in ((net(a), start - RES_HEAD, -1), (net(b), start + body + RES_HEAD, 1)):
+                ends.setdefault(end, []).append((head, index))
+                if not any(end in channel.points for channel in channels.values()):
+                    continue
+                if end not in landed:
+                    landed[end] = land(end, head, outward, body, low, high)
+                    for channel in channels.values():
+                        if end in channel.points:
+                            channel.add(end, landed[end])
+                landings[(head, index)] = landed[end]
+        for end, places in ends.items():
+            if end in landed:
+                continue
+            if len(places) != 2 or places[0][0] != places[1][0]:
+                raise SystemExit(f"{instance}: fold {end} needs two heads one above the other")
+            folds.append((places[0][0], places[0][1], places[1][1]))
 
     # one strap a net that uses more than one channel
     names = sorted({net for channel in channels.values() for net in channel.points})
@@ -320,12 +409,18 @@ def build(path):
             continue
         if net in drops and all(drops[net] in channel.points[net] for channel in using):
             continue
-        low = max(min(channel.points[net]) for channel in using)
-        high = min(max(channel.points[net]) for channel in using)
+        first = max(min(channel.points[net]) for channel in using)
+        last = min(max(channel.points[net]) for channel in using)
         everything = [x for channel in using for x in channel.points[net]]
-        if low > high:
-            low, high = min(everything), max(everything)
-        x = claim(net, (low + high) // 2, min(everything), max(everything), "join")
+        low, high = min(everything), max(everything)
+        near = (first + last) // 2 if first <= last else (low + high) // 2
+        if channels["island"] in using:
+            # a strap down to an island passes beside the quad, as near the cell as it may
+            if low < centre:
+                high = near = left_of_quads
+            else:
+                low = near = right_of_quads
+        x = claim(net, near, low, high, "join")
         for channel in using:
             channel.add(net, x)
 
@@ -348,9 +443,14 @@ def build(path):
     load.gate_y = CHANNEL_START + (lanes["pair"] - 1) * TRACK_PITCH + 1400 + (lanes["load"] - 1) * TRACK_PITCH + CHANNEL_START
     vdd_tap = load.gate_y + load.depth + RAIL_GAP
     tail_bottom = tail.gate_y - CHANNEL_START - (lanes["tail"] - 1) * TRACK_PITCH
+    res_y = tail_bottom - 3500
+    block_rows = max(len(CELLS[cell][2]) for _, cell, *_ in cells)
+    island_y = res_y - (block_rows - 1) * 3000 - 2500 - CHANNEL_START - (lanes["island"] - 1) * TRACK_PITCH
+    for island in islands:
+        for part in island:
+            part.gate_y = island_y
 
     # ROWS, RAILS AND WELLS
-    left, right = -2000, total + 2000
     for row in rows.values():
         row.draw(canvas)
     vss_y = rail(canvas, (pair, tail), vss_tap, left, right)
@@ -360,26 +460,52 @@ def build(path):
         tap(canvas, "n", x, tail.gate_y, x + 500, vss_tap)
         tap(canvas, "n", x, vss_tap + 500, x + 500, pair.gate_y)
         tap(canvas, "p", x, load.gate_y, x + 500, vdd_tap)
+    for (n_part, p_part), x in zip(islands, beside):
+        n0, n1 = row_ends(n_part)
+        n_y = rail(canvas, (n_part,), island_y - n_part.depth - RAIL_GAP - 500, min(n0, x - 250), max(n1, x + 250))
+        canvas.stack(x, n_y, MET1, MET3)
+        canvas.stack(x, vss_y, MET1, MET3)
+        canvas.wire(MET3, x, n_y - 250, x, vss_y + 250, STRAP)
+        p0, p1 = row_ends(p_part)
+        edge = edges[0] if p0 < centre else edges[1]
+        p0, p1 = min(p0, edge - 250), max(p1, edge + 250)
+        p_tap = island_y - p_part.depth - RAIL_GAP - 500
+        p_y = rail(canvas, (p_part,), p_tap, p0, p1)
+        canvas.box(NWELL, p0 - 400, p_tap - 900, p1 + 400, island_y + 900)
+        canvas.stack(edge, p_y, MET1, MET3)
+        canvas.stack(edge, vdd_y, MET1, MET3)
+        canvas.wire(MET3, edge, p_y - 250, edge, vdd_y + 250, STRAP)
     for channel in channels.values():
         channel.draw(canvas)
 
     # RESISTORS
-    res_y = tail_bottom - 3500
-    ends = {}
+    ends = {}   # strap x: head ys
     for start, body, index in resistors:
         for hx, hy in resistor(canvas, start, res_y - index * 3000, body):
-            canvas.stack(hx, hy, MET1, MET3)
-            ends[hx] = hy
+            if (hx, index) in landings:
+                x = landings[(hx, index)]
+                canvas.wire(MET1, hx, hy, x, hy, 250)
+                canvas.stack(x, hy, MET1, MET3)
+                ends.setdefault(x, []).append(hy)
+    for x, first, last in folds:
+        top, bottom = res_y - first * 3000, res_y - last * 3000
+        if last - first == 1:
+            canvas.wire(MET1, x, bottom, x, top, 300)
+        else:
+            # a fold across other rows runs over their heads in met2
+            canvas.stack(x, top, MET1, MET2)
+            canvas.stack(x, bottom, MET1, MET2)
+            canvas.wire(MET2, x, bottom, x, top, 300)
 
     # straps
     for net, x, kind in straps:
-        if kind in ("drop", "tab"):
+        if kind in ("drop", "tab", "edge", "island"):
             continue
         ys = [channel.track_y(net) for channel in channels.values() if net in channel.spans]
         for y in ys:
             canvas.stack(x, y, MET2, MET3)
         if kind == "resistor":
-            ys.append(ends[x])
+            ys += ends[x]
         elif kind == "vdd":
             ys.append(vdd_y)
             canvas.stack(x, vdd_y, MET1, MET3)
