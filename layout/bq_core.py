@@ -484,7 +484,8 @@ def build(path):
         for hx, hy in resistor(canvas, start, res_y - index * 3000, body):
             if (hx, index) in landings:
                 x = landings[(hx, index)]
-                canvas.wire(MET1, hx, hy, x, hy, 250)
+                if x != hx:
+                    canvas.wire(MET1, hx, hy, x, hy, 250)
                 canvas.stack(x, hy, MET1, MET3)
                 ends.setdefault(x, []).append(hy)
     for x, first, last in folds:
