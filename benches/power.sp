@@ -23,4 +23,5 @@ vsn sn 0 dc {vicm}
 .tran 10n 10u
 .meas tran supply avg i(vdd) from=5u to=10u
 .meas tran power_mw param='-supply*vdd*1000'
+.meas tran supply_ua param='-supply*1e6'
 .end
