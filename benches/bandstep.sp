@@ -12,18 +12,19 @@ vsupply vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 vground vss 0 0
 
 * CONTROLS
-* code 8, trim3 high from the ramping supply, test low
+* code 8, trim3 high from the ramping supply, test and pd low
 rtrim3 vdd trim3 1k
 rtrim2 vss trim2 1k
 rtrim1 vss trim1 1k
 rtrim0 vss trim0 1k
 rtest vss test 1k
+rpd vss pd 1k
 
 * STEPPED COPY
 * lowband goes high 6 us after the ramp and low again 7 us later, whatever the range of the run
 vlowstep lowsteps 0 pwl(0 0 {tramp+6u} 0 {tramp+6.001u} {vdd} {tramp+13u} {vdd} {tramp+13.001u} 0)
 rlowstep lowsteps lowstep 1k
-xstep trim0 trim1 trim2 trim3 lowstep test vbn_step vbt_step vpt_step vdd vss bq_bias
+xstep trim0 trim1 trim2 trim3 lowstep test pd vbn_step vbt_step vpt_step ten_step vdd vss bq_bias
 xstep_load vbn_step vbt_step vpt_step vdd vss filter_load
 vstep_copy step_copy vss 0.6
 xstep_copy step_copy vbn_step vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -31,7 +32,7 @@ xstep_copy step_copy vbn_step vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 a
 * HIGH-RANGE COPY
 * unloaded, lowband held high, for the live state of the 1 MHz range
 rlowhigh vdd lowhigh 1k
-xhigh trim0 trim1 trim2 trim3 lowhigh test vbn_high vbt_high vpt_high vdd vss bq_bias
+xhigh trim0 trim1 trim2 trim3 lowhigh test pd vbn_high vbt_high vpt_high ten_high vdd vss bq_bias
 vhigh_copy high_copy vss 0.6
 xhigh_copy high_copy vbn_high vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 

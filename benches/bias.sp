@@ -15,13 +15,16 @@ vsense vdd vdd8 0 $ supply current of the code 8 copy
 vlowband lowbands 0 pwl(0 0 1u {vdd*lowband})
 rlowband lowbands lowband 1k
 
+* POWER-DOWN LOW, EVERY COPY
+rpd vss pd 1k
+
 * CODE 0, TEST LOW
 rc0t3 vss c0t3 1k
 rc0t2 vss c0t2 1k
 rc0t1 vss c0t1 1k
 rc0t0 vss c0t0 1k
 rc0test vss c0test 1k
-xb0 c0t0 c0t1 c0t2 c0t3 lowband c0test vbn0 vbt0 vpt0 vdd vss bq_bias
+xb0 c0t0 c0t1 c0t2 c0t3 lowband c0test pd vbn0 vbt0 vpt0 ten0 vdd vss bq_bias
 
 * CODE 8, TEST LOW
 rc8t3 vdd c8t3 1k
@@ -29,7 +32,7 @@ rc8t2 vss c8t2 1k
 rc8t1 vss c8t1 1k
 rc8t0 vss c8t0 1k
 rc8test vss c8test 1k
-xb8 c8t0 c8t1 c8t2 c8t3 lowband c8test vbn8 vbt8 vpt8 vdd8 vss bq_bias
+xb8 c8t0 c8t1 c8t2 c8t3 lowband c8test pd vbn8 vbt8 vpt8 ten8 vdd8 vss bq_bias
 
 * CODE 15, TEST LOW
 rc15t3 vdd c15t3 1k
@@ -37,7 +40,7 @@ rc15t2 vdd c15t2 1k
 rc15t1 vdd c15t1 1k
 rc15t0 vdd c15t0 1k
 rc15test vss c15test 1k
-xb15 c15t0 c15t1 c15t2 c15t3 lowband c15test vbn15 vbt15 vpt15 vdd vss bq_bias
+xb15 c15t0 c15t1 c15t2 c15t3 lowband c15test pd vbn15 vbt15 vpt15 ten15 vdd vss bq_bias
 
 * CODE 8, TEST HIGH
 rhit3 vdd hit3 1k
@@ -45,7 +48,7 @@ rhit2 vss hit2 1k
 rhit1 vss hit1 1k
 rhit0 vss hit0 1k
 rhitest vdd hitest 1k
-xbt hit0 hit1 hit2 hit3 lowband hitest vbnt vbtt vptt vdd vss bq_bias
+xbt hit0 hit1 hit2 hit3 lowband hitest pd vbnt vbtt vptt tent vdd vss bq_bias
 
 * UNIT COPIES
 * On each vbn one U_t, the tail unit, at the line and two for gm with the gate 2 mV either

@@ -25,7 +25,8 @@ rtrim2 trim2s trim2 1k
 rtrim3 trim3s trim3 1k
 vlowband lowbands 0 dc {vdd*lowband}
 rlowband lowbands lowband 1k
-xbias trim0 trim1 trim2 trim3 lowband test vbn vbt vpt vdd vss bq_bias
+rpd vss pd 1k
+xbias trim0 trim1 trim2 trim3 lowband test pd vbn vbt vpt ten vdd vss bq_bias
 
 * INPUT, 1 KOHM PER SIDE
 * Differential wave: sweep with test low, slow triangle, +-20 mV steps, then

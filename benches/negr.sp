@@ -24,8 +24,9 @@ vtest_on test_ons 0 dc {vdd}
 rtest_on test_ons test_on 1k
 vtest_off test_offs 0 dc 0
 rtest_off test_offs test_off 1k
-xbias_on trim0 trim1 trim2 trim3 lowband test_on vbn vbt vpt vdd vss bq_bias
-xbias_off trim0 trim1 trim2 trim3 lowband test_off vbn_off vbt_off vpt_off vdd vss bq_bias
+rpd vss pd 1k
+xbias_on trim0 trim1 trim2 trim3 lowband test_on pd vbn vbt vpt ten_on vdd vss bq_bias
+xbias_off trim0 trim1 trim2 trim3 lowband test_off pd vbn_off vbt_off vpt_off ten_off vdd vss bq_bias
 
 * CELL, TEST HIGH
 vp sp 0 dc {vcm} ac 0.5

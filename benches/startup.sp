@@ -13,16 +13,17 @@ vsupply vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 vground vss 0 0
 
 * CONTROLS
-* code 8, trim3 high from the ramping supply, test low, lowband from the range
+* code 8, trim3 high from the ramping supply, test and pd low, lowband from the range
 rtrim3 vdd trim3 1k
 rtrim2 vss trim2 1k
 rtrim1 vss trim1 1k
 rtrim0 vss trim0 1k
 rtest vss test 1k
+rpd vss pd 1k
 vlowband lowbands 0 dc {vdd*lowband} pwl(0 0 {tramp} {vdd*lowband})
 rlowband lowbands lowband 1k
 
-xdut trim0 trim1 trim2 trim3 lowband test vbn vbt vpt vdd vss bq_bias
+xdut trim0 trim1 trim2 trim3 lowband test pd vbn vbt vpt ten vdd vss bq_bias
 xload vbn vbt vpt vdd vss filter_load
 
 * REFERENCE COPY

@@ -10,8 +10,8 @@ xr3 m2 m3 vss sky130_fd_pr__res_high_po w=2.85 l=0.99
 xr4 m3 b vss sky130_fd_pr__res_generic_nd w=2 l=17.2
 .ends bq_rstack
 
-.subckt bq_bias trim0 trim1 trim2 trim3 lowband test vbn vbt vpt vdd vss
-*.PININFO trim0:I trim1:I trim2:I trim3:I lowband:I test:I vbn:O vbt:O vpt:O vdd:B vss:B
+.subckt bq_bias trim0 trim1 trim2 trim3 lowband test pd vbn vbt vpt ten vdd vss
+*.PININFO trim0:I trim1:I trim2:I trim3:I lowband:I test:I pd:I vbn:O vbt:O vpt:O ten:O vdd:B vss:B
 
 * CONSTANT-GM CORE
 * M1, three U_n at 3*I_u, the current density of every OTA pair device
@@ -113,10 +113,12 @@ xp2c pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.
 * START-UP
 * pull-up, four in series, 0.2 to 0.6 uA
 * Each is l=7.5 because the w=0.42 bin above l=8 has a negative Pclm at ss.
-xsu1 pullup1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsu2 pullup2 vss pullup1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsu3 pullup3 vss pullup2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsu4 kick vss pullup3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The gates sit on pd, low while the IP runs, so that power-down stops the chain itself. A clamp
+* on the kick node alone would leave 0.2 to 0.6 uA flowing through it.
+xsu1 pullup1 pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsu2 pullup2 pd pullup1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsu3 pullup3 pd pullup2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsu4 kick pd pullup3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * sense, four U_n
 * In the 1 MHz range at ff_cold I_u falls to about 0.5 uA while the pull-up gives up to 0.6 uA,
 * so one unit would never release the kick. Four carry at least 2.5 times the pull-up.
@@ -264,7 +266,7 @@ xswb0 btap0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=37 l=0.15 ad=10.73 as=10.73 
 
 * BAND SWITCH
 * shorts R_B while lowband is low, about 6 ohm or 0.1% of R_min
-xipb lowband_b lowband vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xipb lowband_b lowband vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off in the 1 MHz range, where l=0.15 leaks 57 nA at ff_hot
 xinb lowband_b lowband vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xswband rmid lowband_b vss vss sky130_fd_pr__nfet_01v8 w=130 l=0.15 ad=37.7 as=37.7 pd=260.58 ps=260.58
 
@@ -279,41 +281,60 @@ xdn1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 p
 xdn2 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xdn3 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* TEST INVERTER
-xip testb test vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xin testb test vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* TEST ENABLE
+* ten = test and not pd, for the test lines here and for the comparator, so that tmout stays low
+* in power-down whatever test does. Each PMOS is l=0.25, because with its gate off a w=1 l=0.15
+* PMOS leaks 57 nA at ff_hot and one at l=0.25 a few pA.
+xipd pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinpd pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xipt tenb test vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xipp tenb pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xint tenb test tenm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND pull-down, two in series at twice the inverter's width
+xinp tenm pdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xiten ten tenb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnten ten tenb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * VBT OUTPUT
-* four U_pm legs, opened by the series switch while test is low
+* four U_pm legs, opened by the series switch while ten is low
 xpt1 tsource pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xpt2 tsource pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xpt3 tsource pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xpt4 tsource pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xst vbt testb tsource vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xst vbt tenb tsource vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * diodes, four U_n, the unit of every test tail
 xdt1 vbt vbt vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xdt2 vbt vbt vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xdt3 vbt vbt vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xdt4 vbt vbt vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * clamp to vss
-xct vbt testb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xct vbt tenb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VPT OUTPUT
-* four U_n sinks on the core's gate line, I_u each, opened by the series switch while test is low;
+* four U_n sinks on the core's gate line, I_u each, opened by the series switch while ten is low;
 * vpt comes up beside vbt rather than after it, and with four times the current of one diode, so the
 * test tails never run before their PMOS legs at turn-on
 xnt1 psink ngate vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xnt2 psink ngate vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xnt3 psink ngate vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xnt4 psink ngate vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xsp vpt test psink vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsp vpt ten psink vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * diodes, four U_p
 xdp1 vpt vpt vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xdp2 vpt vpt vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xdp3 vpt vpt vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xdp4 vpt vpt vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * clamp to vdd
-xcp vpt test vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcp vpt ten vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* POWER-DOWN CLAMPS
+* Both gate lines go to their off rail, which stops the core, the mirrors and every leg on pgate.
+* The kick node is held low so that the kick device stays off while pgate sits at vdd. vbn is
+* pulled to vss so that no tail on it runs from charge left on the line, and the test clamps
+* above hold vbt and vpt off through ten.
+xcpg pgate pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l=0.25 for the leakage into pgate while the core runs
+xcng ngate pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xckick kick pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcvbn vbn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * WIRE LOAD ESTIMATES
 cwp pgate vss 30f $ wire load estimate, gate line to thirteen mirror legs
