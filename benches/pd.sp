@@ -1,0 +1,143 @@
+* Bioquad power-down current, tmout in power-down and wake from either rail, code 8
+.include ../cells/bq_ota.spice
+.include ../cells/bq_cmfb.spice
+.include ../cells/bq_bias.spice
+.include ../cells/bq_negr.spice
+.include ../cells/bq_comp.spice
+.include ../cells/bq_core.spice
+.include ../cells/bioquad_loops.spice
+.include ../cells/bioquad.spice
+.include adc.spice
+.include fixture.spice
+.include band.spice
+
+* TIMING
+* The power-down stretch is the same in both ranges, and the wake window scales with the range.
+.param t_release=0.3u t_supply=0.4u t_force=0.8u t_edge=1u
+.param t_window={3u*4/band_mhz}
+.param t_step={4n*4/band_mhz}
+.csparam t_release={t_release}
+.csparam t_supply={t_supply}
+.csparam t_force={t_force}
+.csparam t_edge={t_edge}
+.csparam t_window={t_window}
+.csparam t_step={t_step}
+.csparam target_cm={vcm}
+
+* Gear integration, because the trapezoidal rule left the copy's charge current ringing from step
+* to step, 4% about its mean at ff_cold in the 1 MHz range.
+.option method=gear
+
+.param vicm={vcm}
+vdd vdd 0 dc {vdd}
+vtest tests 0 pwl(0 {vdd} {t_release} {vdd} {t_release+1n} 0)
+vpd pds 0 pwl(0 {vdd} {t_edge} {vdd} {t_edge+1n} 0)
+vtrack track 0 dc {vdd}
+vsp sp 0 dc {vicm}
+vsn sn 0 dc {vicm}
+
+* START OF EACH WAKE
+* X and the outputs are held at one rail for the last 200 ns of power-down and let go at the pd
+* edge. railhigh picks the rail, 0 for vss and 1 for vdd.
+vrailhigh railhigh 0 dc 0
+brail rail 0 v=v(vdd)*v(railhigh)
+vforce force 0 pwl(0 0 {t_force} 0 {t_force+1n} 1 {t_edge} 1 {t_edge+1n} 0)
+.model hold_switch sw vt=0.5 vh=0.1 ron=100 roff=1e12
+sxp xdut.xloop.xp rail force 0 hold_switch
+sxn xdut.xloop.xn rail force 0 hold_switch
+soutp outp rail force 0 hold_switch
+soutn outn rail force 0 hold_switch
+
+* UNIT COPY
+* one U_t on vbn with its drain at 0.6 V, for the bias current
+vcopy copy vss 0.6
+xcopy copy xdut.xloop.vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+.control
+set num_threads=1
+save i(vdd) i(vcopy) v(tmout) v(outp) v(outn)
+let stop = t_edge + t_window
+let settled_from = stop - t_window/6
+let settled_mid = stop - t_window/12
+
+* FROM VSS
+* The run starts from the operating point with pd and test high, so tmout starts where any
+* floating node of the comparator would have drifted to, and the supply current after test falls
+* is the settled leakage. Had that operating point failed, the run would start from a transient
+* one, whose decay could only raise both figures.
+tran $&t_step $&stop 0 $&t_step
+meas tran tmout_peak max v(tmout) from=0 to=$&t_release
+meas tran supply_pd avg i(vdd) from=$&t_supply to=$&t_force
+let pd_current_na = -supply_pd*1e9
+* rounded to 1 uV, below which tmout is solver noise
+let tmout_pd_mv = floor(tmout_peak*1e6 + 0.5)/1e3
+print pd_current_na tmout_pd_mv
+
+* WAKE FROM VSS
+* Each output single-ended within 0.1% of its settled value, the mean of the window's last sixth,
+* and the bias copy within 2% of its own. An output whose two halves of that stretch differ by
+* more than 0.01%, or that settles more than 100 mV from vcm, has not woken, so its level is moved
+* out of reach and the measure fails.
+let since_us = (time - t_edge)*1e6
+meas tran bias_live avg i(vcopy) from=$&settled_from to=$&stop
+let bias_error = abs(i(vcopy) - bias_live)/abs(bias_live)
+let level = 0.02
+if bias_error[length(bias_error) - 1] >= 0.02
+  let level = -1
+end
+meas tran settle_low find since_us when bias_error=$&level cross=last from=$&t_edge
+foreach side p n
+  meas tran early_$side avg v(out$side) from=$&settled_from to=$&settled_mid
+  meas tran late_$side avg v(out$side) from=$&settled_mid to=$&stop
+  let final = (early_$side + late_$side)/2
+  let error = abs(v(out$side) - final)/final
+  let level = 0.001
+  if (abs(late_$side - early_$side)/final > 1e-4) | (abs(final - target_cm) > 0.1)
+    let level = -1
+  end
+  meas tran wake_low_$side find since_us when error=$&level cross=last from=$&t_edge
+end
+let bias_ua = -bias_live*1e6
+let wake_low = (wake_low_p + wake_low_n + abs(wake_low_p - wake_low_n))/2
+print bias_ua
+set settle_low = "$&settle_low"
+set wake_low = "$&wake_low"
+
+* WAKE FROM VDD
+alter vrailhigh dc = 1
+tran $&t_step $&stop 0 $&t_step
+let since_us = (time - t_edge)*1e6
+meas tran bias_live avg i(vcopy) from=$&settled_from to=$&stop
+let bias_error = abs(i(vcopy) - bias_live)/abs(bias_live)
+let level = 0.02
+if bias_error[length(bias_error) - 1] >= 0.02
+  let level = -1
+end
+meas tran settle_high find since_us when bias_error=$&level cross=last from=$&t_edge
+foreach side p n
+  meas tran early_$side avg v(out$side) from=$&settled_from to=$&settled_mid
+  meas tran late_$side avg v(out$side) from=$&settled_mid to=$&stop
+  let final = (early_$side + late_$side)/2
+  let error = abs(v(out$side) - final)/final
+  let level = 0.001
+  if (abs(late_$side - early_$side)/final > 1e-4) | (abs(final - target_cm) > 0.1)
+    let level = -1
+  end
+  meas tran wake_high_$side find since_us when error=$&level cross=last from=$&t_edge
+end
+let wake_high = (wake_high_p + wake_high_n + abs(wake_high_p - wake_high_n))/2
+
+* FIGURES
+* each start, then the worse of the two
+let settle_low = $settle_low
+let wake_low = $wake_low
+let bias_settle_low_us = settle_low
+let bias_settle_high_us = settle_high
+let wake_low_us = wake_low
+let wake_high_us = wake_high
+let bias_settle_us = (settle_low + settle_high + abs(settle_low - settle_high))/2
+let wake_us = (wake_low + wake_high + abs(wake_low - wake_high))/2
+print bias_settle_low_us bias_settle_high_us wake_low_us wake_high_us bias_settle_us wake_us
+.endc
+
+.end
