@@ -85,7 +85,8 @@ It measures 290.9 by 134.6 um, and extraction adds 94.0 to 99.6 fF of wiring to 
 | vcm | analog | input | 1.0 V | output common-mode reference, gate load only |
 | trim0..trim3 | digital | input | 0 or vdd, static | trim code, trim3 the MSB, code 0 the lowest f0 |
 | lowband | digital | input | 0 or vdd, static | 1 MHz range when high, 4 MHz range when low |
-| test | digital | input | 0 or vdd | test mode when high |
+| test | digital | input | 0 or vdd | test mode when high and pd low |
+| pd | digital | input | 0 or vdd | power-down when high (see Power-down), tied low if unused |
 | tmout | digital | output | 0 to vdd, one CMOS input load | comparator output in test mode, low otherwise |
 | vdd | supply | | 1.62 to 1.98 V | supply |
 | vss | ground | | 0 V | ground |
@@ -119,7 +120,7 @@ Unless a row says otherwise, every figure below is taken at:
   frequency and time of the bench scales by 1/4 and the ADC samples at 2.5 MS/s
 - the trim code at its best value, the one of the 16 codes whose f3db lies nearest the range's
   corner (4 MHz or 1 MHz) at that corner of process, supply and temperature
-- test low, with the trim, lowband and test pins driven to 0 or vdd through 1 kohm
+- test and pd low, with the trim, lowband, test and pd pins driven to 0 or vdd through 1 kohm
 
 The corners are those of the specification. Each sets its own supply and temperature in place of
 the defaults.
@@ -152,6 +153,9 @@ Source gives the netlist and the run behind each figure:
 - R5: `signoff sim signoff/bioquad.toml power --corner tt --at band_mhz=1` on commit c533adf.
 - R6: the single-trim record in doc/records/once.md, made by `make once-record` on commit c533adf,
   the circuit of R1.
+- R7: `signoff sim signoff/bioquad.toml pd --corner tt,ss_cold,ff_hot,ss_hot,ff_cold --samples 0
+  --schematic` on commit 9f5c387, in both ranges. This circuit has the power-down switches, which
+  R1's lacks.
 
 Min and Max are over the five corners, and over the samples where a row has them. Typ is tt.
 Limits are the specification's unless marked own.
@@ -175,6 +179,8 @@ Limits are the specification's unless marked own.
 | Output offset, sigma | 30 samples at tt, code 8 | | 2.09 | | at most 8 | mV | E, R1 |
 | Supply power | tt, code 8 | | 0.421 | | at most 0.6 | mW | E, R1 |
 | Supply current | tt, code 8 | | 234 | | at most 230 (own budget, missed) | uA | E, R1 |
+| Supply current, powered down | pd high, code 8 | 0.259 | 1.46 | 254 | at most 100 (own, missed at ff_hot) | nA | S, R7 |
+| Wake time | pd falling to each output within 0.1% (9) | 0.852 | 1.038 | 1.462 | at most 2 (own) | us | S, R7 |
 | f0 against supply, fixed code | 1.62 to 1.98 V (5) | -0.30 | | +0.27 | | % | E, R2 |
 | Model f0 against transistors | same corner and code | +0.039 | +0.039 | +0.042 | -3 to +3 | % | M, E, R1 |
 | Model f3db against transistors | same corner and code | +0.076 | +0.154 | +0.154 | | % | M, E, R1 |
@@ -206,6 +212,8 @@ Limits are the specification's unless marked own.
 | Rejection of 4 MHz against 125 kHz | (8) | 23.05 | 23.23 | 23.47 | at least 20 | dB | E, R1 |
 | Supply power | tt, code 8 | | 0.0858 | | | mW | E, R5 |
 | Supply current | tt, code 8 | | 47.7 | | at most 60 (own budget) | uA | E, R5 |
+| Supply current, powered down | pd high, code 8 | 0.259 | 2.10 | 358 | at most 100 (own, missed at ff_hot) | nA | S, R7 |
+| Wake time | pd falling to each output within 0.1% (9) | 2.109 | 2.684 | 4.152 | at most 5 (own) | us | S, R7 |
 | f0 against supply, fixed code | 1.62 to 1.98 V (5) | -0.39 | | +0.36 | | % | E, R2 |
 | Model f0 against transistors | same corner and code | +0.009 | +0.010 | +0.011 | -3 to +3 | % | M, E, R1 |
 | Model f3db against transistors | same corner and code | +0.049 | +0.078 | +0.112 | | % | M, E, R1 |
@@ -235,6 +243,9 @@ Notes:
 7. 30 fixed-seed samples at each of ss_hot and ff_cold, each at its own best code.
 8. Both tones at 200 mV pp differential, from a 1 us supply ramp, measured 32 to 48 us after
    power-up.
+9. From the falling edge of pd, with X and the outputs held at 0 V or at vdd until that edge, the
+   worse of the two starts. Each output is judged on its own against its settled value, with the
+   ADC in track. See Power-down.
 
 ### Counter
 
@@ -439,10 +450,44 @@ temperature, f3db moves from 1.80 V to the supply's ends by (E, R1, rows `f3db_s
 | 1 MHz | ss, high | -0.44 / +0.39% | -0.40 / +0.35% | -0.36 / +0.32% | -0.5 to +0.5% |
 | 1 MHz | ff, low | -0.47 / +0.40% | -0.37 / +0.33% | -0.37 / +0.33% | -0.5 to +0.5% |
 
+## Power-down
+
+An integrator turns the filter off between bursts of conversions with `pd`. While `pd` is high
+every bias line and every tail of the IP is off, the start-up is stopped and `tmout` is held low
+whatever `test` does, so the supply carries leakage alone. X and the outputs are not driven and
+drift toward a rail, and the ADC's samples are not valid until the filter has woken.
+
+1. Raise `pd` after the last conversion of a burst. The trim, lowband and test pins may stay as
+   they are.
+2. Lower `pd` at least the wake time before the first sample of the next burst: 2 us in the
+   4 MHz range and 5 us in the 1 MHz range.
+
+The wake time runs from the falling edge of `pd` until outp and outn each lie within 0.1% of their
+settled values. Each output is judged on its own, with the ADC in track, and with X and the
+outputs held at 0 V and then at vdd until the edge, since a part that has been off for long can
+start from either rail. The bias is back within 2% of its live current before the outputs settle.
+
+| Range | Parameter | Conditions | tt | ss_cold | ff_hot | ss_hot | ff_cold | Limit | Unit |
+|---|---|---|---|---|---|---|---|---|---|
+| 4 MHz | Supply current | pd high, code 8 | 1.46 | 0.259 | 254 | 4.34 | 0.625 | at most 100 (own) | nA |
+| 4 MHz | tmout, highest level | pd and test high | 0.000 | 0.000 | 0.056 | 0.001 | 0.000 | at most 100 (own) | mV |
+| 4 MHz | Bias settling to 2% | after pd falls | 0.893 | 1.295 | 0.673 | 1.055 | 0.776 | at most 5 (own) | us |
+| 4 MHz | Wake time | outputs from 0 V / from vdd | 0.959 / 1.038 | 1.368 / 1.462 | 0.790 / 0.852 | 1.183 / 1.233 | 0.850 / 0.946 | at most 2 (own) | us |
+| 1 MHz | Supply current | pd high, code 8 | 2.10 | 0.259 | 358 | 6.06 | 0.754 | at most 100 (own) | nA |
+| 1 MHz | tmout, highest level | pd and test high | 0.000 | 0.000 | 0.056 | 0.001 | 0.000 | at most 100 (own) | mV |
+| 1 MHz | Bias settling to 2% | after pd falls | 2.494 | 3.834 | 1.750 | 2.576 | 2.440 | at most 5 (own) | us |
+| 1 MHz | Wake time | outputs from 0 V / from vdd | 2.349 / 2.684 | 3.717 / 4.152 | 1.774 / 2.109 | 2.734 / 2.899 | 2.233 / 2.750 | at most 5 (own) | us |
+
+Every figure in this table is from run R7 (S). The wake times stated in step 2 hold the worst
+corner, ss_cold, with 27% and 17% to spare. At ff_hot the powered-down current is over its
+budget. It is the off-state leakage of three kinds of short PMOS whose gates sit at vdd in
+power-down (the comparator's output stage and each CMFB's pd inverter, and in the 1 MHz range
+each CMFB's lowband inverter as well), and at every other corner the current is at most 6.1 nA.
+
 ## Test mode
 
 The tester reads f0 through the oscillation frequency. While test is high the outputs oscillate,
-so the ADC's samples are not valid, and `tmout` stays low whenever test is low. The procedure is
+so the ADC's samples are not valid, and `tmout` stays low whenever test is low or pd is high. The procedure is
 the same in both ranges, with a longer wait in the 1 MHz range.
 
 1. Assert `test` and apply a 20 mV differential step to the inputs. `tmout` starts toggling
