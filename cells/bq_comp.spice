@@ -30,7 +30,7 @@ xmirror_out stage2 mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1
 xbuffer_n1 stage3 stage2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbuffer_p1 stage3 stage2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbuffer_n2 out stage3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives one digital input
-xbuffer_p2 out stage3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbuffer_p2 out stage3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off while tmout is low, where l=0.15 leaks 146 nA at ff_hot
 
 * TEST GATING
 * With test low the tail is off and every internal node would float. The load

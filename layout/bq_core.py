@@ -56,10 +56,10 @@ CMFB = {
     "pr": ("p", 6, 0.5, "refd", "refd", "vdd", 4),
     "pm": ("p", 6, 0.5, "nd", "refd", "vdd", 2),
     "pd": ("p", 6, 2, "ld", "ld", "vdd", 2),
-    "cl": ("p", 1, 0.15, "ld", "pdb", "vdd", 1),
-    "bp": ("p", 1, 0.15, "lowbandb", "lowband", "vdd", 1),
+    "cl": ("p", 1, 0.25, "ld", "pdb", "vdd", 1),
+    "bp": ("p", 1, 0.25, "lowbandb", "lowband", "vdd", 1),
     "bn": ("n", 0.5, 0.15, "lowbandb", "lowband", "vss", 1),
-    "pp": ("p", 1, 0.15, "pdb", "pd", "vdd", 1),
+    "pp": ("p", 1, 0.25, "pdb", "pd", "vdd", 1),
     "pn": ("n", 0.5, 0.15, "pdb", "pd", "vss", 1),
 }
 CMFB_ROWS = {
