@@ -17,16 +17,20 @@ sys.path.insert(0, str(ROOT))
 from bioquad import measure
 from bioquad import testmode as testmode_bench
 from bioquad import thd as thd_bench
-from bioquad.band import Band
+from bioquad.band import Band, BandError
 from bioquad.search import CODES
 
 CORNERS = ["tt", "ss_cold", "ff_hot", "ss_hot", "ff_cold"]
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ff_hot": "tab:red", "ss_hot": "tab:orange", "ff_cold": "tab:cyan"}
-TARGET_HZ, WINDOW = 4e6, 0.05
-BAND = Band(4)                # the plots show the 4 MHz range
-SIZE, DPI = (8, 5), 100
+BANDS = (Band(4), Band(1))
+WINDOW = 0.05
+SIZE, WIDE, TALL, DPI = (8, 5), (10, 5), (10, 6.5), 100
 SETTLED_EDGE = 3              # counter windows from this edge after the step on are printed as settled
 SPECTRUM_HZ = 12e6            # past the ADC's 10 MS/s clock, to show its spur
+
+# 4 MHz RANGE, SCALED BY THE BAND
+ZOOM_S = (0.2e-6, 1.3e-6)     # test-mode zoom, before and after the step
+SLOT_S = 0.5e-6               # envelope slot of the whole test-mode run
 
 
 class PlotError(RuntimeError):
@@ -35,10 +39,22 @@ class PlotError(RuntimeError):
 
 # READING
 
-def run_folder(results, bench, corner):
-    folder = results / bench / corner
+def run_name(corner, band):
+    """Signoff's folder for a corner: the bare corner in the 4 MHz range, the corner and band_mhz otherwise."""
+    return corner if band.mhz == 4 else f"{corner}_band_mhz_{band.mhz}"
+
+
+def run_folder(results, bench, corner, band):
+    folder = results / bench / run_name(corner, band)
     if not folder.is_dir():
-        raise PlotError(f"{folder} is missing: the results lack the {bench} bench at {corner}")
+        raise PlotError(f"{folder} is missing: the results lack the {bench} bench at {corner} in the {band.mhz} MHz range")
+    found = header_value(folder, "band_mhz")
+    try:
+        simulated = Band.parse(found)
+    except BandError as error:
+        raise PlotError(f"{folder / 'header.spice'}: {error}") from None
+    if simulated != band:
+        raise PlotError(f"{folder} holds a run in the {simulated.mhz} MHz range, not the {band.mhz} MHz range")
     return folder
 
 
@@ -58,15 +74,23 @@ def wrdata(path, vectors):
         raise PlotError(str(error)) from None
 
 
-def supply(folder):
+def header_value(folder, name):
+    """The last value that the run's header gives a parameter."""
     try:
         text = (folder / "header.spice").read_text()
     except OSError as error:
         raise PlotError(f"{folder / 'header.spice'}: cannot read ({error.strerror})") from None
-    found = re.findall(r"(?m)^\.param\s+vdd\s*=\s*(\S+)", text)
+    found = re.findall(rf"(?m)^\.param\s+{name}\s*=\s*(\S+)", text)
     if not found:
-        raise PlotError(f"{folder / 'header.spice'} sets no vdd")
-    return float(found[-1])
+        raise PlotError(f"{folder / 'header.spice'} sets no {name}")
+    return found[-1]
+
+
+def supply(folder):
+    try:
+        return float(header_value(folder, "vdd"))
+    except ValueError:
+        raise PlotError(f"{folder / 'header.spice'} sets vdd to no number") from None
 
 
 def netlist(folder):
@@ -87,12 +111,11 @@ def one_netlist(folders):
     return kinds.pop()
 
 
-def trim_results(results):
-    """Every corner's 16 responses and its best code, as the trim bench wrote and printed them."""
-    corners, folders = {}, []
+def trim_results(results, band):
+    """Every corner's 16 responses and its best code in a range, as the trim bench wrote and printed them."""
+    corners = {}
     for corner in CORNERS:
-        folder = run_folder(results, "trim", corner)
-        folders.append(folder)
+        folder = run_folder(results, "trim", corner, band)
         best = printed(folder, ["best_code", "f3db_mhz"])
         responses = {code: wrdata(folder / f"search{code}.txt", ["gain"]) for code in CODES}
         f3db = {}
@@ -104,22 +127,22 @@ def trim_results(results):
         code = int(best["best_code"])
         if code not in responses or abs(f3db[code] / 1e6 - best["f3db_mhz"]) > 1e-3 * best["f3db_mhz"]:
             raise PlotError(f"{folder}: the printed best code {code} does not match its search files")
-        corners[corner] = {"best": code, "responses": responses, "f3db": f3db}
-    return corners, one_netlist(folders)
+        corners[corner] = {"best": code, "responses": responses, "f3db": f3db, "folder": folder}
+    return corners
 
 
-def thd_results(results, corner="tt"):
-    folder = run_folder(results, "thd", corner)
+def thd_results(results, band, corner="tt"):
+    folder = run_folder(results, "thd", corner, band)
     figures = printed(folder, ["code", "thd_dbc"])
     data = wrdata(folder / "thd.txt", ["out"])
-    _, start, stop = thd_bench.window(BAND)
+    _, start, stop = thd_bench.window(band)
     if data["time"][0] > start or data["time"][-1] < stop * (1 - 1e-9):
         raise PlotError(f"{folder / 'thd.txt'} does not cover {start * 1e6:g} to {stop * 1e6:g} us")
-    return {"figures": figures, "data": data, "netlist": netlist(folder)}
+    return {"band": band, "figures": figures, "data": data, "netlist": netlist(folder)}
 
 
-def testmode_results(results, corner):
-    folder = run_folder(results, "testmode", corner)
+def testmode_results(results, corner, band):
+    folder = run_folder(results, "testmode", corner, band)
     figures = printed(folder, ["code", "fosc_mhz", "start_us", "f0_mhz", "freq_err_pct"])
     data = wrdata(folder / "testmode.txt", ["comp", "xdiff"])
     level = supply(folder) / 2
@@ -131,12 +154,31 @@ def testmode_results(results, corner):
     if edges.size < testmode_bench.PERIODS + SETTLED_EDGE + 1:
         raise PlotError(f"{folder / 'testmode.txt'}: {edges.size} rising edges of tmout after the step, "
                         f"{testmode_bench.PERIODS + SETTLED_EDGE + 1} are needed")
-    return {"figures": figures, "data": data, "edges": edges, "level": level, "netlist": netlist(folder)}
+    try:
+        window = counter_window(edges, armed(band))
+    except PlotError as error:
+        raise PlotError(f"{folder / 'testmode.txt'}: {error}") from None
+    return {"figures": figures, "data": data, "edges": edges, "window": window, "level": level, "folder": folder}
+
+
+def read(results):
+    """Every run that the plots and summaries use, checked, by range."""
+    if not results.is_dir():
+        raise PlotError(f"{results} is not a folder of results")
+    trim = {band.mhz: trim_results(results, band) for band in BANDS}
+    thd = thd_results(results, BANDS[0])
+    testmode = {band.mhz: {corner: testmode_results(results, corner, band) for corner in CORNERS} for band in BANDS}
+    return trim, thd, testmode
 
 
 # COUNTER WINDOW
 
-def counter_window(edges, start_s=testmode_bench.Timeline.of(BAND).start_s + testmode_bench.ARMED_S, periods=testmode_bench.PERIODS):
+def armed(band):
+    """When the counter in the testmode bench is armed, in a range."""
+    return testmode_bench.Timeline.of(band).start_s + testmode_bench.ARMED_S
+
+
+def counter_window(edges, start_s, periods=testmode_bench.PERIODS):
     """The first and seventeenth rising edges of tmout after the counter is armed."""
     later = edges[edges > start_s]
     if later.size < periods + 1:
@@ -164,58 +206,74 @@ def save(figure, path):
     print(f"wrote {path} ({path.stat().st_size // 1024} kB)")
 
 
+def target_span(band):
+    return band.target_hz * (1 - WINDOW), band.target_hz * (1 + WINDOW)
+
+
+def window_label(band):
+    return f"{band.mhz} MHz ± {WINDOW * 100:g}%"
+
+
 def plot_response(trim, source, path):
-    figure, axes = plt.subplots(figsize=SIZE)
-    inset = axes.inset_axes([0.07, 0.08, 0.38, 0.42])
-    for corner, result in trim.items():
-        code = result["best"]
-        data = result["responses"][code]
-        label = f"{corner}, code {code}, f3db {result['f3db'][code] / 1e6:.3f} MHz"
-        for target in (axes, inset):
-            target.semilogx(data["frequency"], data["gain"], color=COLOURS[corner], label=label, linewidth=1.2)
-            target.plot(result["f3db"][code], data["gain"][0] - 3, "o", color=COLOURS[corner], markersize=4)
-    for target in (axes, inset):
-        target.axvspan(TARGET_HZ * (1 - WINDOW), TARGET_HZ * (1 + WINDOW), color="tab:green", alpha=0.15)
-        target.grid(True, which="both", alpha=0.3)
-    axes.text(TARGET_HZ * (1 - WINDOW) * 0.95, -20, "4 MHz ± 5%", color="tab:green", fontsize=8, ha="right")
-    inset.set_xlim(3.0e6, 5.0e6)
-    inset.set_ylim(-5, -1)
-    inset.tick_params(labelsize=7)
-    inset.set_xticks([3e6, 4e6, 5e6], ["3", "4", "5 MHz"])
-    inset.set_xticks([], minor=True)
-    axes.set_xlim(1e5, 1e8)
-    axes.set_ylim(-60, 5)
-    axes.set_xlabel("Frequency (Hz)")
-    axes.set_ylabel("Differential gain (dB)")
-    axes.legend(fontsize=8, loc="upper right")
-    caption(axes, f"Response at the best code, every corner (dot: f3db)\n{source}")
+    figure, panels = plt.subplots(1, len(BANDS), figsize=WIDE)
+    for axes, band in zip(panels, BANDS):
+        target = band.target_hz
+        inset = axes.inset_axes([0.1, 0.08, 0.42, 0.38])
+        for corner, result in trim[band.mhz].items():
+            code = result["best"]
+            data = result["responses"][code]
+            label = f"{corner}, code {code}, f3db {result['f3db'][code] / 1e6:.3f} MHz"
+            for place in (axes, inset):
+                place.semilogx(data["frequency"], data["gain"], color=COLOURS[corner], label=label, linewidth=1.2)
+                place.plot(result["f3db"][code], data["gain"][0] - 3, "o", color=COLOURS[corner], markersize=4)
+        axes.axvspan(*target_span(band), color="tab:green", alpha=0.15, label=window_label(band))
+        inset.axvspan(*target_span(band), color="tab:green", alpha=0.15)
+        for place in (axes, inset):
+            place.grid(True, which="both", alpha=0.3)
+        ticks = [0.75 * target, target, 1.25 * target]
+        inset.set_xlim(ticks[0], ticks[-1])
+        inset.set_ylim(-5, -1)
+        inset.tick_params(labelsize=7)
+        inset.set_xticks(ticks, [f"{tick / 1e6:g}" for tick in ticks[:-1]] + [f"{ticks[-1] / 1e6:g} MHz"])
+        inset.set_xticks([], minor=True)
+        axes.set_xlim(band.hz(1e5), band.hz(1e8))
+        axes.set_ylim(-60, 5)
+        axes.set_xlabel("Frequency (Hz)")
+        axes.legend(fontsize=7, loc="center left", bbox_to_anchor=(0.01, 0.68))
+        caption(axes, f"{band.mhz} MHz range")
+    panels[0].set_ylabel("Differential gain (dB)")
+    figure.suptitle(f"Response at the best code, every corner (dot: f3db)\n{source}", fontsize=9, x=0.01, ha="left")
     figure.tight_layout()
     save(figure, path)
 
 
 def plot_codes(trim, source, path):
-    figure, axes = plt.subplots(figsize=SIZE)
-    for corner, result in trim.items():
-        codes = sorted(result["f3db"])
-        values = [result["f3db"][code] / 1e6 for code in codes]
-        axes.plot(codes, values, "-o", color=COLOURS[corner], markersize=3, linewidth=1, label=f"{corner}, best code {result['best']}")
-        axes.plot(result["best"], result["f3db"][result["best"]] / 1e6, "o", markersize=9, markerfacecolor="none",
-                  color=COLOURS[corner])
-    axes.axhspan(TARGET_HZ * (1 - WINDOW) / 1e6, TARGET_HZ * (1 + WINDOW) / 1e6, color="tab:green", alpha=0.15,
-                 label="4 MHz ± 5%")
-    axes.set_xticks(list(CODES))
-    axes.set_xlabel("Trim code (trim3..trim0)")
-    axes.set_ylabel("f3db (MHz)")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8, loc="upper left")
-    caption(axes, f"f3db against trim code, every corner (circle: best code)\n{source}")
+    figure, panels = plt.subplots(1, len(BANDS), figsize=WIDE)
+    for axes, band in zip(panels, BANDS):
+        for corner, result in trim[band.mhz].items():
+            codes = sorted(result["f3db"])
+            values = [result["f3db"][code] / 1e6 for code in codes]
+            axes.plot(codes, values, "-o", color=COLOURS[corner], markersize=3, linewidth=1,
+                      label=f"{corner}, best code {result['best']}")
+            axes.plot(result["best"], result["f3db"][result["best"]] / 1e6, "o", markersize=9, markerfacecolor="none",
+                      color=COLOURS[corner])
+        low, high = target_span(band)
+        axes.axhspan(low / 1e6, high / 1e6, color="tab:green", alpha=0.15, label=window_label(band))
+        axes.set_xticks(list(CODES))
+        axes.tick_params(axis="x", labelsize=8)
+        axes.set_xlabel("Trim code (trim3..trim0)")
+        axes.set_ylabel("f3db (MHz)")
+        axes.grid(True, alpha=0.3)
+        axes.legend(fontsize=7, loc="upper left")
+        caption(axes, f"{band.mhz} MHz range")
+    figure.suptitle(f"f3db against trim code, every corner (circle: best code)\n{source}", fontsize=9, x=0.01, ha="left")
     figure.tight_layout()
     save(figure, path)
 
 
 def plot_thd(thd, source, path):
     data = thd["data"]
-    tone, start, stop = thd_bench.window(BAND)
+    tone, start, stop = thd_bench.window(thd["band"])
 
     # Resample to a uniform grid over whole periods, so every harmonic falls on a bin.
     points = 8192
@@ -242,7 +300,7 @@ def plot_thd(thd, source, path):
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8, loc="upper right")
     figures = thd["figures"]
-    caption(axes, f"Output spectrum, 200 mV pp differential at 400 kHz, tt, code {int(figures['code'])}, "
+    caption(axes, f"Output spectrum, 200 mV pp differential at {tone / 1e3:g} kHz, tt, code {int(figures['code'])}, "
                   f"THD {figures['thd_dbc']:.1f} dBc ({thd_bench.PERIODS} periods)\n{source}")
     figure.tight_layout()
     save(figure, path)
@@ -256,37 +314,53 @@ def envelope(time, signal, width):
     return time[starts], np.minimum.reduceat(signal, starts), np.maximum.reduceat(signal, starts)
 
 
-def plot_testmode(run, source, path):
-    data, edges, figures = run["data"], run["edges"], run["figures"]
-    time = data["time"] * 1e6
-    step = testmode_bench.STEP_S * 1e6
-    begin = step + figures["start_us"]
-    first, last = (edge * 1e6 for edge in counter_window(edges))
-    window = "counter window, 16 periods after start"
+def plot_testmode(runs, source, path):
+    figure, panels = plt.subplots(2, len(BANDS), figsize=TALL)
+    for (whole, zoom), band in zip(panels.T, BANDS):
+        run = runs[band.mhz]
+        data, figures = run["data"], run["figures"]
+        time = data["time"] * 1e6
+        step = testmode_bench.STEP_S * 1e6
+        begin = step + figures["start_us"]
+        start = testmode_bench.Timeline.of(band).start_s * 1e6
+        first, last = (edge * 1e6 for edge in run["window"])
 
-    figure, (whole, zoom) = plt.subplots(2, 1, figsize=SIZE)
-    slot, low, high = envelope(time, data["xdiff"] * 1e3, 0.5)
-    whole.fill_between(slot, low, high, color="tab:blue", linewidth=0, step="post")
-    whole.set_xlim(0, time[-1])
-    zoom.plot(time, data["xdiff"] * 1e3, color="tab:blue", linewidth=1, label="X differential")
-    zoom.set_xlim(step - 0.2, step + 1.3)
-    right = zoom.twinx()
-    right.plot(time, data["comp"], color="tab:red", linewidth=0.8, label="tmout")
-    right.set_ylabel("tmout (V)")
-    right.set_ylim(-0.1, 2.6 * run["level"])
-    for axes in (whole, zoom):
-        axes.axvline(step, color="black", linestyle="--", linewidth=1, label="test and 20 mV step")
-        axes.axvline(begin, color="tab:green", linewidth=1, label=f"tmout toggles, {figures['start_us'] * 1e3:.0f} ns after the step")
-        axes.axvspan(first, last, color="tab:purple", alpha=0.2, label=window)
-        axes.set_ylabel("X (mV)")
-        axes.grid(True, alpha=0.3)
-    zoom.set_xlabel("Time (us)")
-    handles = zoom.get_legend_handles_labels()[0] + right.get_legend_handles_labels()[0]
-    labels = zoom.get_legend_handles_labels()[1] + right.get_legend_handles_labels()[1]
-    figure.legend(handles, labels, fontsize=7, loc="lower center", ncol=5)
-    caption(whole, f"Test mode at tt, code {int(figures['code'])}: f_osc {figures['fosc_mhz']:.3f} MHz, "
-                   f"{figures['freq_err_pct']:+.2f}% against f0 {figures['f0_mhz']:.3f} MHz\n{source}")
-    figure.tight_layout(rect=(0, 0.06, 1, 1))
+        slot, low, high = envelope(time, data["xdiff"] * 1e3, band.seconds(SLOT_S) * 1e6)
+        whole.fill_between(slot, low, high, color="tab:blue", linewidth=0, step="post")
+        whole.axvline(start, color="tab:purple", linestyle=":", linewidth=1.2, label="start rises")
+        whole.set_xlim(0, time[-1])
+        zoom.plot(time, data["xdiff"] * 1e3, color="tab:blue", linewidth=1, label="X differential")
+        zoom.set_xlim(step - band.seconds(ZOOM_S[0]) * 1e6, step + band.seconds(ZOOM_S[1]) * 1e6)
+        right = zoom.twinx()
+        right.plot(time, data["comp"], color="tab:red", linewidth=0.8, label="tmout")
+        right.set_ylim(-0.1, 2.6 * run["level"])
+        right.tick_params(labelsize=8)
+        for axes in (whole, zoom):
+            axes.axvline(step, color="black", linestyle="--", linewidth=1, label=f"test and {testmode_bench.STEP * 1e3:g} mV step")
+            axes.axvline(begin, color="tab:green", linewidth=1, label="tmout toggles")
+            axes.axvspan(first, last, color="tab:purple", alpha=0.2,
+                         label=f"counter window, {testmode_bench.PERIODS} periods after start")
+            axes.grid(True, alpha=0.3)
+            axes.tick_params(labelsize=8)
+        zoom.set_xlabel("Time (us)")
+        caption(whole, f"{band.mhz} MHz range, code {int(figures['code'])}: f_osc {figures['fosc_mhz']:.3f} MHz,\n"
+                       f"{figures['freq_err_pct']:+.2f}% against f0 {figures['f0_mhz']:.3f} MHz, "
+                       f"toggling {figures['start_us'] * 1e3:.0f} ns after the step")
+        if band == BANDS[0]:
+            whole.set_ylabel("X (mV)")
+            zoom.set_ylabel("X (mV)")
+        else:
+            right.set_ylabel("tmout (V)")
+
+    handles, labels = [], []
+    for axes in (panels[1, 0], panels[0, 0], right):
+        for handle, label in zip(*axes.get_legend_handles_labels()):
+            if label not in labels:
+                handles.append(handle)
+                labels.append(label)
+    figure.legend(handles, labels, fontsize=7, loc="lower center", ncol=len(labels))
+    figure.suptitle(f"Test mode at tt, whole run and zoom at the step\n{source}", fontsize=9, x=0.01, ha="left")
+    figure.tight_layout(rect=(0, 0.05, 1, 1))
     save(figure, path)
 
 
@@ -301,12 +375,9 @@ def main():
 
     # Everything is read and checked first, so that a bad file leaves the old plots in place.
     try:
-        if not options.results.is_dir():
-            raise PlotError(f"{options.results} is not a folder of results")
-        trim, trim_netlist = trim_results(options.results)
-        thd = thd_results(options.results)
-        testmode = {corner: testmode_results(options.results, corner) for corner in CORNERS}
-        counter_window(testmode["tt"]["edges"])
+        trim, thd, testmode = read(options.results)
+        trim_netlist = one_netlist(result["folder"] for corners in trim.values() for result in corners.values())
+        testmode_netlist = one_netlist(testmode[band.mhz]["tt"]["folder"] for band in BANDS)
     except PlotError as error:
         sys.exit(f"plots: {error}")
 
@@ -314,21 +385,26 @@ def main():
     plot_response(trim, f"{run}, {trim_netlist}", options.out / "response.png")
     plot_codes(trim, f"{run}, {trim_netlist}", options.out / "f3db_code.png")
     plot_thd(thd, f"{run}, {thd['netlist']}", options.out / "thd_spectrum.png")
-    plot_testmode(testmode["tt"], f"{run}, {testmode['tt']['netlist']}", options.out / "testmode.png")
+    plot_testmode({band.mhz: testmode[band.mhz]["tt"] for band in BANDS}, f"{run}, {testmode_netlist}",
+                  options.out / "testmode.png")
 
     # The cold and hot corners of one process share their supply and passives, so this is temperature alone.
-    for process in ("ss", "ff"):
-        cold, hot = trim[f"{process}_cold"], trim[f"{process}_hot"]
-        drift = {code: 100 * (hot["f3db"][code] / cold["f3db"][code] - 1) for code in CODES}
-        best = sorted({cold["best"], hot["best"]})
-        print(f"trim {process}: from {process}_cold to {process}_hot f3db moves {min(drift.values()):+.2f} to "
-              f"{max(drift.values()):+.2f}% at a fixed code, and "
-              + " and ".join(f"{drift[code]:+.2f}% at code {code}" for code in best))
+    for band in BANDS:
+        for process in ("ss", "ff"):
+            cold, hot = trim[band.mhz][f"{process}_cold"], trim[band.mhz][f"{process}_hot"]
+            drift = {code: 100 * (hot["f3db"][code] / cold["f3db"][code] - 1) for code in CODES}
+            best = sorted({cold["best"], hot["best"]})
+            print(f"trim {band.mhz} MHz {process}: from {process}_cold to {process}_hot f3db moves "
+                  f"{min(drift.values()):+.2f} to {max(drift.values()):+.2f}% at a fixed code, and "
+                  + " and ".join(f"{drift[code]:+.2f}% at code {code}" for code in best))
 
-    for corner, result in testmode.items():
-        first, settled, after = settling(result)
-        print(f"testmode {corner}: the first 16 periods after the step read {first:+.2f}% against the last 16, "
-              f"and every window from edge {SETTLED_EDGE + 1} ({after * 1e6:.2f} us after the step) within {settled:.2f}%")
+    periods = testmode_bench.PERIODS
+    for band in BANDS:
+        for corner, result in testmode[band.mhz].items():
+            first, settled, after = settling(result)
+            print(f"testmode {band.mhz} MHz {corner}: the first {periods} periods after the step read {first:+.2f}% "
+                  f"against the last {periods}, and every window from edge {SETTLED_EDGE + 1} "
+                  f"({after * 1e6:.2f} us after the step) within {settled:.2f}%")
 
 
 if __name__ == "__main__":
