@@ -68,7 +68,7 @@ def at_conditions(corner, name, codes, temperature, supply, own_header=True):
         header = corner.folder / f"{name}_header.spice"
         header.write_text(trim_header(corner.header.read_text(), temperature, supply))
         corner = dataclasses.replace(corner, header=header, vdd=supply)
-    search = sweep(corner, codes, name=name, setup=conditions(name), stored=False)
+    search = sweep(corner, codes, name=name, setup=conditions(name))
     return search, solved_supply(search.log, name, supply), solved_temperature(search.log, name, temperature)
 
 

@@ -50,17 +50,12 @@ def trim_pins(corner, code):
     return "\n".join(f"alter vtrim{bit} = {corner.vdd * ((code >> bit) & 1):g}" for bit in range(4))
 
 
-def sweep(corner, codes=CODES, name="search", setup="", stored=True):
-    """AC sweeps of the codes in one session, after the control lines in setup.
-
-    A sweep that is not stored runs every time, and neither takes its outputs from build/runs nor
-    leaves them there.
-    """
+def sweep(corner, codes=CODES, name="search", setup=""):
+    """AC sweeps of the codes in one session, after the control lines in setup."""
     band = corner.band
     loop = "\n".join(f"{trim_pins(corner, code)}\n{ac_sweep(band)}\n{RESPONSE}\nwrdata {name}{code}.txt gain phase\n"
                       for code in codes)
-    outputs = [f"{name}{code}.txt" for code in codes] if stored else ()
-    log = run(corner, name, fixture(corner, AC_INPUT), setup + loop, outputs=outputs)
+    log = run(corner, name, fixture(corner, AC_INPUT), setup + loop)
     figures, low, high, responses = {}, {}, {}, {}
     for code in codes:
         data = table(corner, f"{name}{code}.txt", ["gain", "phase"])

@@ -1,21 +1,16 @@
 """ngspice runs for the command benches, inside the folder and with the corner that signoff gives."""
 
 import dataclasses
-import hashlib
 import os
 import re
-import shutil
 import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 from .band import Band, BandError
 from .measure import MeasureError, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
-STORE = ROOT / "build" / "runs"
-INCLUDE = re.compile(r'^\.include "(.+)"$', re.I)
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
                     r"singular matrix|unable to open|too (few|many) parameters", re.I | re.M)
 
@@ -113,59 +108,18 @@ def tones(*terms):
 OPTIONS = ".option noopiter"
 
 
-def deck_digest(text):
-    """A digest of a deck with its include files read in and comment lines left out.
-
-    Two decks with equal digests run the same circuit at the same corner and sample, whichever
-    bench's folder they were written in.
-    """
-    digest = hashlib.sha256()
-    for line in text.splitlines():
-        found = INCLUDE.match(line.strip())
-        for part in (Path(found[1]).read_text() if found else line).splitlines():
-            if not part.startswith("*"):
-                digest.update(part.encode() + b"\n")
-    if os.environ.get("SPICE_USERINIT_DIR"):
-        init = Path(os.environ["SPICE_USERINIT_DIR"]) / ".spiceinit"
-        if init.is_file():
-            digest.update(init.read_bytes())
-    return digest.hexdigest()
-
-
-def run(corner, name, body, control, outputs=()):
-    """Write and run one deck; return its log. Any ngspice error or a missing output file raises.
-
-    A deck that names its outputs takes them from build/runs when an identical deck has already
-    written them there. The trim search is the same in every bench at a corner and sample, and
-    seven benches repeat it.
-    """
+def run(corner, name, body, control):
+    """Write and run one deck; return its log. Any ngspice error raises."""
     corner.folder.mkdir(parents=True, exist_ok=True)
     deck = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
     deck.write_text(f"* {name} at {corner.name}\n{cells(corner)}\n{body}\n{OPTIONS}\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
                     f"{control}\n.endc\n.end\n")
-    stored = STORE / deck_digest(deck.read_text()) if outputs else None
-    if stored and all((stored / output).is_file() for output in outputs):
-        for output in outputs:
-            shutil.copyfile(stored / output, corner.folder / output)
-        log.write_text(f"* not run: its outputs were written by an identical deck, kept in {stored}\n")
-        return log.read_text()
-
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True)
     log.write_text(done.stdout + done.stderr)
     found = ERRORS.search(done.stdout + done.stderr)
     if done.returncode != 0 or found:
         raise SimulationError(f"ngspice failed on {deck}: {found[0].strip() if found else f'exit code {done.returncode}'}")
-
-    if stored and all((corner.folder / output).is_file() for output in outputs):
-        STORE.mkdir(parents=True, exist_ok=True)
-        staging = Path(tempfile.mkdtemp(dir=STORE))
-        for output in outputs:
-            shutil.copyfile(corner.folder / output, staging / output)
-        try:
-            staging.rename(stored)
-        except OSError:
-            shutil.rmtree(staging)      # another run stored the same deck first
     return log.read_text()
 
 

@@ -54,8 +54,7 @@ class Part:
     def __init__(self, ratio=rising, garble=None):
         self.ratio, self.garble, self.decks = ratio, garble, []
 
-    def __call__(self, corner, name, body, control, outputs=()):
-        assert not outputs, "the once bench must not take outputs from build/runs"
+    def __call__(self, corner, name, body, control):
         header = corner.header.read_text()
         temp = float(re.search(r"(?m)^\.temp (\S+)$", header)[1])
         vdd = float(re.search(r"(?m)^\.param vdd=(\S+)$", header)[1])

@@ -1,6 +1,4 @@
-import dataclasses
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -139,57 +137,3 @@ def test_trim_pins_set_each_bit_of_the_code(corner):
         levels[name] = float(value)
     assert levels == {"vtrim0": corner.vdd, "vtrim1": 0.0, "vtrim2": 0.0, "vtrim3": corner.vdd}
     assert " = 0" not in search.trim_pins(corner, 15) and f" = {corner.vdd:g}" not in search.trim_pins(corner, 0)
-
-
-def stored_run(monkeypatch, tmp_path, corner):
-    # ngspice stands in as a function that writes one output and counts its calls.
-    calls = []
-
-    def ngspice(command, cwd, **kwargs):
-        calls.append(Path(cwd))
-        (Path(cwd) / "out.txt").write_text(f"written in {Path(cwd).name}\n")
-        return subprocess.CompletedProcess(command, 0, "", "")
-
-    monkeypatch.setattr(simulate, "STORE", tmp_path / "store")
-    monkeypatch.setattr(simulate.subprocess, "run", ngspice)
-    monkeypatch.setattr(simulate, "cells", lambda corner: f'.include "{corner.header}"\n.include "{corner.netlist}"')
-    return calls
-
-
-def other_folder(corner, tmp_path, name, header="* header\n.param vdd=1.8\n"):
-    folder = tmp_path / name
-    folder.mkdir()
-    (folder / "header.spice").write_text(header)
-    (folder / "cells.spice").write_text(f"* The cells of bench {name}\nr1 a b 1k\n")
-    return dataclasses.replace(corner, header=folder / "header.spice", netlist=folder / "cells.spice", folder=folder)
-
-
-def test_an_identical_deck_takes_its_outputs_from_the_store(monkeypatch, tmp_path, corner):
-    calls = stored_run(monkeypatch, tmp_path, corner)
-    first, second = other_folder(corner, tmp_path, "trim"), other_folder(corner, tmp_path, "main")
-    simulate.run(first, "search", "r2 a 0 1k", "op", outputs=["out.txt"])
-    log = simulate.run(second, "search", "r2 a 0 1k", "op", outputs=["out.txt"])
-    assert calls == [first.folder]
-    assert (second.folder / "out.txt").read_text() == "written in trim\n" and "not run" in log
-
-
-def test_a_different_deck_or_sample_runs_again(monkeypatch, tmp_path, corner):
-    calls = stored_run(monkeypatch, tmp_path, corner)
-    first = other_folder(corner, tmp_path, "trim")
-    sample = other_folder(corner, tmp_path, "trim_sample_1", header="* header\n.param vdd=1.8\n.option seed=2\n")
-    other = other_folder(corner, tmp_path, "main")
-    simulate.run(first, "search", "r2 a 0 1k", "op", outputs=["out.txt"])
-    simulate.run(sample, "search", "r2 a 0 1k", "op", outputs=["out.txt"])
-    simulate.run(other, "search", "r2 a 0 2k", "op", outputs=["out.txt"])
-    simulate.run(other, "tran", "r2 a 0 1k", "op")
-    assert calls == [first.folder, sample.folder, other.folder, other.folder]
-
-
-def test_a_failed_run_stores_nothing(monkeypatch, tmp_path, corner):
-    stored_run(monkeypatch, tmp_path, corner)
-    monkeypatch.setattr(simulate.subprocess, "run",
-                        lambda command, cwd, **kwargs: subprocess.CompletedProcess(command, 0, "Error: no such vector gain", ""))
-    first = other_folder(corner, tmp_path, "trim")
-    with pytest.raises(simulate.SimulationError):
-        simulate.run(first, "search", "r2 a 0 1k", "op", outputs=["out.txt"])
-    assert not (tmp_path / "store").exists() or not any((tmp_path / "store").iterdir())

@@ -241,11 +241,9 @@ static levels through 1 kohm.
 The trim bench sweeps the 16 codes (each set by altering the trim drivers, without re-reading the
 netlist) and reports the best code's f3db, peaking and DC gain, and f0 (where the differential
 phase passes -90 degrees, from a second sweep of 0.05% steps around it) with Q. A mismatch sample
-leaves out f0 and Q, which no row reads there. The same search opens most benches, and a search
-deck is kept in build/runs under a digest of its text with every include read in, so a bench whose
-deck is identical at the same corner and sample takes its responses from there. The test-mode
-bench runs the search, asserts test with a 20 mV differential step, and compares the oscillation
-with that f0. It fails a run whose swing on X decays by more than 10% per 32 periods over the
+leaves out f0 and Q, which no row reads there. The same search opens most benches, and each bench
+runs its own. The test-mode bench runs the search, asserts test with a 20 mV differential step,
+and compares the oscillation with that f0. It fails a run whose swing on X decays by more than 10% per 32 periods over the
 counted window, and it runs the counter through d_cosim as above. The 30 mismatch samples
 of test mode at tt (`make mismatch`, outside CI) use the bench `testmode_mismatch`, the same run
 without the counter, since mismatch does not reach the logic. The negr and comp block benches bias
@@ -260,8 +258,7 @@ header of its own, signoff's header with the temperature line and the supply lin
 bench stops when either line is missing from the header or appears in it twice. Each deck prints
 the supply of its operating point and the temperature of the input resistor, and a run whose values
 differ from the ones asked for fails. Every deck holds the same circuit under the same
-`.option seed`, so a mismatch sample is trimmed and read on the same draw. No deck takes its
-responses from build/runs.
+`.option seed`, so a mismatch sample is trimmed and read on the same draw.
 
 Every bench that lists bq_core simulates signoff's extraction of it. The Python benches include a
 schematic from `cells/` only where signoff's netlist does not define that cell, and stop if any
@@ -308,9 +305,6 @@ minute here is a minute of one core), was:
 | power | 1 | 0.2 |  | 0.2 |
 | counter | 1 | 0.0 |  | 0.0 |
 
-A search that another bench's identical deck has already run is taken from build/runs (section
-Benches), so a bench's share depends on the order in which signoff starts the runs.
-
 `make bench BENCH=trim CORNER=ss_cold` runs any one bench at one corner, `make layout` writes
 build/gds/bq_core.gds, and `make layout-png` redraws doc/bq_core_layout.png from it. Longer runs
 outside CI each write their record into doc/:
@@ -348,8 +342,8 @@ includes until those blocks are drawn. Only a last line of SIGNOFF PASS is signe
 configurations end in it in the CI run of commit c533adf. A pending row that names a signoff item
 turns the verdict into SIGNOFF OPEN. The rows that stand in `signoff/pending` are the project's
 own and name no signoff item: two design budgets (supply current, and the X loop's phase margin in
-the 1 MHz range), the blocks and the top not yet drawn, the records made before the 1 MHz range,
-and the trim searches that some benches still take from build/runs. CI prints them at its end.
+the 1 MHz range), the blocks and the top not yet drawn, and the records made before the 1 MHz
+range. CI prints them at its end.
 
 Five planted faults, each a patch that signoff applies to a copy, must turn a passing row into a
 failing one:
