@@ -6,7 +6,7 @@ import numpy as np
 from scipy import integrate
 
 from . import measure, model
-from .search import AC_INPUT, at_vcm, resonance, trimmed
+from .search import AC_INPUT, at_vcm, bisected, resonance
 from .simulate import Corner, command, fixture, report, run, table
 
 SOURCE_OHM = 1e3
@@ -133,8 +133,7 @@ def percent(value, reference):
 
 def main():
     corner = at_vcm(Corner.from_environment())
-    search = trimmed(corner)
-    code = search.best
+    code, search = bisected(corner)
     transistors, peak = search.figures[code], resonance(corner, search, code)
 
     # BLOCK RUNS AT THE BEST CODE

@@ -10,7 +10,7 @@ import numpy as np
 
 from . import measure, model, model_bench, thd
 from .band import Band
-from .search import CODES, at_vcm, resonance, sweep, trimmed
+from .search import CODES, at_vcm, bisected, resonance, sweep, trimmed
 from .simulate import ROOT, Corner, command, fixture, report, run, table
 
 RESULTS = "model_record.json"
@@ -114,8 +114,7 @@ def model_thd(circuit, peak_pp, band):
 
 
 def distortion(corner):
-    search = trimmed(corner)
-    code = search.best
+    code, search = bisected(corner)
     peak = resonance(corner, search, code)
     body = fixture(corner, DC_SOURCES + model_bench.HELD) + f".param code={code}\n"
     log = run(corner, "model_dc", body, model_bench.block_control(corner.band, noise=False) + "\n" + dc_control())

@@ -108,19 +108,87 @@ def tones(*terms):
 OPTIONS = ".option noopiter"
 
 
-def run(corner, name, body, control):
-    """Write and run one deck; return its log. Any ngspice error raises."""
+def write_deck(corner, name, body, control):
     corner.folder.mkdir(parents=True, exist_ok=True)
     deck = corner.folder / f"{name}.sp"
-    log = corner.folder / f"{name}.log"
     deck.write_text(f"* {name} at {corner.name}\n{cells(corner)}\n{body}\n{OPTIONS}\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
                     f"{control}\n.endc\n.end\n")
+    return deck
+
+
+def run(corner, name, body, control):
+    """Write and run one deck; return its log. Any ngspice error raises."""
+    deck = write_deck(corner, name, body, control)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True)
-    log.write_text(done.stdout + done.stderr)
+    (corner.folder / f"{name}.log").write_text(done.stdout + done.stderr)
     found = ERRORS.search(done.stdout + done.stderr)
     if done.returncode != 0 or found:
         raise SimulationError(f"ngspice failed on {deck}: {found[0].strip() if found else f'exit code {done.returncode}'}")
-    return log.read_text()
+    return done.stdout + done.stderr
+
+
+class Session:
+    """One ngspice process in pipe mode, given control lines a block at a time, for a bench that
+    chooses each analysis from the output of the last.
+
+    Reading the netlist and the models took about 1.4 s at tt, four times the AC sweep of one trim
+    code, so they are read once. Each block ends with an echo of a marker and its output is read up
+    to that line, so that a failed analysis stops the bench before Python reads files that it may
+    have left stale.
+    """
+
+    def __init__(self, corner, name, body):
+        self.deck = write_deck(corner, name, body, "")
+        self.log = corner.folder / f"{name}.log"
+        self.transcript = ""
+        self.blocks = 0
+        self.process = subprocess.Popen(["ngspice", "-p", self.deck.name], cwd=corner.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, error, trace):
+        if error is None:
+            self.close()
+        else:
+            self.process.kill()
+            self.process.wait()
+
+    def record(self, text):
+        self.transcript += text
+        self.log.write_text(self.transcript)
+
+    def send(self, control):
+        """Run control lines; return what ngspice printed for them. Any ngspice error raises."""
+        self.blocks += 1
+        marker = f"@block {self.blocks} done"
+        try:
+            self.process.stdin.write(f"{control}\necho {marker}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise SimulationError(f"ngspice stopped on {self.deck} before block {self.blocks}") from None
+        lines = []
+        for line in self.process.stdout:
+            if line.strip() == marker:
+                break
+            lines.append(line)
+        else:
+            self.record("".join(lines))
+            raise SimulationError(f"ngspice stopped on {self.deck} in block {self.blocks}")
+        text = "".join(lines)
+        self.record(text)
+        found = ERRORS.search(text)
+        if found:
+            raise SimulationError(f"ngspice failed on {self.deck}: {found[0].strip()}")
+        return text
+
+    def close(self):
+        rest, _ = self.process.communicate("quit\n")
+        self.record(rest)
+        found = ERRORS.search(rest)
+        if self.process.returncode != 0 or found:
+            raise SimulationError(f"ngspice failed on {self.deck}: {found[0].strip() if found else f'exit code {self.process.returncode}'}")
 
 
 def table(corner, filename, vectors):

@@ -8,7 +8,7 @@ import subprocess
 import numpy as np
 
 from . import measure
-from .search import at_vcm, resonance, trimmed
+from .search import at_vcm, bisected, resonance
 from .simulate import ROOT, Corner, SimulationError, command, fixture, report, run, table
 
 STEP_S = 1e-6
@@ -210,8 +210,7 @@ def main(arguments=None):
     counter = parser.parse_args(arguments).counter
 
     corner = Corner.from_environment()
-    search = trimmed(corner)
-    code = search.best
+    code, search = bisected(corner)
     f0 = resonance(at_vcm(corner), search, code).f0_hz
     result = oscillate(corner, code, counter=counter)
     data, window, before = result.data, result.window, result.before

@@ -241,12 +241,15 @@ static levels through 1 kohm.
 The trim bench sweeps the 16 codes (each set by altering the trim drivers, without re-reading the
 netlist) and reports the best code's f3db, peaking and DC gain, and f0 (where the differential
 phase passes -90 degrees, from a second sweep of 0.05% steps around it) with Q. A mismatch sample
-leaves out f0 and Q, which no row reads there. The same search opens most benches, and each bench
-runs its own. The test-mode bench runs the search, asserts test with a 20 mV differential step,
-and compares the oscillation with that f0. It fails a run whose swing on X decays by more than 10% per 32 periods over the
-counted window, and it runs the counter through d_cosim as above. The 30 mismatch samples
-of test mode at tt (`make mismatch`, outside CI) use the bench `testmode_mismatch`, the same run
-without the counter, since mismatch does not reach the logic. The negr and comp block benches bias
+leaves out f0 and Q, which no row reads there. A bench that needs only the best code finds it in
+its own run by bisection: f3db rises with the code, so halving the 16 codes in one ngspice
+session, driven from Python in pipe mode, sweeps four or five codes and picks the code that the
+full sweep would pick. A swept code whose f3db does not rise over a lower one's stops the bench.
+The test-mode bench finds the best code so, asserts test with a 20 mV differential step, and
+compares the oscillation with that code's f0. It fails a run whose swing on X decays by more than
+10% per 32 periods over the counted window, and it runs the counter through d_cosim as above. The
+30 mismatch samples of test mode at tt (`make mismatch`, outside CI) use the bench
+`testmode_mismatch`, the same run without the counter, since mismatch does not reach the logic. The negr and comp block benches bias
 their cell from bq_bias at the corner's best code and feed it through 1 kohm per side. The counter
 and flow benches run once (no corner bears on them), and the model bench is described above.
 
@@ -258,7 +261,8 @@ header of its own, signoff's header with the temperature line and the supply lin
 bench stops when either line is missing from the header or appears in it twice. Each deck prints
 the supply of its operating point and the temperature of the input resistor, and a run whose values
 differ from the ones asked for fails. Every deck holds the same circuit under the same
-`.option seed`, so a mismatch sample is trimmed and read on the same draw.
+`.option seed`, so a mismatch sample is trimmed and read on the same draw. The once bench sweeps
+all 16 codes, since the production procedure reads the gains of every code.
 
 Every bench that lists bq_core simulates signoff's extraction of it. The Python benches include a
 schematic from `cells/` only where signoff's netlist does not define that cell, and stop if any
