@@ -56,7 +56,7 @@ crossings: venv
 
 .PHONY: mismatch
 
-# once, outside CI: the mismatch samples of our own rows at typical, into doc/records/mismatch.md
+# once, outside CI: the mismatch record of our own rows at typical, which CI also runs, and of test mode at ss_cold, into doc/records/mismatch.md
 # A missed sample must not stop the table, which counts the misses itself.
 mismatch: venv
 	$(WITH_VENV) $(MAKE) layout

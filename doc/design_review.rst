@@ -158,8 +158,7 @@ calculation.
        -1.0 to +0.3 dB.
      - minor
      - Input and feedback tails matched better.
-     - row ``dc_gain_mismatch`` (30 samples at four corners), and ``dc_gain_mismatch_tt`` at tt
-       outside CI (``make mismatch``)
+     - row ``dc_gain_mismatch`` (30 samples at all five corners)
    * - M3
      - The test-mode row compared f_osc with f3db, where the specification names f0. At
        Q = 0.694 f3db sits 2% below f0, so -5.6 to -6.6% against f3db were -7.5 to -8.7% against
@@ -167,8 +166,7 @@ calculation.
      - serious
      - Row referred to f0 (phase of -90 degrees), f_osc brought within 5% of f0 with the boost
        ratio or the negative-conductance margin.
-     - locked row ``testmode_freq``, row ``testmode_freq_mismatch`` (30 samples at tt, outside CI,
-       ``make mismatch``)
+     - locked row ``testmode_freq``, row ``testmode_freq_mismatch`` (30 samples at tt)
    * - S1
      - Running every mirror at gm/Id of 10 or less to fix M1 takes the tails to about 0.19 V of
        Vdsat, and the 97 mV of test-mode tail headroom at ss_cold falls to about 5 mV.

@@ -181,13 +181,13 @@ capacitor corner read at 1.62 and 1.98 V and at -40 and 85 C.
 | Unit current at code 8 (uA) | schematic | 0.3 to 1.25 (own row) | 0.597 | 0.447 | 0.767 | 0.611 | 0.570 |
 | Negative conductance over g2 | schematic | 1.10 to 1.25 (own row) | 1.217 | 1.192 | 1.230 | 1.224 | 1.202 |
 
-(1) The DC gain of 30 samples at tt (own row `dc_gain_mismatch_tt`) and the test-mode frequency of
-30 samples at tt (own row `testmode_freq_mismatch`, -2.78 to +0.38% against each sample's f0) and
-at ss_cold (-3.94 to -0.11%) run outside CI by `make mismatch`, and doc/records/mismatch.md keeps
-their run on commit c533adf, with no sample missed. The 30
-samples of a part trimmed once at ss_cold and ff_hot in both ranges are in doc/records/once.md
-(`make once-record`), and f0 against supply at every corner of both ranges is in doc/supply.md
-(`make supply`).
+(1) The DC gain of 30 samples at tt (own row `dc_gain_mismatch`) and the test-mode frequency of
+30 samples at tt (own row `testmode_freq_mismatch`, -2.78 to +0.38% against each sample's f0) run
+in CI. Those at tt and the test-mode frequency at ss_cold (-3.94 to -0.11%) are also swept by
+`make mismatch`, and doc/records/mismatch.md keeps that run on commit c533adf, with no sample
+missed. The 30 samples of a part trimmed once at ss_cold and ff_hot in both ranges are in
+doc/records/once.md (`make once-record`), and f0 against supply at every corner of both ranges is
+in doc/supply.md (`make supply`).
 
 The counter and its flow run once, at no simulated corner. Its self-checking testbench reports
 0 failures and its reset test 0 unknown outputs. The stock OpenROAD flow routes it with 0
@@ -248,7 +248,7 @@ full sweep would pick. A swept code whose f3db does not rise over a lower one's 
 The test-mode bench finds the best code so, asserts test with a 20 mV differential step, and
 compares the oscillation with that code's f0. It fails a run whose swing on X decays by more than
 10% per 32 periods over the counted window, and it runs the counter through d_cosim as above. The
-30 mismatch samples of test mode at tt (`make mismatch`, outside CI) use the bench
+30 mismatch samples of test mode at tt (row `testmode_freq_mismatch`) use the bench
 `testmode_mismatch`, the same run without the counter, since mismatch does not reach the logic. The negr and comp block benches bias
 their cell from bq_bias at the corner's best code and feed it through 1 kohm per side. The counter
 and flow benches run once (no corner bears on them), and the model bench is described above.
@@ -316,7 +316,7 @@ outside CI each write their record into doc/:
 | Target | Record |
 |---|---|
 | `make crossings` | each block's shortest bench at five crossings of the ranges, doc/crossings.md |
-| `make mismatch` | the 30 samples at tt of our own rows dc_gain_mismatch_tt and testmode_freq_mismatch, and 30 samples of test mode at ss_cold, doc/records/mismatch.md |
+| `make mismatch` | the 30 samples at tt of our own rows dc_gain_mismatch and testmode_freq_mismatch (which CI also runs), and 30 samples of test mode at ss_cold, doc/records/mismatch.md |
 | `make supply` | f0 against supply at the code trimmed at 1.80 V, doc/supply.md |
 | `make once-record` | f3db of 30 samples at ss_cold and ff_hot in both ranges, each trimmed once at 27 C and 1.80 V and read at the four ends of supply and temperature, doc/records/once.md |
 | `make model-records` | the model over every code, THD against amplitude and f0 over mismatch, doc/records/ |
