@@ -1,21 +1,16 @@
 """ngspice runs for the command benches, inside the folder and with the corner that signoff gives."""
 
 import dataclasses
-import hashlib
 import os
 import re
-import shutil
 import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 from .band import Band, BandError
 from .measure import MeasureError, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
-STORE = ROOT / "build" / "runs"
-INCLUDE = re.compile(r'^\.include "(.+)"$', re.I)
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
                     r"singular matrix|unable to open|too (few|many) parameters", re.I | re.M)
 
@@ -113,60 +108,87 @@ def tones(*terms):
 OPTIONS = ".option noopiter"
 
 
-def deck_digest(text):
-    """A digest of a deck with its include files read in and comment lines left out.
-
-    Two decks with equal digests run the same circuit at the same corner and sample, whichever
-    bench's folder they were written in.
-    """
-    digest = hashlib.sha256()
-    for line in text.splitlines():
-        found = INCLUDE.match(line.strip())
-        for part in (Path(found[1]).read_text() if found else line).splitlines():
-            if not part.startswith("*"):
-                digest.update(part.encode() + b"\n")
-    if os.environ.get("SPICE_USERINIT_DIR"):
-        init = Path(os.environ["SPICE_USERINIT_DIR"]) / ".spiceinit"
-        if init.is_file():
-            digest.update(init.read_bytes())
-    return digest.hexdigest()
-
-
-def run(corner, name, body, control, outputs=()):
-    """Write and run one deck; return its log. Any ngspice error or a missing output file raises.
-
-    A deck that names its outputs takes them from build/runs when an identical deck has already
-    written them there. The trim search is the same in every bench at a corner and sample, and
-    seven benches repeat it.
-    """
+def write_deck(corner, name, body, control):
     corner.folder.mkdir(parents=True, exist_ok=True)
     deck = corner.folder / f"{name}.sp"
-    log = corner.folder / f"{name}.log"
     deck.write_text(f"* {name} at {corner.name}\n{cells(corner)}\n{body}\n{OPTIONS}\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
                     f"{control}\n.endc\n.end\n")
-    stored = STORE / deck_digest(deck.read_text()) if outputs else None
-    if stored and all((stored / output).is_file() for output in outputs):
-        for output in outputs:
-            shutil.copyfile(stored / output, corner.folder / output)
-        log.write_text(f"* not run: its outputs were written by an identical deck, kept in {stored}\n")
-        return log.read_text()
+    return deck
 
+
+def run(corner, name, body, control):
+    """Write and run one deck; return its log. Any ngspice error raises."""
+    deck = write_deck(corner, name, body, control)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True)
-    log.write_text(done.stdout + done.stderr)
+    (corner.folder / f"{name}.log").write_text(done.stdout + done.stderr)
     found = ERRORS.search(done.stdout + done.stderr)
     if done.returncode != 0 or found:
         raise SimulationError(f"ngspice failed on {deck}: {found[0].strip() if found else f'exit code {done.returncode}'}")
+    return done.stdout + done.stderr
 
-    if stored and all((corner.folder / output).is_file() for output in outputs):
-        STORE.mkdir(parents=True, exist_ok=True)
-        staging = Path(tempfile.mkdtemp(dir=STORE))
-        for output in outputs:
-            shutil.copyfile(corner.folder / output, staging / output)
+
+class Session:
+    """One ngspice process in pipe mode, given control lines a block at a time, for a bench that
+    chooses each analysis from the output of the last.
+
+    Reading the netlist and the models took about 1.4 s at tt, four times the AC sweep of one trim
+    code, so they are read once. Each block ends with an echo of a marker and its output is read up
+    to that line, so that a failed analysis stops the bench before Python reads files that it may
+    have left stale.
+    """
+
+    def __init__(self, corner, name, body):
+        self.deck = write_deck(corner, name, body, "")
+        self.log = corner.folder / f"{name}.log"
+        self.transcript = ""
+        self.blocks = 0
+        self.process = subprocess.Popen(["ngspice", "-p", self.deck.name], cwd=corner.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, error, trace):
+        if error is None:
+            self.close()
+        else:
+            self.process.kill()
+            self.process.wait()
+
+    def record(self, text):
+        self.transcript += text
+        self.log.write_text(self.transcript)
+
+    def send(self, control):
+        """Run control lines; return what ngspice printed for them. Any ngspice error raises."""
+        self.blocks += 1
+        marker = f"@block {self.blocks} done"
         try:
-            staging.rename(stored)
-        except OSError:
-            shutil.rmtree(staging)      # another run stored the same deck first
-    return log.read_text()
+            self.process.stdin.write(f"{control}\necho {marker}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise SimulationError(f"ngspice stopped on {self.deck} before block {self.blocks}") from None
+        lines = []
+        for line in self.process.stdout:
+            if line.strip() == marker:
+                break
+            lines.append(line)
+        else:
+            self.record("".join(lines))
+            raise SimulationError(f"ngspice stopped on {self.deck} in block {self.blocks}")
+        text = "".join(lines)
+        self.record(text)
+        found = ERRORS.search(text)
+        if found:
+            raise SimulationError(f"ngspice failed on {self.deck}: {found[0].strip()}")
+        return text
+
+    def close(self):
+        rest, _ = self.process.communicate("quit\n")
+        self.record(rest)
+        found = ERRORS.search(rest)
+        if self.process.returncode != 0 or found:
+            raise SimulationError(f"ngspice failed on {self.deck}: {found[0].strip() if found else f'exit code {self.process.returncode}'}")
 
 
 def table(corner, filename, vectors):

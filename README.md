@@ -181,13 +181,13 @@ capacitor corner read at 1.62 and 1.98 V and at -40 and 85 C.
 | Unit current at code 8 (uA) | schematic | 0.3 to 1.25 (own row) | 0.597 | 0.447 | 0.767 | 0.611 | 0.570 |
 | Negative conductance over g2 | schematic | 1.10 to 1.25 (own row) | 1.217 | 1.192 | 1.230 | 1.224 | 1.202 |
 
-(1) The DC gain of 30 samples at tt (own row `dc_gain_mismatch_tt`) and the test-mode frequency of
-30 samples at tt (own row `testmode_freq_mismatch`, -2.78 to +0.38% against each sample's f0) and
-at ss_cold (-3.94 to -0.11%) run outside CI by `make mismatch`, and doc/records/mismatch.md keeps
-their run on commit c533adf, with no sample missed. The 30
-samples of a part trimmed once at ss_cold and ff_hot in both ranges are in doc/records/once.md
-(`make once-record`), and f0 against supply at every corner of both ranges is in doc/supply.md
-(`make supply`).
+(1) The DC gain of 30 samples at tt (own row `dc_gain_mismatch`) and the test-mode frequency of
+30 samples at tt (own row `testmode_freq_mismatch`, -2.78 to +0.38% against each sample's f0) run
+in CI. Those at tt and the test-mode frequency at ss_cold (-3.94 to -0.11%) are also swept by
+`make mismatch`, and doc/records/mismatch.md keeps that run on commit c533adf, with no sample
+missed. The 30 samples of a part trimmed once at ss_cold and ff_hot in both ranges are in
+doc/records/once.md (`make once-record`), and f0 against supply at every corner of both ranges is
+in doc/supply.md (`make supply`).
 
 The counter and its flow run once, at no simulated corner. Its self-checking testbench reports
 0 failures and its reset test 0 unknown outputs. The stock OpenROAD flow routes it with 0
@@ -241,14 +241,15 @@ static levels through 1 kohm.
 The trim bench sweeps the 16 codes (each set by altering the trim drivers, without re-reading the
 netlist) and reports the best code's f3db, peaking and DC gain, and f0 (where the differential
 phase passes -90 degrees, from a second sweep of 0.05% steps around it) with Q. A mismatch sample
-leaves out f0 and Q, which no row reads there. The same search opens most benches, and a search
-deck is kept in build/runs under a digest of its text with every include read in, so a bench whose
-deck is identical at the same corner and sample takes its responses from there. The test-mode
-bench runs the search, asserts test with a 20 mV differential step, and compares the oscillation
-with that f0. It fails a run whose swing on X decays by more than 10% per 32 periods over the
-counted window, and it runs the counter through d_cosim as above. The 30 mismatch samples
-of test mode at tt (`make mismatch`, outside CI) use the bench `testmode_mismatch`, the same run
-without the counter, since mismatch does not reach the logic. The negr and comp block benches bias
+leaves out f0 and Q, which no row reads there. A bench that needs only the best code finds it in
+its own run by bisection: f3db rises with the code, so halving the 16 codes in one ngspice
+session, driven from Python in pipe mode, sweeps four or five codes and picks the code that the
+full sweep would pick. A swept code whose f3db does not rise over a lower one's stops the bench.
+The test-mode bench finds the best code so, asserts test with a 20 mV differential step, and
+compares the oscillation with that code's f0. It fails a run whose swing on X decays by more than
+10% per 32 periods over the counted window, and it runs the counter through d_cosim as above. The
+30 mismatch samples of test mode at tt (row `testmode_freq_mismatch`) use the bench
+`testmode_mismatch`, the same run without the counter, since mismatch does not reach the logic. The negr and comp block benches bias
 their cell from bq_bias at the corner's best code and feed it through 1 kohm per side. The counter
 and flow benches run once (no corner bears on them), and the model bench is described above.
 
@@ -260,8 +261,8 @@ header of its own, signoff's header with the temperature line and the supply lin
 bench stops when either line is missing from the header or appears in it twice. Each deck prints
 the supply of its operating point and the temperature of the input resistor, and a run whose values
 differ from the ones asked for fails. Every deck holds the same circuit under the same
-`.option seed`, so a mismatch sample is trimmed and read on the same draw. No deck takes its
-responses from build/runs.
+`.option seed`, so a mismatch sample is trimmed and read on the same draw. The once bench sweeps
+all 16 codes, since the production procedure reads the gains of every code.
 
 Every bench that lists bq_core simulates signoff's extraction of it. The Python benches include a
 schematic from `cells/` only where signoff's netlist does not define that cell, and stop if any
@@ -308,9 +309,6 @@ minute here is a minute of one core), was:
 | power | 1 | 0.2 |  | 0.2 |
 | counter | 1 | 0.0 |  | 0.0 |
 
-A search that another bench's identical deck has already run is taken from build/runs (section
-Benches), so a bench's share depends on the order in which signoff starts the runs.
-
 `make bench BENCH=trim CORNER=ss_cold` runs any one bench at one corner, `make layout` writes
 build/gds/bq_core.gds, and `make layout-png` redraws doc/bq_core_layout.png from it. Longer runs
 outside CI each write their record into doc/:
@@ -318,7 +316,7 @@ outside CI each write their record into doc/:
 | Target | Record |
 |---|---|
 | `make crossings` | each block's shortest bench at five crossings of the ranges, doc/crossings.md |
-| `make mismatch` | the 30 samples at tt of our own rows dc_gain_mismatch_tt and testmode_freq_mismatch, and 30 samples of test mode at ss_cold, doc/records/mismatch.md |
+| `make mismatch` | the 30 samples at tt of our own rows dc_gain_mismatch and testmode_freq_mismatch (which CI also runs), and 30 samples of test mode at ss_cold, doc/records/mismatch.md |
 | `make supply` | f0 against supply at the code trimmed at 1.80 V, doc/supply.md |
 | `make once-record` | f3db of 30 samples at ss_cold and ff_hot in both ranges, each trimmed once at 27 C and 1.80 V and read at the four ends of supply and temperature, doc/records/once.md |
 | `make model-records` | the model over every code, THD against amplitude and f0 over mismatch, doc/records/ |
@@ -348,8 +346,8 @@ includes until those blocks are drawn. Only a last line of SIGNOFF PASS is signe
 configurations end in it in the CI run of commit c533adf. A pending row that names a signoff item
 turns the verdict into SIGNOFF OPEN. The rows that stand in `signoff/pending` are the project's
 own and name no signoff item: two design budgets (supply current, and the X loop's phase margin in
-the 1 MHz range), the blocks and the top not yet drawn, the records made before the 1 MHz range,
-and the trim searches that some benches still take from build/runs. CI prints them at its end.
+the 1 MHz range), the blocks and the top not yet drawn, and the records made before the 1 MHz
+range. CI prints them at its end.
 
 Five planted faults, each a patch that signoff applies to a copy, must turn a passing row into a
 failing one:
