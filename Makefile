@@ -100,16 +100,17 @@ flow: venv
 
 .PHONY: model-records model-codes model-thd model-mismatch
 
-# once, outside CI: long records on the model, each into doc/records/
+# once, outside CI: long records on the model in both ranges, each into doc/records/
 # A failed corner must not stop its table, which lists the failure.
 MODEL_CORNERS ?= tt,ss_cold,ff_hot,ss_hot,ff_cold
 MODEL_JOBS ?= 3
 MODEL_SAMPLES ?= 16
+MODEL_BANDS ?= 4,1
 model-records: model-codes model-thd model-mismatch
 
 model-codes model-thd model-mismatch: model-%: venv
 	$(WITH_VENV) $(MAKE) layout
-	-$(WITH_VENV) signoff sim benches/model_records.toml model_$* --corner $(MODEL_CORNERS) \
+	-$(WITH_VENV) signoff sim benches/model_records.toml model_$* --corner $(MODEL_CORNERS) --at band_mhz=$(MODEL_BANDS) \
 		--samples $(if $(filter mismatch,$*),$(MODEL_SAMPLES),0) -j $(MODEL_JOBS) --out build/sim/model_$*
 	$(WITH_VENV) python3 -m bioquad.model_records table $* build/sim/model_$* doc/records/model_$*.md --command "make model-$*"
 

@@ -53,17 +53,22 @@ def columns():
     return [f"{name}_{part}" for name in VECTORS for part in ("re", "im")]
 
 
-def block_control(band, tag="", noise=True):
-    """The block runs at the deck's code: DC short-circuit currents, one AC run for each driven node, then .noise."""
+def block_control(band, tag="", noise=True, pins=""):
+    """The block runs at the deck's code, or at the one that the control lines in pins set.
+
+    DC short-circuit currents, one AC run for each driven node, then .noise. A reset parses the
+    netlist again and drops altered values, so pins follow every reset.
+    """
     low, high = (band.hz(frequency) for frequency in AC_SWEEP_HZ)
-    lines = [SAVED, "op", f"let offset_x{tag} = i(vholdx)", f"let offset_y{tag} = i(vholdy)", f"print offset_x{tag} offset_y{tag}"]
+    lines = [SAVED, *pins.splitlines(), "op", f"let offset_x{tag} = i(vholdx)", f"let offset_y{tag} = i(vholdy)",
+             f"print offset_x{tag} offset_y{tag}"]
     for name, (drive_in, drive_x, drive_y) in DRIVES.items():
         lines += [f"alterparam drive_in={drive_in}", f"alterparam drive_x={drive_x}", f"alterparam drive_y={drive_y}",
-                  "reset", f"ac dec 20 {low:g} {high:g}"]
+                  "reset", *pins.splitlines(), f"ac dec 20 {low:g} {high:g}"]
         for vector, expression in VECTORS.items():
             lines += [f"let {vector}_re = real({expression})", f"let {vector}_im = imag({expression})"]
         lines.append(f"wrdata model{tag}_{name}.txt {' '.join(columns())}")
-    lines += ["alterparam drive_in=1", "alterparam drive_x=0", "alterparam drive_y=0", "reset"]
+    lines += ["alterparam drive_in=1", "alterparam drive_x=0", "alterparam drive_y=0", "reset", *pins.splitlines()]
     if noise:
         # A noise run leaves its total as the current plot, with the spectrum one plot before it.
         for name, output in NOISE_OUTPUTS.items():

@@ -10,7 +10,7 @@ import numpy as np
 
 from . import measure, model, model_bench, thd
 from .band import Band
-from .search import CODES, at_vcm, bisected, resonance, sweep, trimmed
+from .search import CODES, at_vcm, bisected, resonance, sweep, trim_pins, trimmed
 from .simulate import ROOT, Corner, command, fixture, report, run, table
 
 RESULTS = "model_record.json"
@@ -50,7 +50,8 @@ def with_parameters(biquad, values):
 
 def codes(corner):
     search = trimmed(corner)
-    control = "\n".join(f"alterparam code={code}\nreset\n{model_bench.block_control(corner.band, f'_code{code}', noise=False)}" for code in CODES)
+    control = "\n".join(model_bench.block_control(corner.band, f"_code{code}", noise=False, pins=trim_pins(corner, code))
+                         for code in CODES)
     log = run(corner, "model_codes", fixture(corner, model_bench.HOLDS), control)
 
     rows = []

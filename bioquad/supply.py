@@ -1,9 +1,10 @@
 """Supply bench: f3db and f0 at the run's supply, at the code that the production trim picks at the trim supply."""
 
+import dataclasses
 import os
 
 from . import measure
-from .search import AC_INPUT, CODES, HIGH_HZ, LOW_HZ, POINTS, RESPONSE, SPAN, ac_sweep
+from .search import AC_INPUT, CODES, HIGH_HZ, LOW_HZ, POINTS, RESPONSE, SPAN, ac_sweep, trim_pins
 from .simulate import Corner, SimulationError, command, fixture, report, run, table
 
 TRIM_VDD = 1.80
@@ -28,13 +29,18 @@ def solved_supply(log, name, expected):
 
 def supply_line(supply):
     """The header's own supply for None, else that supply set over it."""
-    return "" if supply is None else f"alterparam vdd={supply:g}\n"
+    return "" if supply is None else f"alterparam vdd={supply:g}\nreset\n"
+
+
+def pins(corner, supply, code):
+    """The trim drivers at the code, high at the deck's supply."""
+    return trim_pins(corner if supply is None else dataclasses.replace(corner, vdd=supply), code) + "\n"
 
 
 def sweep(corner, supply, codes, name):
     """Coarse AC sweeps in one session; returns the supply in the operating point and the responses by code."""
-    setup = f"{supply_line(supply)}alterparam code={codes[0]}\nreset\nop\nlet {name}_supply = v(vdd)\nprint {name}_supply\n"
-    loop = "".join(f"alterparam code={code}\nreset\n{ac_sweep(corner.band)}\n{RESPONSE}\nwrdata {name}{code}.txt gain phase\n" for code in codes)
+    setup = f"{supply_line(supply)}op\nlet {name}_supply = v(vdd)\nprint {name}_supply\n"
+    loop = "".join(f"{pins(corner, supply, code)}{ac_sweep(corner.band)}\n{RESPONSE}\nwrdata {name}{code}.txt gain phase\n" for code in codes)
     log = run(corner, name, fixture(corner, AC_INPUT), setup + loop)
     responses = {}
     for code in codes:
@@ -48,7 +54,7 @@ def resonance(corner, supply, code, response, name):
     frequency, gain, phase = response
     dc_gain = measure.ac_figures(frequency, gain).dc_gain_db
     centre = measure.resonance(frequency, gain, phase, dc_gain).f0_hz
-    control = (f"{supply_line(supply)}alterparam code={code}\nreset\n"
+    control = (f"{supply_line(supply)}{pins(corner, supply, code)}"
                f"ac lin {POINTS} {centre * (1 - SPAN):g} {centre * (1 + SPAN):g}\n{RESPONSE}\nwrdata {name}.txt gain phase\n")
     run(corner, name, fixture(corner, AC_INPUT), control)
     data = table(corner, f"{name}.txt", ["gain", "phase"])

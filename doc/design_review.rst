@@ -274,3 +274,47 @@ Minor cases from the same review:
   ``testmode_freq_1m`` and ``testmode_count_1m``).
 - The top's wires add about 4 fF to X. The top is not drawn yet (``bioquad_layout`` in
   ``signoff/pending``).
+
+Review of the last circuit pass
+-------------------------------
+
+With both ranges met in CI, the stab deck was run with its code set (codes 0, 1, 8 and 15, five
+corners, both ranges, test low and high). One reviewer with no part in the plan then read the
+revised plan (common-mode loops at every code, power-down, shared drawing helpers) with the cells
+and benches, by hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 32 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - In the 1 MHz range at ff_hot the filter runs at code 1, where the X loop had 44.07 degrees
+       against the locked 45 (43.87 at code 0, 45.92 at code 8, where the stab deck sat). At
+       4 MHz, ff_hot at code 0 had 59.6 degrees, so a degeneration switched in the 1 MHz range
+       alone could not reach the 60 degree budget.
+     - serious
+     - The stab deck runs both loops at codes 0 and 15 and prints the worse. The X CMFB's
+       degeneration is 56 um of poly in the 4 MHz range and 56 + 170 um in the 1 MHz range,
+       switched by an NMOS on lowband's complement made inside bq_cmfb, which with bq_core gained
+       a lowband port. The X loop keeps 66.0 to 76.5 degrees on the extracted core, and a run over
+       all 16 codes shows codes 0 and 15 bound it (doc/design_notes.rst).
+     - locked rows ``cmfb_x_pm`` and ``cmfb_x_pm_1m``; own rows ``cmfb_x_pm_budget`` and
+       ``cmfb_x_pm_budget_1m`` (60 degrees, test low and high); ``make stab-codes``
+   * - P2
+     - After pd is held high for a millisecond, X and Y have drifted toward a rail, the loads
+       mirror a decaying diode current into X, and no bench timed the filter's return. With test
+       high in power-down the comparator's output floated.
+     - serious
+     - A pd pin on bq_bias and bioquad. The bias pulls its gate lines to the rails, cuts the
+       start-up's pull-up at its gates, and clamps vbn and vbt to vss and vpt to vdd. Each CMFB
+       clamps its load line to vdd. The comparator takes ``ten`` (test and not pd) from the bias.
+       The wake time is measured on the whole IP with the ADC load from outputs held at 0 V and at
+       vdd. The first cut leaked 254 nA at ff_hot through short PMOS with their gates at vdd,
+       which are now l=0.25.
+     - own rows ``pd_current``, ``pd_tmout``, ``pd_bias_settle``, ``pd_wake`` and their ``_1m``
+       twins; planted fault ``startup_pullup_free_in_pd`` (row ``pd_current_1m``)
