@@ -116,12 +116,16 @@ def write_deck(corner, name, body, control):
     return deck
 
 
-def run(corner, name, body, control):
-    """Write and run one deck; return its log. Any ngspice error raises."""
+def run(corner, name, body, control, accepted=None):
+    """Write and run one deck; return its log. Any ngspice error raises.
+
+    accepted, where given, takes the log and returns it without the messages that the caller has
+    judged harmless; it raises on any of its kind that it cannot accept.
+    """
     deck = write_deck(corner, name, body, control)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True)
     (corner.folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    found = ERRORS.search(done.stdout + done.stderr)
+    found = ERRORS.search(accepted(done.stdout + done.stderr) if accepted else done.stdout + done.stderr)
     if done.returncode != 0 or found:
         raise SimulationError(f"ngspice failed on {deck}: {found[0].strip() if found else f'exit code {done.returncode}'}")
     return done.stdout + done.stderr

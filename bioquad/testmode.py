@@ -3,6 +3,7 @@
 import argparse
 import dataclasses
 import math
+import re
 import subprocess
 
 import numpy as np
@@ -59,6 +60,27 @@ class Timeline:
         # 8 ns steps in the 1 MHz range did so after a comparator edge.
         step_max = STEP_MAX_S if counter else band.seconds(STEP_MAX_S)
         return cls(clock, clock + RELEASE_S, start, read, stop, step_max)
+
+
+# A step that ngspice rejects after d_cosim has advanced Icarus makes the shim report a time
+# reversal, which Icarus cannot undo. Once the count is latched only sclk and sdo remain, sdo is
+# read 10 ns before each sclk edge, and a reversal of under a tenth of a clock period there leaves
+# the count as it was. Any other reversal fails the run.
+REVERSAL = re.compile(r"^Error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI!$", re.M)
+REVERSAL_MAX_S = CLOCK_S / 10
+
+
+def reversals(timeline):
+    """The log without the shim's time reversals in the readout; any other reversal raises."""
+    def accepted(log):
+        for found in REVERSAL.finditer(log):
+            ahead, back = float(found[1]), float(found[2])
+            if back < timeline.read_s or ahead - back > REVERSAL_MAX_S:
+                raise SimulationError(f"d_cosim went back in time from {ahead * 1e6:.6f} to {back * 1e6:.6f} us, "
+                                      f"before the readout at {timeline.read_s * 1e6:g} us or by more than "
+                                      f"{REVERSAL_MAX_S * 1e9:g} ns")
+        return REVERSAL.sub("", log)
+    return accepted
 
 
 COUNTER_INPUTS = "counter_inputs.txt"
@@ -169,7 +191,7 @@ def oscillate(corner, code, name="testmode", saves=(), probes=None, counter=Fals
                          f"tran 1n {timeline.stop_s * 1e6:g}u 0 {timeline.step_max_s:g}",
                          *(f"let {vector} = {expression}" for vector, expression in vectors.items()),
                          f"wrdata {name}.txt {' '.join(vectors)}"])
-    run(corner, name, body, control)
+    run(corner, name, body, control, accepted=reversals(timeline) if counter else None)
     data = table(corner, f"{name}.txt", list(vectors))
     time = data["time"]
 

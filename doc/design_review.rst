@@ -318,3 +318,42 @@ and benches, by hand calculation.
        which are now l=0.25.
      - own rows ``pd_current``, ``pd_tmout``, ``pd_bias_settle``, ``pd_wake`` and their ``_1m``
        twins; planted fault ``startup_pullup_free_in_pd`` (row ``pd_current_1m``)
+   * - P3
+     - CI after this pass on the slower CI machine (26.5 minutes before it): an own search in
+       every bench, the typical mismatch samples back in CI and the once rows were estimated at
+       about 48 minutes.
+     - serious
+     - Benches that need only the best code bisect: f3db rises with the code, so one ngspice
+       session driven from Python sweeps four or five codes and returns the code of the full
+       sweep, and a code that does not rise stops the bench. The trim, once and supply benches
+       keep all sixteen codes. No row left CI for time.
+     - a timed ``bash .ci/run`` on a clean clone (README, minutes per bench)
+   * - P4
+     - The largest supply lever (halving each CMFB's turn output and load diode, 224 uA) costs
+       the X loop 3 to 5 degrees, against P1.
+     - serious
+     - Each CMFB's reference-side mirror output and turn diode are halved, which spends no loop
+       margin, and the turn output and load diode stay whole. The supply at tt and code 8 is
+       228.4 uA on the extracted core, inside the 230 uA budget at the second attempt.
+     - own rows ``supply_budget`` and ``supply_budget_1m``
+   * - P5
+     - The planted faults were patches against the core script and bq_bias.spice, so a redrawn
+       core script or a changed bias breaks them.
+     - moderate
+     - The core script was redrawn on the shared helpers in layout/draw.py and its faults made
+       again against it (the doublet gate, the feedback cell's bias lines and the g2 boost
+       tails), as were the R_B fault against the bias with its power-down switches and a new
+       fault that leaves the start-up's pull-up running in power-down. Each applies without fuzz
+       and fails its named row.
+     - signoff's faults check in both configurations
+
+Minor cases from the same review:
+
+- The power-down leakage was estimated at 10 to 30 nA at ff_hot from the NMOS at Vgs = 0. The
+  first cut read 254 nA, all of it in short PMOS with the gate at vdd (a w=1 l=0.15 pfet leaks
+  about 57 nA at ff_hot), and those devices are now l=0.25 (doc/design_notes.rst).
+- No current flows in the degeneration at balance, so switching it moved neither the operating
+  point nor THD.
+- Within a range the X loop's margin rises with the code at every step, so codes 0 and 15 bound
+  it. The Y loop's margin moves by 0.7 degrees over the codes and its least lies 0.03 degrees
+  under code 15's (``make stab-codes``).

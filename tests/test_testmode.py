@@ -16,7 +16,7 @@ def fake_run(monkeypatch, corner, decay_per_period):
     xdiff = swing * np.sin(2 * np.pi * band.target_hz * time)
     data = {"time": time, "comp": np.where(xdiff > 0, 1.8, 0.0), "xcm": np.full_like(time, 1.0),
             "ycm": np.full_like(time, 1.0), "xdiff": xdiff, "ydiff": 0.7 * xdiff}
-    monkeypatch.setattr(testmode, "run", lambda *args: "")
+    monkeypatch.setattr(testmode, "run", lambda *args, **options: "")
     monkeypatch.setattr(testmode, "table", lambda *args: data)
 
 
@@ -150,3 +150,25 @@ def test_counter_inputs_follow_the_timeline(mhz):
 def test_main_refuses_an_unknown_option():
     with pytest.raises(SystemExit):
         testmode.main(["--no-count"])
+
+
+def test_reversal_in_the_readout_is_taken_out_of_the_log():
+    timeline = testmode.Timeline.of(Band(4))
+    ahead = timeline.read_s + 0.7e-6
+    line = f"Error: time reversal ({ahead:.10g}->{ahead - 0.5e-9:.10g}) in Icarus Shim VPI!"
+    log = testmode.reversals(timeline)(f"Note: before\n{line}\nNote: after\n")
+    assert "reversal" not in log and "Note: after" in log
+
+
+def test_reversal_before_the_readout_fails():
+    timeline = testmode.Timeline.of(Band(4))
+    ahead = timeline.read_s - 1e-6
+    with pytest.raises(simulate.SimulationError):
+        testmode.reversals(timeline)(f"Error: time reversal ({ahead:.10g}->{ahead - 0.5e-9:.10g}) in Icarus Shim VPI!\n")
+
+
+def test_long_reversal_fails_even_in_the_readout():
+    timeline = testmode.Timeline.of(Band(1))
+    ahead = timeline.read_s + 0.2e-6
+    with pytest.raises(simulate.SimulationError):
+        testmode.reversals(timeline)(f"Error: time reversal ({ahead:.10g}->{ahead - 2e-9:.10g}) in Icarus Shim VPI!\n")

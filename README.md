@@ -37,11 +37,11 @@ test-mode timing.
 ![Core layout](doc/bq_core_layout.png)
 
 ```
-              trim0..3 lowband test
-                    |     |     |
-              +-----v-----v-----v---+  vbn, vbt, vpt
-              |      bq_bias        |------------------------------+
-              +---------------------+                              |
+              trim0..3 lowband test pd
+                    |     |     |    |
+              +-----v-----v-----v----v--+  vbn, vbt, vpt
+              |      bq_bias            |--------------------------+
+              +-------------------------+  ten (test and not pd)   |
                                                                    |
   inp  --1k--+   +-----------------------------------------------+ |
              +-->|  bq_core (drawn)                              |<+
@@ -56,7 +56,7 @@ test-mode timing.
                  +---------+ +----+----+     +---------+
                                   +--> tmout
                  negr cells, the feedback cell's boost and the comparator run in test mode only;
-                 tmout is low otherwise
+                 tmout is low otherwise, and pd high turns every bias line and tail off
 ```
 
 ## Test mode and the counter
@@ -253,6 +253,13 @@ compares the oscillation with that code's f0. It fails a run whose swing on X de
 their cell from bq_bias at the corner's best code and feed it through 1 kohm per side. The counter
 and flow benches run once (no corner bears on them), and the model bench is described above.
 
+The stab deck opens each common-mode loop at its load line (double injection) at codes 0 and 15,
+the ends that bound every code, and prints the worse margin of each loop with its loop gain at
+1 kHz. The pd deck runs the whole IP with the ADC load from pd high (with test high, for tmout),
+then lowers pd with X and the outputs held at 0 V and then at vdd until the edge. It prints the
+powered-down supply current averaged over a transient, tmout's highest level, the bias's settling
+to 2% and the wake time of each output to 0.1%.
+
 The once bench stands for a part trimmed once at test. It sweeps the 16 codes at the corner's own
 process, resistor and capacitor corner but at 27 C and 1.80 V, picks the production procedure's
 code there, and reads f3db at that code at the run's supply and temperature, and again at 1.80 V
@@ -319,7 +326,8 @@ outside CI each write their record into doc/:
 | `make mismatch` | the 30 samples at tt of our own rows dc_gain_mismatch and testmode_freq_mismatch (which CI also runs), and 30 samples of test mode at ss_cold, doc/records/mismatch.md |
 | `make supply` | f0 against supply at the code trimmed at 1.80 V, doc/supply.md |
 | `make once-record` | f3db of 30 samples at ss_cold and ff_hot in both ranges, each trimmed once at 27 C and 1.80 V and read at the four ends of supply and temperature, doc/records/once.md |
-| `make model-records` | the model over every code, THD against amplitude and f0 over mismatch, doc/records/ |
+| `make model-records` | the model over every code, THD against amplitude and f0 over mismatch, in both ranges, doc/records/ |
+| `make stab-codes` | both common-mode loops at each of the 16 codes at ff_hot in the 1 MHz range, printed (doc/design_notes.rst keeps the run) |
 | `make plots RESULTS=... RUN=...` | the datasheet's curves from a results folder of `signoff run` |
 | `make counter`, `make flow` | the counter's Icarus benches and its OpenROAD flow alone |
 
@@ -368,7 +376,7 @@ failing one:
 | `rtl/` | the counter bq_counter, its self-checking testbench and its reset test |
 | `flow/` | the counter's OpenROAD-flow-scripts configuration and constraints |
 | `layout/` | the drawing helpers (`draw.py`), the core's drawing script, the PNG script and the wiring measurement |
-| `benches/` | plain ngspice decks (offset, power, stab, startup, bandstep, bias, negr, comp), the bias lines' gate load (`filter_load.spice`), the shared fixture, the range's parameters (`band.spice`), the ADC load, the counter's d_cosim wrapper, the deck of the reference's branches against supply (`supply_branches.sp`, run from benches/supply.toml), and the configurations of the records outside CI (crossings, mismatch, supply, once, model records) with their table scripts |
+| `benches/` | plain ngspice decks (offset, power, stab with its fixture `loops.spice`, startup, bandstep, pd, bias, negr, comp), the bias lines' gate load (`filter_load.spice`), the shared fixture, the range's parameters (`band.spice`), the ADC load, the counter's d_cosim wrapper, the deck of the reference's branches against supply (`supply_branches.sp`, run from benches/supply.toml), and the configurations of the records outside CI (crossings, mismatch, supply, once, model records, the loops at every code) with their table scripts |
 | `bioquad/` | the command benches (trim, once, main, thd, testmode, headroom, negr, comp, model, counter, flow, supply), the ranges (`band.py`), the model and the measurement code |
 | `tests/` | unit tests, test inputs in `tests/cases/` (with `rc.sp`, the ngspice deck that wrote `rc_ac.txt` and `rc_tran.txt`), planted faults in `tests/faults/` and the planted patch of the model's tests in `tests/planted/` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |

@@ -45,14 +45,15 @@ of its 4 MHz code.
 In test mode the `test` pin turns on two negative-conductance cells (one across X, one across Y),
 a boost on the feedback cell and a comparator on X. With both node pairs at about -g2 the loop
 oscillates near f0, and the comparator squares X into `tmout`. With `test` low, every test-mode
-tail is off and `tmout` is held low.
+tail is off and `tmout` is held low. With `pd` high every bias line and tail of the IP is off and
+the supply carries leakage alone (see Power-down).
 
 ```
-        trim0..3 lowband test
-                 |    |    |
-            +----v----v----v--+ vbn, vbt, vpt
-            |     bq_bias     |-----------------------------+
-            +-----------------+                             |
+        trim0..3 lowband test pd
+                 |    |    |   |
+            +----v----v----v---v--+ vbn, vbt, vpt, ten
+            |       bq_bias       |-------------------------+
+            +---------------------+                         |
   inp --+   +-------------------------------------------+   |
   inn --+-->| bq_core: gm (in + fb cells) -> X, C1      |<--+
             |          g2 (2 cells) X <-> Y, C3         |-------> outp, outn
