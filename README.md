@@ -23,9 +23,9 @@ device of the cells is a copy of one NMOS pair unit, one NMOS tail unit biased f
 units, or one PMOS unit, and the lone side of each doublet pair is two series stacks of l=1
 devices at 4.5 times a pair unit's gate area, for matching. The test-mode boost is a 7/12 copy of
 the doublet at the same density. The reference (three units against 48, with long PMOS
-mirror legs) held f0 before trim to a sigma of 1.05 to 1.70% a corner (16 mismatch samples at
-code 8, extracted core, `make model-records` on f2aebff, the circuit before the 1 MHz range and
-the reference's cascode), and every mismatch sample trims into the 5% window in both ranges. The
+mirror legs) holds f0 before trim to a sigma of 1.17 to 1.90% a corner in the 4 MHz range and
+1.74 to 2.63% in the 1 MHz range (16 mismatch samples at code 8, extracted core, `make
+model-records` on commit 59c7f1d), and every mismatch sample trims into the 5% window in both ranges. The
 reference's large side M2 is cascoded, so a part trimmed once at 27 C and 1.80 V holds f3db
 within 0.5% over the supply range at a fixed code.
 
@@ -116,7 +116,7 @@ a corner, then 10,000 draws on the model).
 ## Results
 
 Every figure below is from the `signoff run` of both configurations inside `bash .ci/run` on a
-clean clone of commit c533adf, at the corners of the locked limits files. Rows marked extracted
+clean clone of commit 57cdca5, at the corners of the locked limits files. Rows marked extracted
 simulate Magic's extraction of the drawn core (C only) with the bias, the negative-conductance
 cells and the comparator on the schematic. Rows marked schematic simulate schematics alone, and
 rows marked model come from the model fitted to the extracted core. Rows at typical only give
@@ -128,64 +128,69 @@ capacitor corner read at 1.62 and 1.98 V and at -40 and 85 C.
 
 | Figure | Netlist | Limit | tt | ss_cold | ff_hot | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
-| -3 dB frequency at the best code (MHz) | extracted | 3.8 to 4.2 | 4.074 | 4.005 | 3.953 | 3.977 | 3.930 |
+| -3 dB frequency at the best code (MHz) | extracted | 3.8 to 4.2 | 4.075 | 4.005 | 3.956 | 3.978 | 3.932 |
 | Best code | extracted | 1 to 14 (own row) | 10 | 14 | 3 | 14 | 3 |
-| -3 dB frequency, 30 samples (MHz) | extracted | 3.8 to 4.2 | | 3.890 to 4.103 | 3.946 to 4.058 | 3.897 to 4.106 | 3.939 to 4.066 |
-| -3 dB frequency after one trim at 27 C and 1.80 V, ends of supply and temperature (MHz) | extracted | 3.8 to 4.2 (own row) | 4.037 to 4.069 | 3.977 to 4.032 | 3.903 to 3.953 | | |
-| f3db at 1.62 / 1.98 V against 1.80 V, same code and temperature (%) | extracted | -0.5 to +0.5 (own row) | -0.36 to +0.30 | -0.38 to +0.31 | -0.37 to +0.32 | | |
+| -3 dB frequency, 30 samples (MHz) | extracted | 3.8 to 4.2 |  | 3.894 to 4.099 | 3.938 to 4.065 | 3.895 to 4.071 | 3.945 to 4.071 |
+| -3 dB frequency after one trim at 27 C and 1.80 V, ends of supply and temperature (MHz) | extracted | 3.8 to 4.2 (own row) | 4.038 to 4.071 | 3.978 to 4.034 | 3.904 to 3.956 |  |  |
+| f3db at 1.62 / 1.98 V against 1.80 V, same code and temperature (%) | extracted | -0.5 to +0.5 (own row) | -0.37 to +0.31 | -0.40 to +0.32 | -0.38 to +0.32 |  |  |
 | Passband peaking (dB) | extracted | at most 1 | 0 | 0 | 0 | 0 | 0 |
-| DC gain (dB) | extracted | -1.0 to +0.3 | -0.364 | -0.365 | -0.367 | -0.426 | -0.347 |
-| DC gain, 30 samples (dB) | extracted | -1.0 to +0.3 (own row) | (1) | -0.58 to -0.16 | -0.54 to -0.21 | -0.58 to -0.28 | -0.58 to -0.13 |
-| THD, 200 mV pp differential at 400 kHz (dBc) | extracted | at most -38 | -59.5 | -51.7 | -59.4 | -63.6 | -50.6 |
-| 16 MHz rejection against 0.5 MHz from power-up (dB) | extracted | at least 20 | 22.88 | 23.21 | 23.32 | 23.25 | 23.48 |
-| Model f0 against the transistors (%) | model | -3 to +3 | +0.039 | +0.040 | +0.042 | +0.039 | +0.042 |
+| DC gain (dB) | extracted | -1.0 to +0.3 | -0.364 | -0.364 | -0.368 | -0.425 | -0.347 |
+| DC gain, 30 samples (dB) | extracted | -1.0 to +0.3 (own row) | -0.55 to -0.15 | -0.58 to -0.11 | -0.53 to -0.17 | -0.57 to -0.25 | -0.58 to -0.07 |
+| THD, 200 mV pp differential at 400 kHz (dBc) | extracted | at most -38 | -59.5 | -51.7 | -65.8 | -63.6 | -50.7 |
+| 16 MHz rejection against 0.5 MHz from power-up (dB) | extracted | at least 20 | 22.87 | 23.21 | 23.31 | 23.24 | 23.47 |
+| Model f0 against the transistors (%) | model | -3 to +3 | +0.039 | +0.040 | +0.041 | +0.039 | +0.041 |
 | Model Q | model | 0.68 to 0.72 (own row) | 0.686 | 0.688 | 0.685 | 0.685 | 0.686 |
-| Output noise to 10 MHz, estimate from .noise (uVrms) | model | at most 300 (stretch) | 131.4 | 110.4 | 150.7 | 139.0 | 119.4 |
-| Test mode, step to toggling (us) | extracted | at most 20 | 0.024 | 0.029 | 0.022 | 0.020 | 0.032 |
-| Test mode, frequency against f0 (%) | extracted | within 10 | -1.13 | -1.91 | -0.73 | -1.54 | -1.22 |
-| Counter count through d_cosim, less 16 periods of tmout | extracted | within 1 (own row) | +0.44 | -0.15 | +0.13 | -0.01 | +0.07 |
-| X CM loop phase margin, test low / high (deg) | extracted | at least 45 | 67.6 / 68.7 | 72.0 / 73.1 | 64.9 / 65.9 | 70.9 / 72.1 | 64.9 / 65.9 |
-| Y CM loop phase margin, test low / high (deg) | extracted | at least 45 | 86.0 / 87.0 | 95.1 / 96.3 | 79.6 / 80.7 | 90.3 / 91.4 | 82.3 / 83.3 |
-| Least tail headroom in the oscillation / at turn-on (mV) | schematic | at least 50 (own rows) | 204 / 113 | 162 / 77 | 238 / 143 | 166 / 70 | 227 / 148 |
-| Bias settling after a 1 us ramp (us) | schematic | at most 5 | 0.47 | 0.76 | 0.29 | 0.67 | 0.34 |
+| Output noise to 10 MHz, estimate from .noise (uVrms) | model | at most 300 (stretch) | 131.4 | 110.4 | 150.6 | 139.0 | 119.4 |
+| Test mode, step to toggling (us) | extracted | at most 20 | 0.024 | 0.029 | 0.023 | 0.020 | 0.033 |
+| Test mode, frequency against f0 (%) | extracted | within 10 | -1.12 | -1.92 | -0.73 | -1.54 | -1.21 |
+| Counter count through d_cosim, less 16 periods of tmout | extracted | within 1 (own row) | +0.62 | -0.14 | +0.41 | -0.89 | +0.30 |
+| X CM loop phase margin, worse of codes 0 and 15, test low / high (deg) | extracted | at least 45 (60, own rows) | 69.1 / 70.1 | 73.4 / 74.5 | 66.3 / 67.3 | 72.8 / 73.9 | 65.9 / 66.8 |
+| Y CM loop phase margin, worse of codes 0 and 15, test low / high (deg) | extracted | at least 45 | 86.0 / 87.3 | 94.1 / 95.6 | 80.2 / 81.2 | 90.9 / 92.3 | 81.9 / 83.1 |
+| Supply current with pd high (nA) | extracted | at most 100 (own row) | 0.37 | 0.26 | 2.79 | 1.60 | 0.37 |
+| Bias settling after pd falls / wake time of the outputs to 0.1% (us) | extracted | at most 5 / at most 2 (own rows) | 0.93 / 1.08 | 1.35 / 1.52 | 0.70 / 0.88 | 1.10 / 1.28 | 0.82 / 0.98 |
+| Least tail headroom in the oscillation / at turn-on (mV) | schematic | at least 50 (own rows) | 205 / 109 | 159 / 69 | 241 / 141 | 165 / 65 | 228 / 144 |
+| Bias settling after a 1 us ramp (us) | schematic | at most 5 | 0.47 | 0.76 | 0.30 | 0.66 | 0.33 |
 | Unit current at code 8 (uA) | schematic | 1.5 to 5 (own row) | 2.94 | 2.13 | 3.98 | 2.97 | 2.88 |
 | Negative conductance over g2 | schematic | 1.10 to 1.25 (own row) | 1.199 | 1.174 | 1.223 | 1.201 | 1.193 |
-| Output offset, sigma of 30 samples (mV) | extracted | at most 8 | 2.09 | | | | |
-| Supply power, code 8 (mW) | extracted | at most 0.6 | 0.421 | | | | |
-| Core f3db at its best code, core.toml (MHz) | extracted | 3.8 to 4.2 | 4.074 | 4.005 | 3.953 | | |
+| Output offset, sigma of 30 samples (mV) | extracted | at most 8 | 2.33 | | | | |
+| Supply current, code 8 (uA) | extracted | at most 230 (own row) | 228.4 | | | | |
+| Supply power, code 8 (mW) | extracted | at most 0.6 | 0.411 | | | | |
+| Core f3db at its best code, core.toml (MHz) | extracted | 3.8 to 4.2 | 4.075 | 4.005 | 3.956 | | |
 
 ### 1 MHz range
 
 | Figure | Netlist | Limit | tt | ss_cold | ff_hot | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
-| -3 dB frequency at the best code (MHz) | extracted | 0.95 to 1.05 | 0.988 | 0.977 | 0.996 | 0.976 | 0.997 |
+| -3 dB frequency at the best code (MHz) | extracted | 0.95 to 1.05 | 0.989 | 0.977 | 0.997 | 0.977 | 0.998 |
 | Best code | extracted | 1 to 14 (own row) | 9 | 13 | 4 | 13 | 4 |
-| -3 dB frequency, 30 samples (MHz) | extracted | 0.95 to 1.05 | | | | 0.973 to 1.027 | 0.983 to 1.020 |
-| -3 dB frequency after one trim at 27 C and 1.80 V, ends of supply and temperature (MHz) | extracted | 0.95 to 1.05 (own row) | 0.972 to 0.981 | 0.976 to 0.985 | 0.988 to 0.997 | | |
-| f3db at 1.62 / 1.98 V against 1.80 V, same code and temperature (%) | extracted | -0.5 to +0.5 (own row) | -0.44 to +0.39 | -0.44 to +0.39 | -0.47 to +0.40 | | |
+| -3 dB frequency, 30 samples (MHz) | extracted | 0.95 to 1.05 |  |  |  | 0.973 to 1.029 | 0.981 to 1.018 |
+| -3 dB frequency after one trim at 27 C and 1.80 V, ends of supply and temperature (MHz) | extracted | 0.95 to 1.05 (own row) | 0.973 to 0.982 | 0.977 to 0.986 | 0.989 to 0.998 |  |  |
+| f3db at 1.62 / 1.98 V against 1.80 V, same code and temperature (%) | extracted | -0.5 to +0.5 (own row) | -0.47 to +0.42 | -0.48 to +0.43 | -0.49 to +0.41 |  |  |
 | Passband peaking (dB) | extracted | at most 1 | 0 | 0 | 0 | 0 | 0 |
-| DC gain (dB) | extracted | -1.0 to +0.3 | -0.355 | -0.346 | -0.370 | -0.374 | -0.356 |
-| DC gain, 30 samples (dB) | extracted | -1.0 to +0.3 (own row) | | | | -0.58 to -0.18 | -0.65 to -0.08 |
-| THD, 200 mV pp differential at 100 kHz (dBc) | extracted | at most -38 | -50.2 | -42.8 | -52.6 | -55.0 | -42.2 |
-| 4 MHz rejection against 125 kHz from power-up (dB) | extracted | at least 20 | 23.23 | 23.47 | 23.05 | 23.41 | 23.10 |
-| Model f0 against the transistors (%) | model | -3 to +3 | +0.010 | +0.011 | +0.009 | +0.011 | +0.009 |
-| Model Q | model | 0.68 to 0.72 (own row) | 0.684 | 0.686 | 0.683 | 0.684 | 0.684 |
-| Output noise to 10 MHz, estimate from .noise (uVrms) | model | at most 300 (stretch) | 122.5 | 104.3 | 139.8 | 129.3 | 112.8 |
-| Test mode, step to toggling (us) | extracted | at most 20 | 0.104 | 0.124 | 0.089 | 0.083 | 0.134 |
-| Test mode, frequency against f0 (%) | extracted | within 10 | -0.54 | -1.19 | -0.69 | -1.12 | -0.52 |
-| Counter count through d_cosim, less 16 periods of tmout | extracted | within 1 (own row) | -0.31 | +0.32 | -0.12 | -0.91 | -0.42 |
-| X CM loop phase margin, test low / high (deg) | extracted | at least 45 | 49.0 / 49.6 | 54.8 / 55.5 | 45.1 / 45.7 | 52.6 / 53.2 | 45.8 / 46.4 |
-| Y CM loop phase margin, test low / high (deg) | extracted | at least 45 | 92.8 / 93.3 | 100.9 / 101.5 | 87.2 / 87.8 | 96.9 / 97.4 | 89.1 / 89.6 |
-| Least tail headroom in the oscillation / at turn-on (mV) | schematic | at least 50 (own rows) | 302 / 248 | 251 / 207 | 347 / 286 | 295 / 235 | 300 / 254 |
-| Bias settling after a 1 us ramp (us) | schematic | at most 5 | 1.40 | 2.08 | 1.09 | 1.72 | 1.27 |
+| DC gain (dB) | extracted | -1.0 to +0.3 | -0.359 | -0.342 | -0.377 | -0.378 | -0.361 |
+| DC gain, 30 samples (dB) | extracted | -1.0 to +0.3 (own row) |  |  |  | -0.59 to -0.12 | -0.66 to -0.00 |
+| THD, 200 mV pp differential at 100 kHz (dBc) | extracted | at most -38 | -49.9 | -42.8 | -54.1 | -55.1 | -42.1 |
+| 4 MHz rejection against 125 kHz from power-up (dB) | extracted | at least 20 | 23.21 | 23.47 | 23.01 | 23.39 | 23.08 |
+| Model f0 against the transistors (%) | model | -3 to +3 | +0.010 | +0.011 | +0.009 | +0.011 | +0.008 |
+| Model Q | model | 0.68 to 0.72 (own row) | 0.684 | 0.686 | 0.682 | 0.684 | 0.683 |
+| Output noise to 10 MHz, estimate from .noise (uVrms) | model | at most 300 (stretch) | 122.1 | 104.6 | 139.0 | 129.1 | 112.3 |
+| Test mode, step to toggling (us) | extracted | at most 20 | 0.104 | 0.124 | 0.090 | 0.083 | 0.135 |
+| Test mode, frequency against f0 (%) | extracted | within 10 | -0.54 | -1.20 | -0.76 | -1.12 | -0.53 |
+| Counter count through d_cosim, less 16 periods of tmout | extracted | within 1 (own row) | +0.89 | +0.70 | +0.18 | -0.11 | +0.01 |
+| X CM loop phase margin, worse of codes 0 and 15, test low / high (deg) | extracted | at least 45 (60, own rows) | 70.5 / 71.2 | 75.5 / 76.4 | 66.7 / 67.3 | 74.6 / 75.4 | 66.3 / 66.9 |
+| Y CM loop phase margin, worse of codes 0 and 15, test low / high (deg) | extracted | at least 45 | 89.8 / 90.6 | 97.5 / 98.5 | 84.5 / 85.4 | 93.6 / 94.5 | 86.4 / 87.0 |
+| Supply current with pd high (nA) | extracted | at most 100 (own row) | 0.37 | 0.26 | 2.77 | 1.60 | 0.37 |
+| Bias settling after pd falls / wake time of the outputs to 0.1% (us) | extracted | at most 5 / at most 5 (own rows) | 2.69 / 2.85 | 4.09 / 4.39 | 1.90 / 2.24 | 2.79 / 3.08 | 2.64 / 2.93 |
+| Least tail headroom in the oscillation / at turn-on (mV) | schematic | at least 50 (own rows) | 308 / 238 | 248 / 187 | 357 / 284 | 299 / 226 | 304 / 247 |
+| Bias settling after a 1 us ramp (us) | schematic | at most 5 | 1.43 | 2.08 | 1.13 | 1.70 | 1.24 |
 | Unit current at code 8 (uA) | schematic | 0.3 to 1.25 (own row) | 0.597 | 0.447 | 0.767 | 0.611 | 0.570 |
 | Negative conductance over g2 | schematic | 1.10 to 1.25 (own row) | 1.217 | 1.192 | 1.230 | 1.224 | 1.202 |
+| Supply current, code 8 (uA) | extracted | at most 60 (own row) | 46.56 | | | | |
 
-(1) The DC gain of 30 samples at tt (own row `dc_gain_mismatch`) and the test-mode frequency of
-30 samples at tt (own row `testmode_freq_mismatch`, -2.78 to +0.38% against each sample's f0) run
-in CI. Those at tt and the test-mode frequency at ss_cold (-3.94 to -0.11%) are also swept by
-`make mismatch`, and doc/records/mismatch.md keeps that run on commit c533adf, with no sample
-missed. The 30 samples of a part trimmed once at ss_cold and ff_hot in both ranges are in
+The 30 samples at tt of the DC gain (own row `dc_gain_mismatch`, -0.55 to -0.15 dB) and of the
+test-mode frequency against each sample's f0 (own row `testmode_freq_mismatch`, -2.17 to -0.08%)
+run in CI. `make mismatch` also sweeps test mode at ss_cold, and doc/records/mismatch.md keeps
+its run. The 30 samples of a part trimmed once at ss_cold and ff_hot in both ranges are in
 doc/records/once.md (`make once-record`), and f0 against supply at every corner of both ranges is
 in doc/supply.md (`make supply`).
 
@@ -197,33 +202,29 @@ slack of +0.098 ns at the fast corner, both with the 5% derate.
 The 100 us ramp settles before the ramp ends at every corner of both ranges (0 us), the start-up's
 kick current is at most 0.0003% of I_u once the core runs, and a lowband step from 0 to 1 and back
 while powered settles in 0.97 to 1.17 us. The band switch takes 0.05 to 0.10% of R_min and the
-trim switches 0.20 to 0.39%. In test mode the X and Y common modes move by at most 4.3 mV, and X
-and Y together give 2.24 to 2.29 times g2 with 30 mV held on Y at the cold corners (2.24 to
-2.40 at every corner, schematic). The comparator's hysteresis is 3.2 to 9.6 mV in the 4 MHz range
-and 6.3 to 11.8 mV in the 1 MHz range, and it gives 20 edges for a 25 mV sine at f_c at every
-corner of both ranges. At tt and ss_cold an input common mode of 0.95 or 1.10 V moves f3db by
-less than 0.01%. f0 sits 3.1 to 3.7% above f3db on the extracted core in both ranges, with Q of
-0.683 to 0.687. The counter reads 385 to 399 counts in the 4 MHz range and 1557 to 1604 in the
-1 MHz range.
+trim switches 0.20 to 0.39%. In test mode the X and Y common modes move by at most 5.8 mV, and X
+and Y together give 2.24 to 2.40 times g2 with 30 mV held on Y (schematic). The comparator's
+hysteresis is 3.3 to 9.6 mV in the 4 MHz range and 6.3 to 11.8 mV in the 1 MHz range, and it gives
+20 edges for a 25 mV sine at f_c at every corner of both ranges. At tt and ss_cold an input common
+mode of 0.95 or 1.10 V moves f3db by less than 0.01%. f0 sits 3.1 to 3.9% above f3db on the
+extracted core in both ranges, with Q of 0.682 to 0.687. The counter reads 385 to 399 counts in
+the 4 MHz range and 1555 to 1604 in the 1 MHz range. With pd high the tmout pin stays at 0 V with
+test high at every corner.
 
-The drawn core measures 290.9 by 134.6 um (39,146 um2) and passes DRC in KLayout and Magic with no
-error and LVS with a unique match. Extraction adds 96.8 fF (xp), 99.6 fF (xn), 94.0 fF (outp) and
-95.7 fF (outn) of wiring on the filter nodes, within the budget of 100 fF a node, 20 fF between X
-and Y and 5 fF between p and n. Each block's shortest bench was run once at five crossings of the
-ranges on commit f2aebff, before the 1 MHz range (doc/crossings.md), with no row missed. It has not
-been run on this circuit or in the 1 MHz range, and stands in `signoff/pending`.
+The drawn core measures 285.1 by 134.6 um (38,355 um2) and passes DRC in KLayout and Magic with no
+error and LVS with a unique match. Extraction adds 95.7 fF (xp), 99.2 fF (xn), 92.9 fF (outp) and
+95.4 fF (outn) of wiring on the filter nodes, within the budget of 100 fF a node, 20 fF between X
+and Y and 5 fF between p and n. The X common-mode loop's margin rises with the code at every step,
+and its least over all 16 codes at ff_hot in the 1 MHz range is 66.7 degrees at code 0
+(`make stab-codes`, doc/design_notes.rst). CROSSINGS_SENTENCE
 
 Every row of both limits files and every own row in CI is met. The open items in
-`signoff/pending` are design budgets and parts of the plan not built yet: the supply at tt is
-234 uA against the budget of 230 uA (inside the locked 0.6 mW), the X common-mode loop keeps 45.1
-to 55.5 degrees in the 1 MHz range against the 60 degree budget (the locked 45 degrees are met),
-the bias, the negative-conductance cell, the comparator and the top are not drawn, and the
-crossings and the model records were made on an earlier circuit. The least margins are the X
-loop's phase margin at ff_hot in the 1 MHz range (45.1 against 45 degrees), the supply shift at
-ff_hot in the 1 MHz range at -40 C and 1.62 V (-0.47 against -0.5%), the model's Q at ff_hot in
-the 1 MHz range (0.683 against 0.68) and the wiring on xn (99.6 against 100 fF).
-doc/design_notes.rst keeps each design failure with its cause and fix, and doc/design_review.rst
-the reviews of the plan.
+`signoff/pending` are the parts of the plan not built yet: the bias, the negative-conductance
+cell, the comparator and the top are not drawn. The least margins are the supply shift at ff_hot
+in the 1 MHz range at -40 C and 1.62 V (-0.49 against -0.5%), the model's Q at ff_hot in the
+1 MHz range (0.682 against 0.68), the wiring on xn (99.2 against 100 fF) and the supply current
+at tt (228.4 against 230 uA). doc/design_notes.rst keeps each design failure with its cause and
+fix, and doc/design_review.rst the reviews of the plan.
 
 ## Benches
 
@@ -351,13 +352,11 @@ configurations are signed off:
 The limits files in signoff/ are unchanged copies of the specification's locked files, among
 them those of the bias, the negative-conductance cell and the comparator, which no configuration
 includes until those blocks are drawn. Only a last line of SIGNOFF PASS is signed off, and both
-configurations end in it in the CI run of commit c533adf. A pending row that names a signoff item
+configurations end in it in the CI run of commit 57cdca5. A pending row that names a signoff item
 turns the verdict into SIGNOFF OPEN. The rows that stand in `signoff/pending` are the project's
-own and name no signoff item: two design budgets (supply current, and the X loop's phase margin in
-the 1 MHz range), the blocks and the top not yet drawn, and the records made before the 1 MHz
-range. CI prints them at its end.
+own and name no signoff item: the blocks and the top not yet drawn. CI prints them at its end.
 
-Five planted faults, each a patch that signoff applies to a copy, must turn a passing row into a
+Six planted faults, each a patch that signoff applies to a copy, must turn a passing row into a
 failing one:
 
 | Patch | Slip | Caught by |
@@ -367,6 +366,7 @@ failing one:
 | `layout_doublet_gate.patch` | the lone side of one doublet pair drawn with its gates on the wrong input | lvs (core.toml) |
 | `counter_fifteen_periods.patch` | the counter stops at the sixteenth edge, so it times 15 periods | counter_bench |
 | `rb_segments_single_units.patch` | R_B's bit segments drawn with single resistor units instead of stacks worth seven units | f3db_1m, at the fast corners |
+| `startup_pullup_free_in_pd.patch` | the start-up's pull-up gates left on vss, so the pull-up runs in power-down | pd_current_1m |
 
 ## Files
 

@@ -70,8 +70,8 @@ the supply carries leakage alone (see Power-down).
 ```
 
 The core (four cells, both CMFB amplifiers and the capacitors) is drawn by `layout/bq_core.py`.
-It measures 290.9 by 134.6 um, and extraction adds 94.0 to 99.6 fF of wiring to each filter node
-(signoff/core.toml in the CI run of commit 6c1bd64).
+It measures 285.1 by 134.6 um, and extraction adds 92.9 to 99.2 fF of wiring to each filter node
+(signoff/core.toml in the CI run of commit 57cdca5).
 
 ![bq_core layout, from build/gds/bq_core.gds by `make layout-png`](bq_core_layout.png)
 
@@ -142,21 +142,16 @@ Source gives the netlist and the run behind each figure:
   cells and the comparator on the schematic.
 - S: schematic only.
 - M: the Python model.
-- R1: the CI run of commit c533adf (`bash .ci/run`, which runs `signoff run` on signoff/bioquad.toml
+- R1: the CI run of commit 57cdca5 (`bash .ci/run`, which runs `signoff run` on signoff/bioquad.toml
   and signoff/core.toml).
-- R2: the supply record in doc/supply.md, made by `make supply` on commit c533adf, the circuit of R1,
+- R2: the supply record in doc/supply.md, made by `make supply` on commit 57cdca5, the circuit of R1,
   in both ranges.
-- R3: the model records in doc/records/model_*.md, made by `make model-records` on commit f2aebff.
-  That circuit had no R_B, band switch or second range, the first negative-conductance cell, one
-  vpt diode and the reference without its cascode, so its figures are those of an earlier circuit.
-- R4: the mismatch record in doc/records/mismatch.md, made by `make mismatch` on commit c533adf,
+- R3: the model records in doc/records/model_*.md, made by `make model-records` in both ranges on
+  commit 59c7f1d, the circuit of R1.
+- R4: the mismatch record in doc/records/mismatch.md, made by `make mismatch` on commit 59c7f1d,
   the circuit of R1.
-- R5: `signoff sim signoff/bioquad.toml power --corner tt --at band_mhz=1` on commit c533adf.
-- R6: the single-trim record in doc/records/once.md, made by `make once-record` on commit c533adf,
+- R5: the single-trim record in doc/records/once.md, made by `make once-record` on ONCE_COMMIT,
   the circuit of R1.
-- R7: `signoff sim signoff/bioquad.toml pd --corner tt,ss_cold,ff_hot,ss_hot,ff_cold --samples 0
-  --schematic` on commit 9f5c387, in both ranges. This circuit has the power-down switches, which
-  R1's lacks.
 
 Min and Max are over the five corners, and over the samples where a row has them. Typ is tt.
 Limits are the specification's unless marked own.
@@ -165,73 +160,73 @@ Limits are the specification's unless marked own.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|
-| -3 dB frequency | best code | 3.930 | 4.074 | 4.074 | 3.8 to 4.2 | MHz | E, R1 |
-| -3 dB frequency | 30 samples (1) | 3.890 | | 4.106 | 3.8 to 4.2 | MHz | E, R1 |
-| -3 dB frequency | trimmed once, ends of supply and temperature (4) | 3.903 | | 4.069 | 3.8 to 4.2 (own) | MHz | E, R1 |
-| -3 dB frequency | trimmed once, 30 samples (4) | 3.840 | | 4.134 | 3.8 to 4.2 (own) | MHz | E, R6 |
-| f3db at 1.62 and 1.98 V against 1.80 V | fixed code and temperature (4) | -0.38 | -0.36 | +0.32 | -0.5 to +0.5 (own) | % | E, R1 |
-| f0 (phase -90 degrees) | best code | 4.060 | 4.208 | 4.208 | | MHz | E, R1 |
-| Q | best code | 0.684 | 0.686 | 0.687 | | | E, R1 |
+| -3 dB frequency | best code | 3.932 | 4.075 | 4.075 | 3.8 to 4.2 | MHz | E, R1 |
+| -3 dB frequency | 30 samples (1) | 3.894 |  | 4.099 | 3.8 to 4.2 | MHz | E, R1 |
+| -3 dB frequency | trimmed once, ends of supply and temperature (4) | 3.904 |  | 4.071 | 3.8 to 4.2 (own) | MHz | E, R1 |
+| -3 dB frequency | trimmed once, 30 samples (4) | ONCE_MIN_4 |  | ONCE_MAX_4 | 3.8 to 4.2 (own) | MHz | E, R5 |
+| f3db at 1.62 and 1.98 V against 1.80 V | fixed code and temperature (4) | -0.40 | -0.37 | +0.32 | -0.5 to +0.5 (own) | % | E, R1 |
+| f0 (phase -90 degrees) | best code | 4.062 | 4.210 | 4.210 |  | MHz | E, R1 |
+| Q | best code | 0.684 | 0.686 | 0.687 |  |  | E, R1 |
 | Passband peaking | best code | 0 | 0 | 0 | at most 1 | dB | E, R1 |
-| DC gain | | -0.426 | -0.364 | -0.347 | -1.0 to +0.3 | dB | E, R1 |
-| DC gain | 30 samples (2) | -0.578 | | -0.125 | -1.0 to +0.3 (own) | dB | E, R1, R4 |
-| THD | 200 mV pp differential, 400 kHz | -63.6 | -59.5 | -50.6 | at most -38 | dBc | E, R1 |
-| Rejection of 16 MHz against 0.5 MHz | (3) | 22.88 | 22.88 | 23.48 | at least 20 | dB | E, R1 |
-| Output offset, sigma | 30 samples at tt, code 8 | | 2.09 | | at most 8 | mV | E, R1 |
-| Supply power | tt, code 8 | | 0.421 | | at most 0.6 | mW | E, R1 |
-| Supply current | tt, code 8 | | 234 | | at most 230 (own budget, missed) | uA | E, R1 |
-| Supply current, powered down | pd high, code 8 | 0.259 | 1.46 | 254 | at most 100 (own, missed at ff_hot) | nA | S, R7 |
-| Wake time | pd falling to each output within 0.1% (9) | 0.852 | 1.038 | 1.462 | at most 2 (own) | us | S, R7 |
-| f0 against supply, fixed code | 1.62 to 1.98 V (5) | -0.30 | | +0.27 | | % | E, R2 |
-| Model f0 against transistors | same corner and code | +0.039 | +0.039 | +0.042 | -3 to +3 | % | M, E, R1 |
-| Model f3db against transistors | same corner and code | +0.076 | +0.154 | +0.154 | | % | M, E, R1 |
-| Model Q | best code | 0.685 | 0.686 | 0.688 | 0.68 to 0.72 (own) | | M, E, R1 |
-| Output noise to 10 MHz | estimate from .noise (6) | 110.4 | 131.4 | 150.7 | at most 300 (stretch) | uVrms | M, E, R1 |
-| Test mode, step to toggling | 20 mV differential step | 0.020 | 0.024 | 0.032 | at most 20 | us | E, R1 |
-| Test mode frequency | best code | 4.011 | 4.161 | 4.161 | | MHz | E, R1 |
-| Test mode frequency against f0 | best code | -1.91 | -1.13 | -0.73 | -10 to +10 | % | E, R1 |
-| Test mode frequency against f0 | 30 samples at tt | -2.78 | | +0.38 | -10 to +10 (own) | % | E, R4 |
-| Test mode frequency against f0 | 30 samples at ss_cold | -3.94 | | -0.11 | -10 to +10 (own) | % | E, R4 |
-| Counter count | testmode run, counter through d_cosim | 385 | 385 | 399 | | | E, R1 |
-| Count less 16 periods of `tmout` | same runs, over the 10 ns clock | -0.15 | +0.44 | +0.44 | -1 to +1 (own) | counts | E, R1 |
+| DC gain |  | -0.425 | -0.364 | -0.347 | -1.0 to +0.3 | dB | E, R1 |
+| DC gain | 30 samples (2) | -0.577 |  | -0.074 | -1.0 to +0.3 (own) | dB | E, R1 |
+| THD | 200 mV pp differential, 400 kHz | -65.8 | -59.5 | -50.7 | at most -38 | dBc | E, R1 |
+| Rejection of 16 MHz against 0.5 MHz | (3) | 22.87 | 22.87 | 23.47 | at least 20 | dB | E, R1 |
+| Output offset, sigma | 30 samples at tt, code 8 |  | 2.33 |  | at most 8 | mV | E, R1 |
+| Supply power | tt, code 8 |  | 0.411 |  | at most 0.6 | mW | E, R1 |
+| Supply current | tt, code 8 |  | 228.4 |  | at most 230 (own) | uA | E, R1 |
+| Supply current, powered down | pd high, code 8 | 0.26 | 0.37 | 2.79 | at most 100 (own) | nA | E, R1 |
+| Wake time | pd falling to each output within 0.1% (9) | 0.882 | 1.078 | 1.516 | at most 2 (own) | us | E, R1 |
+| f0 against supply, fixed code | 1.62 to 1.98 V (5) | -0.32 | | +0.28 |  | % | E, R2 |
+| Model f0 against transistors | same corner and code | +0.039 | +0.039 | +0.041 | -3 to +3 | % | M, E, R1 |
+| Model f3db against transistors | same corner and code | +0.074 | +0.155 | +0.155 |  | % | M, E, R1 |
+| Model Q | best code | 0.685 | 0.686 | 0.688 | 0.68 to 0.72 (own) |  | M, E, R1 |
+| Output noise to 10 MHz | estimate from .noise (6) | 110.4 | 131.4 | 150.6 | at most 300 (stretch) | uVrms | M, E, R1 |
+| Test mode, step to toggling | 20 mV differential step | 0.020 | 0.024 | 0.033 | at most 20 | us | E, R1 |
+| Test mode frequency | best code | 4.013 | 4.162 | 4.162 |  | MHz | E, R1 |
+| Test mode frequency against f0 | best code | -1.92 | -1.12 | -0.73 | -10 to +10 | % | E, R1 |
+| Test mode frequency against f0 | 30 samples at tt | -2.17 |  | -0.08 | -10 to +10 (own) | % | E, R1 |
+| Test mode frequency against f0 | 30 samples at ss_cold | -3.29 |  | -0.53 | -10 to +10 (own) | % | E, R4 |
+| Counter count | testmode run, counter through d_cosim | 385 | 385 | 399 |  |  | E, R1 |
+| Count less 16 periods of `tmout` | same runs, over the 10 ns clock | -0.89 | +0.62 | +0.62 | -1 to +1 (own) | counts | E, R1 |
 
 ### Summary, 1 MHz range
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|
-| -3 dB frequency | best code | 0.976 | 0.988 | 0.997 | 0.95 to 1.05 | MHz | E, R1 |
-| -3 dB frequency | 30 samples (7) | 0.973 | | 1.027 | 0.95 to 1.05 | MHz | E, R1 |
-| -3 dB frequency | trimmed once, ends of supply and temperature (4) | 0.972 | | 0.997 | 0.95 to 1.05 (own) | MHz | E, R1 |
-| -3 dB frequency | trimmed once, 30 samples (4) | 0.954 | | 1.028 | 0.95 to 1.05 (own) | MHz | E, R6 |
-| f3db at 1.62 and 1.98 V against 1.80 V | fixed code and temperature (4) | -0.47 | -0.44 | +0.40 | -0.5 to +0.5 (own) | % | E, R1 |
-| f0 (phase -90 degrees) | best code | 1.010 | 1.022 | 1.033 | | MHz | E, R1 |
-| Q | best code | 0.683 | 0.684 | 0.686 | | | E, R1 |
+| -3 dB frequency | best code | 0.977 | 0.989 | 0.998 | 0.95 to 1.05 | MHz | E, R1 |
+| -3 dB frequency | 30 samples (7) | 0.973 |  | 1.029 | 0.95 to 1.05 | MHz | E, R1 |
+| -3 dB frequency | trimmed once, ends of supply and temperature (4) | 0.973 |  | 0.998 | 0.95 to 1.05 (own) | MHz | E, R1 |
+| -3 dB frequency | trimmed once, 30 samples (4) | ONCE_MIN_1 |  | ONCE_MAX_1 | 0.95 to 1.05 (own) | MHz | E, R5 |
+| f3db at 1.62 and 1.98 V against 1.80 V | fixed code and temperature (4) | -0.49 | -0.47 | +0.43 | -0.5 to +0.5 (own) | % | E, R1 |
+| f0 (phase -90 degrees) | best code | 1.010 | 1.024 | 1.036 |  | MHz | E, R1 |
+| Q | best code | 0.682 | 0.684 | 0.685 |  |  | E, R1 |
 | Passband peaking | best code | 0 | 0 | 0 | at most 1 | dB | E, R1 |
-| DC gain | | -0.374 | -0.355 | -0.346 | -1.0 to +0.3 | dB | E, R1 |
-| DC gain | 30 samples (7) | -0.652 | | -0.078 | -1.0 to +0.3 (own) | dB | E, R1 |
-| THD | 200 mV pp differential, 100 kHz | -55.0 | -50.2 | -42.2 | at most -38 | dBc | E, R1 |
-| Rejection of 4 MHz against 125 kHz | (8) | 23.05 | 23.23 | 23.47 | at least 20 | dB | E, R1 |
-| Supply power | tt, code 8 | | 0.0858 | | | mW | E, R5 |
-| Supply current | tt, code 8 | | 47.7 | | at most 60 (own budget) | uA | E, R5 |
-| Supply current, powered down | pd high, code 8 | 0.259 | 2.10 | 358 | at most 100 (own, missed at ff_hot) | nA | S, R7 |
-| Wake time | pd falling to each output within 0.1% (9) | 2.109 | 2.684 | 4.152 | at most 5 (own) | us | S, R7 |
-| f0 against supply, fixed code | 1.62 to 1.98 V (5) | -0.39 | | +0.36 | | % | E, R2 |
-| Model f0 against transistors | same corner and code | +0.009 | +0.010 | +0.011 | -3 to +3 | % | M, E, R1 |
-| Model f3db against transistors | same corner and code | +0.049 | +0.078 | +0.112 | | % | M, E, R1 |
-| Model Q | best code | 0.683 | 0.684 | 0.686 | 0.68 to 0.72 (own) | | M, E, R1 |
-| Output noise to 10 MHz | estimate from .noise (6) | 104.3 | 122.5 | 139.8 | at most 300 (stretch) | uVrms | M, E, R1 |
-| Test mode, step to toggling | 20 mV differential step | 0.083 | 0.104 | 0.134 | at most 20 | us | E, R1 |
-| Test mode frequency | best code | 0.998 | 1.017 | 1.027 | | MHz | E, R1 |
-| Test mode frequency against f0 | best code | -1.19 | -0.54 | -0.52 | -10 to +10 | % | E, R1 |
-| Counter count | testmode run, counter through d_cosim | 1557 | 1573 | 1604 | | | E, R1 |
-| Count less 16 periods of `tmout` | same runs, over the 10 ns clock | -0.91 | -0.31 | +0.32 | -1 to +1 (own) | counts | E, R1 |
+| DC gain |  | -0.378 | -0.359 | -0.342 | -1.0 to +0.3 | dB | E, R1 |
+| DC gain | 30 samples (7) | -0.665 |  | -0.004 | -1.0 to +0.3 (own) | dB | E, R1 |
+| THD | 200 mV pp differential, 100 kHz | -55.1 | -49.9 | -42.1 | at most -38 | dBc | E, R1 |
+| Rejection of 4 MHz against 125 kHz | (8) | 23.01 | 23.21 | 23.47 | at least 20 | dB | E, R1 |
+| Supply power | tt, code 8 |  | 0.0838 |  |  | mW | E, R1 |
+| Supply current | tt, code 8 |  | 46.56 |  | at most 60 (own) | uA | E, R1 |
+| Supply current, powered down | pd high, code 8 | 0.26 | 0.37 | 2.77 | at most 100 (own) | nA | E, R1 |
+| Wake time | pd falling to each output within 0.1% (9) | 2.236 | 2.854 | 4.393 | at most 5 (own) | us | E, R1 |
+| f0 against supply, fixed code | 1.62 to 1.98 V (5) | -0.43 | | +0.43 |  | % | E, R2 |
+| Model f0 against transistors | same corner and code | +0.008 | +0.010 | +0.011 | -3 to +3 | % | M, E, R1 |
+| Model f3db against transistors | same corner and code | +0.055 | +0.072 | +0.109 |  | % | M, E, R1 |
+| Model Q | best code | 0.682 | 0.684 | 0.686 | 0.68 to 0.72 (own) |  | M, E, R1 |
+| Output noise to 10 MHz | estimate from .noise (6) | 104.6 | 122.1 | 139.0 | at most 300 (stretch) | uVrms | M, E, R1 |
+| Test mode, step to toggling | 20 mV differential step | 0.083 | 0.104 | 0.135 | at most 20 | us | E, R1 |
+| Test mode frequency | best code | 0.998 | 1.018 | 1.029 |  | MHz | E, R1 |
+| Test mode frequency against f0 | best code | -1.20 | -0.54 | -0.53 | -10 to +10 | % | E, R1 |
+| Counter count | testmode run, counter through d_cosim | 1555 | 1572 | 1604 |  |  | E, R1 |
+| Count less 16 periods of `tmout` | same runs, over the 10 ns clock | -0.11 | +0.89 | +0.89 | -1 to +1 (own) | counts | E, R1 |
 
 Notes:
 
 1. 30 fixed-seed samples at each of ss_cold, ff_hot, ss_hot and ff_cold, each at its own best
    code.
-2. 30 fixed-seed samples at each of ss_cold, ff_hot, ss_hot and ff_cold in R1 and at tt in R4,
-   each at its own best code. Every sample also lies inside the design budget of -0.6 to 0 dB.
+2. 30 fixed-seed samples at each of the five corners, each at its own best code. Every sample also
+   lies inside the design budget of -0.6 to 0 dB.
 3. Both tones at 200 mV pp differential, from a 1 us supply ramp, measured 8 to 12 us after
    power-up.
 4. Trimmed once at 27 C and 1.80 V by the procedure of the Trim section, at the process and
@@ -265,38 +260,38 @@ Every figure in this table is from run R1 (E, or S where the row says).
 
 | Parameter | Conditions | tt | ss_cold | ff_hot | ss_hot | ff_cold | Limit | Unit |
 |---|---|---|---|---|---|---|---|---|
-| Best code | | 10 | 14 | 3 | 14 | 3 | 1 to 14 (own) | |
-| -3 dB frequency | best code | 4.074 | 4.005 | 3.953 | 3.977 | 3.930 | 3.8 to 4.2 | MHz |
-| -3 dB frequency | code 0 / code 15 | 2.826 / 5.262 | 2.223 / 4.249 | 3.602 / 6.596 | 2.275 / 4.205 | 3.564 / 6.758 | | MHz |
-| -3 dB frequency | 30 samples | | 3.890 to 4.103 | 3.946 to 4.058 | 3.897 to 4.106 | 3.939 to 4.066 | 3.8 to 4.2 | MHz |
-| -3 dB frequency | input common mode 0.95 / 1.10 V | 4.074 / 4.073 | 4.005 / 4.004 | | | | 3.8 to 4.2 (own) | MHz |
-| f0 | best code | 4.208 | 4.128 | 4.092 | 4.114 | 4.060 | | MHz |
-| Q | best code | 0.686 | 0.687 | 0.684 | 0.685 | 0.686 | | |
-| DC gain | | -0.364 | -0.365 | -0.367 | -0.426 | -0.347 | -1.0 to +0.3 | dB |
-| DC gain | 30 samples | | -0.58 to -0.16 | -0.54 to -0.21 | -0.58 to -0.28 | -0.58 to -0.13 | -1.0 to +0.3 (own) | dB |
-| THD | 200 mV pp, 400 kHz | -59.5 | -51.7 | -59.4 | -63.6 | -50.6 | at most -38 | dBc |
-| Rejection, 16 against 0.5 MHz | from power-up | 22.88 | 23.21 | 23.32 | 23.25 | 23.48 | at least 20 | dB |
-| X CM loop phase margin | test low / high | 67.6 / 68.7 | 72.0 / 73.1 | 64.9 / 65.9 | 70.9 / 72.1 | 64.9 / 65.9 | at least 45 | deg |
-| Y CM loop phase margin | test low / high | 86.0 / 87.0 | 95.1 / 96.3 | 79.6 / 80.7 | 90.3 / 91.4 | 82.3 / 83.3 | at least 45 | deg |
-| Bias settling after the supply ramp (S) | 1 us / 100 us ramp | 0.47 / 0 | 0.76 / 0 | 0.29 / 0 | 0.67 / 0 | 0.34 / 0 | at most 5 | us |
+| Best code |  | 10 | 14 | 3 | 14 | 3 | 1 to 14 (own) |  |
+| -3 dB frequency | best code | 4.075 | 4.005 | 3.956 | 3.978 | 3.932 | 3.8 to 4.2 | MHz |
+| -3 dB frequency | code 0 / code 15 | 2.827 / 5.264 | 2.224 / 4.249 | 3.604 / 6.600 | 2.275 / 4.206 | 3.566 / 6.761 |  | MHz |
+| -3 dB frequency | 30 samples |  | 3.894 to 4.099 | 3.938 to 4.065 | 3.895 to 4.071 | 3.945 to 4.071 | 3.8 to 4.2 | MHz |
+| -3 dB frequency | input common mode 0.95 / 1.10 V | 4.075 / 4.075 | 4.005 / 4.004 |  |  |  | 3.8 to 4.2 (own) | MHz |
+| f0 | best code | 4.210 | 4.128 | 4.095 | 4.115 | 4.062 |  | MHz |
+| Q | best code | 0.686 | 0.687 | 0.684 | 0.685 | 0.686 |  |  |
+| DC gain |  | -0.364 | -0.364 | -0.368 | -0.425 | -0.347 | -1.0 to +0.3 | dB |
+| DC gain | 30 samples | -0.55 to -0.15 | -0.58 to -0.11 | -0.53 to -0.17 | -0.57 to -0.25 | -0.58 to -0.07 | -1.0 to +0.3 (own) | dB |
+| THD | 200 mV pp, 400 kHz | -59.5 | -51.7 | -65.8 | -63.6 | -50.7 | at most -38 | dBc |
+| Rejection, 16 against 0.5 MHz | from power-up | 22.87 | 23.21 | 23.31 | 23.24 | 23.47 | at least 20 | dB |
+| X CM loop phase margin | codes 0 and 15, test low / high | 69.1 / 70.1 | 73.4 / 74.5 | 66.3 / 67.3 | 72.8 / 73.9 | 65.9 / 66.8 | at least 45 (60, own) | deg |
+| Y CM loop phase margin | codes 0 and 15, test low / high | 86.0 / 87.3 | 94.1 / 95.6 | 80.2 / 81.2 | 90.9 / 92.3 | 81.9 / 83.1 | at least 45 | deg |
+| Bias settling after the supply ramp (S) | 1 us / 100 us ramp | 0.47 / 0 | 0.76 / 0 | 0.30 / 0 | 0.66 / 0 | 0.33 / 0 | at most 5 | us |
 | Unit current (S) | code 8 | 2.94 | 2.13 | 3.98 | 2.97 | 2.88 | 1.5 to 5 (own) | uA |
 | Trim switches, share of R_min (S) | four in series | 0.31 | 0.27 | 0.39 | 0.38 | 0.20 | at most 1 (own) | % |
 | Band switch, share of R_min (S) | on | 0.078 | 0.068 | 0.099 | 0.094 | 0.050 | at most 0.25 (own) | % |
 | Range step while powered (S) | lowband 0 to 1 and back | 1.07 | 1.16 | 0.99 | 1.17 | 0.97 | at most 5 (own) | us |
-| Model f0 against transistors (M) | best code | +0.039 | +0.040 | +0.042 | +0.039 | +0.042 | -3 to +3 | % |
-| Model Q (M) | best code | 0.686 | 0.688 | 0.685 | 0.685 | 0.686 | 0.68 to 0.72 (own) | |
-| Output noise to 10 MHz (M) | estimate from .noise | 131.4 | 110.4 | 150.7 | 139.0 | 119.4 | at most 300 (stretch) | uVrms |
-| Test mode, step to toggling | | 0.024 | 0.029 | 0.022 | 0.020 | 0.032 | at most 20 | us |
-| Test mode frequency | | 4.161 | 4.049 | 4.062 | 4.050 | 4.011 | | MHz |
-| Test mode frequency against f0 | | -1.13 | -1.91 | -0.73 | -1.54 | -1.22 | -10 to +10 | % |
-| Counter count | | 385 | 395 | 394 | 395 | 399 | | |
-| Count less 16 periods of `tmout` | | +0.44 | -0.15 | +0.13 | -0.01 | +0.07 | -1 to +1 (own) | counts |
-| X swing in test mode | peak, one node | 51.7 | 37.9 | 62.5 | 62.2 | 38.5 | | mV |
-| X / Y common-mode shift in test mode | | +1.97 / +1.90 | -0.53 / +0.05 | +3.79 / +3.46 | +0.79 / +0.81 | +2.84 / +2.83 | -20 to +20 (own) | mV |
-| Least tail headroom (S) | oscillating / at turn-on | 204 / 113 | 162 / 77 | 238 / 143 | 166 / 70 | 227 / 148 | at least 50 (own) | mV |
-| Negative conductance over g2 (S) | one cell | 1.199 | 1.174 | 1.223 | 1.201 | 1.193 | 1.10 to 1.25 (own) | |
-| X and Y cells over g2 (S) | 30 mV held on Y | 2.34 | 2.27 | 2.40 | 2.36 | 2.29 | at least 2.1 (own, cold corners) | |
-| Comparator hysteresis (S) | | 6.8 | 4.0 | 8.6 | 9.6 | 3.2 | at most 15 (own) | mV |
+| Model f0 against transistors (M) | best code | +0.039 | +0.040 | +0.041 | +0.039 | +0.041 | -3 to +3 | % |
+| Model Q (M) | best code | 0.686 | 0.688 | 0.685 | 0.685 | 0.686 | 0.68 to 0.72 (own) |  |
+| Output noise to 10 MHz (M) | estimate from .noise | 131.4 | 110.4 | 150.6 | 139.0 | 119.4 | at most 300 (stretch) | uVrms |
+| Test mode, step to toggling |  | 0.024 | 0.029 | 0.023 | 0.020 | 0.033 | at most 20 | us |
+| Test mode frequency |  | 4.162 | 4.049 | 4.065 | 4.052 | 4.013 |  | MHz |
+| Test mode frequency against f0 |  | -1.12 | -1.92 | -0.73 | -1.54 | -1.21 | -10 to +10 | % |
+| Counter count |  | 385 | 395 | 394 | 394 | 399 |  |  |
+| Count less 16 periods of `tmout` |  | +0.62 | -0.14 | +0.41 | -0.89 | +0.30 | -1 to +1 (own) | counts |
+| X swing in test mode | peak, one node | 51.7 | 37.9 | 62.5 | 62.1 | 38.5 |  | mV |
+| X / Y common-mode shift in test mode |  | +2.35 / +2.08 | -0.54 / +0.07 | +4.33 / +3.70 | +1.01 / +0.95 | +3.28 / +3.02 | -20 to +20 (own) | mV |
+| Least tail headroom (S) | oscillating / at turn-on | 205 / 109 | 159 / 69 | 241 / 141 | 165 / 65 | 228 / 144 | at least 50 (own) | mV |
+| Negative conductance over g2 (S) | one cell | 1.199 | 1.174 | 1.223 | 1.201 | 1.193 | 1.10 to 1.25 (own) |  |
+| X and Y cells over g2 (S) | 30 mV held on Y | 2.34 | 2.27 | 2.40 | 2.36 | 2.29 | at least 2.1 (own, cold corners) |  |
+| Comparator hysteresis (S) |  | 6.8 | 4.0 | 8.6 | 9.6 | 3.3 | at most 15 (own) | mV |
 
 ### At each corner, 1 MHz range
 
@@ -304,50 +299,51 @@ Every figure in this table is from run R1 (E, or S where the row says).
 
 | Parameter | Conditions | tt | ss_cold | ff_hot | ss_hot | ff_cold | Limit | Unit |
 |---|---|---|---|---|---|---|---|---|
-| Best code | | 9 | 13 | 4 | 13 | 4 | 1 to 14 (own) | |
-| -3 dB frequency | best code | 0.988 | 0.977 | 0.996 | 0.976 | 0.997 | 0.95 to 1.05 | MHz |
-| -3 dB frequency | code 0 / code 15 | 0.699 / 1.366 | 0.559 / 1.105 | 0.868 / 1.682 | 0.566 / 1.100 | 0.866 / 1.710 | | MHz |
-| -3 dB frequency | 30 samples | | | | 0.973 to 1.027 | 0.983 to 1.020 | 0.95 to 1.05 | MHz |
-| f0 | best code | 1.022 | 1.010 | 1.033 | 1.011 | 1.033 | | MHz |
-| Q | best code | 0.684 | 0.686 | 0.683 | 0.684 | 0.684 | | |
-| DC gain | | -0.355 | -0.346 | -0.370 | -0.374 | -0.356 | -1.0 to +0.3 | dB |
-| DC gain | 30 samples | | | | -0.58 to -0.18 | -0.65 to -0.08 | -1.0 to +0.3 (own) | dB |
-| THD | 200 mV pp, 100 kHz | -50.2 | -42.8 | -52.6 | -55.0 | -42.2 | at most -38 | dBc |
-| Rejection, 4 MHz against 125 kHz | from power-up | 23.23 | 23.47 | 23.05 | 23.41 | 23.10 | at least 20 | dB |
-| X CM loop phase margin | test low / high | 49.0 / 49.6 | 54.8 / 55.5 | 45.1 / 45.7 | 52.6 / 53.2 | 45.8 / 46.4 | at least 45 | deg |
-| Y CM loop phase margin | test low / high | 92.8 / 93.3 | 100.9 / 101.5 | 87.2 / 87.8 | 96.9 / 97.4 | 89.1 / 89.6 | at least 45 | deg |
-| Bias settling after the supply ramp (S) | 1 us / 100 us ramp | 1.40 / 0 | 2.08 / 0 | 1.09 / 0 | 1.72 / 0 | 1.27 / 0 | at most 5 | us |
+| Best code |  | 9 | 13 | 4 | 13 | 4 | 1 to 14 (own) |  |
+| -3 dB frequency | best code | 0.989 | 0.977 | 0.997 | 0.977 | 0.998 | 0.95 to 1.05 | MHz |
+| -3 dB frequency | code 0 / code 15 | 0.700 / 1.367 | 0.559 / 1.105 | 0.869 / 1.685 | 0.566 / 1.101 | 0.867 / 1.712 |  | MHz |
+| -3 dB frequency | 30 samples |  |  |  | 0.973 to 1.029 | 0.981 to 1.018 | 0.95 to 1.05 | MHz |
+| f0 | best code | 1.024 | 1.010 | 1.036 | 1.012 | 1.034 |  | MHz |
+| Q | best code | 0.684 | 0.685 | 0.682 | 0.684 | 0.683 |  |  |
+| DC gain |  | -0.359 | -0.342 | -0.377 | -0.378 | -0.361 | -1.0 to +0.3 | dB |
+| DC gain | 30 samples |  |  |  | -0.59 to -0.12 | -0.66 to -0.00 | -1.0 to +0.3 (own) | dB |
+| THD | 200 mV pp, 100 kHz | -49.9 | -42.8 | -54.1 | -55.1 | -42.1 | at most -38 | dBc |
+| Rejection, 4 MHz against 125 kHz | from power-up | 23.21 | 23.47 | 23.01 | 23.39 | 23.08 | at least 20 | dB |
+| X CM loop phase margin | codes 0 and 15, test low / high | 70.5 / 71.2 | 75.5 / 76.4 | 66.7 / 67.3 | 74.6 / 75.4 | 66.3 / 66.9 | at least 45 (60, own) | deg |
+| Y CM loop phase margin | codes 0 and 15, test low / high | 89.8 / 90.6 | 97.5 / 98.5 | 84.5 / 85.4 | 93.6 / 94.5 | 86.4 / 87.0 | at least 45 | deg |
+| Bias settling after the supply ramp (S) | 1 us / 100 us ramp | 1.43 / 0 | 2.08 / 0 | 1.13 / 0 | 1.70 / 0 | 1.24 / 0 | at most 5 | us |
 | Unit current (S) | code 8 | 0.597 | 0.447 | 0.767 | 0.611 | 0.570 | 0.3 to 1.25 (own) | uA |
 | Trim switches, share of R_min (S) | four in series | 0.31 | 0.29 | 0.38 | 0.38 | 0.20 | at most 1 (own) | % |
-| Model f0 against transistors (M) | best code | +0.010 | +0.011 | +0.009 | +0.011 | +0.009 | -3 to +3 | % |
-| Model Q (M) | best code | 0.684 | 0.686 | 0.683 | 0.684 | 0.684 | 0.68 to 0.72 (own) | |
-| Output noise to 10 MHz (M) | estimate from .noise | 122.5 | 104.3 | 139.8 | 129.3 | 112.8 | at most 300 (stretch) | uVrms |
-| Test mode, step to toggling | | 0.104 | 0.124 | 0.089 | 0.083 | 0.134 | at most 20 | us |
-| Test mode frequency | | 1.017 | 0.998 | 1.026 | 0.999 | 1.027 | | MHz |
-| Test mode frequency against f0 | | -0.54 | -1.19 | -0.69 | -1.12 | -0.52 | -10 to +10 | % |
-| Counter count | | 1573 | 1604 | 1559 | 1600 | 1557 | | |
-| Count less 16 periods of `tmout` | | -0.31 | +0.32 | -0.12 | -0.91 | -0.42 | -1 to +1 (own) | counts |
-| X swing in test mode | peak, one node | 39.0 | 29.0 | 46.7 | 47.0 | 29.4 | | mV |
-| X / Y common-mode shift in test mode | | +2.33 / +2.71 | +0.34 / +0.93 | +4.03 / +4.26 | +1.63 / +1.96 | +2.86 / +3.33 | -20 to +20 (own) | mV |
-| Least tail headroom (S) | oscillating / at turn-on | 302 / 248 | 251 / 207 | 347 / 286 | 295 / 235 | 300 / 254 | at least 50 (own) | mV |
-| Negative conductance over g2 (S) | one cell | 1.217 | 1.192 | 1.230 | 1.224 | 1.202 | 1.10 to 1.25 (own) | |
-| X and Y cells over g2 (S) | 30 mV held on Y | 2.32 | 2.24 | 2.37 | 2.36 | 2.25 | at least 2.1 (own, cold corners) | |
-| Comparator hysteresis (S) | | 9.4 | 6.7 | 11.0 | 11.8 | 6.3 | at most 15 (own) | mV |
+| Model f0 against transistors (M) | best code | +0.010 | +0.011 | +0.009 | +0.011 | +0.008 | -3 to +3 | % |
+| Model Q (M) | best code | 0.684 | 0.686 | 0.682 | 0.684 | 0.683 | 0.68 to 0.72 (own) |  |
+| Output noise to 10 MHz (M) | estimate from .noise | 122.1 | 104.6 | 139.0 | 129.1 | 112.3 | at most 300 (stretch) | uVrms |
+| Test mode, step to toggling |  | 0.104 | 0.124 | 0.090 | 0.083 | 0.135 | at most 20 | us |
+| Test mode frequency |  | 1.018 | 0.998 | 1.028 | 1.001 | 1.029 |  | MHz |
+| Test mode frequency against f0 |  | -0.54 | -1.20 | -0.76 | -1.12 | -0.53 | -10 to +10 | % |
+| Counter count |  | 1572 | 1604 | 1556 | 1599 | 1555 |  |  |
+| Count less 16 periods of `tmout` |  | +0.89 | +0.70 | +0.18 | -0.11 | +0.01 | -1 to +1 (own) | counts |
+| X swing in test mode | peak, one node | 39.0 | 28.9 | 46.6 | 47.0 | 29.3 |  | mV |
+| X / Y common-mode shift in test mode |  | +3.88 / +3.42 | +0.92 / +1.18 | +5.76 / +5.11 | +2.94 / +2.57 | +4.45 / +4.04 | -20 to +20 (own) | mV |
+| Least tail headroom (S) | oscillating / at turn-on | 308 / 238 | 248 / 187 | 357 / 284 | 299 / 226 | 304 / 247 | at least 50 (own) | mV |
+| Negative conductance over g2 (S) | one cell | 1.217 | 1.192 | 1.230 | 1.224 | 1.202 | 1.10 to 1.25 (own) |  |
+| X and Y cells over g2 (S) | 30 mV held on Y | 2.32 | 2.24 | 2.37 | 2.36 | 2.25 | at least 2.1 (own, cold corners) |  |
+| Comparator hysteresis (S) |  | 9.5 | 6.7 | 11.0 | 11.8 | 6.3 | at most 15 (own) | mV |
 
 The benches marked S run at the schematic core's own best code, which differs from the extracted
 core's by one code at tt in the 4 MHz range (9 there).
 
 The model (M) is fitted at each corner and best code to block benches of the extracted core
-(README, section Model). Its longer records are run R3, on the earlier circuit. Over all 16 codes at every corner its f3db
-lies within +0.20% of the transistors', and its THD at 200 mV pp within 1.3 dB of theirs. Over 16
-mismatch samples at code 8, f0 before trim has a sigma of 1.05 to 1.70% a corner.
+(README, section Model). Its longer records are run R3, in both ranges. Over all 16 codes at every
+corner its f3db lies within +0.18% of the transistors', and its THD at 200 mV pp within 1.0 dB of
+theirs. Over 16 mismatch samples at code 8, f0 before trim has a sigma of 1.17 to 1.90% a corner in
+the 4 MHz range and 1.74 to 2.63% in the 1 MHz range.
 
 The main curves from run R1 are below. They are drawn by `make plots` (doc/plots.py) from the
 run's results folder.
 
-![Response at the best code at every corner](response.png)
+![Response at the best code at every corner, both ranges](response.png)
 
-![f3db against code at every corner](f3db_code.png)
+![f3db against code at every corner, both ranges](f3db_code.png)
 
 ![Output spectrum at tt, 200 mV pp differential at 400 kHz](thd_spectrum.png)
 
@@ -368,16 +364,16 @@ part keeps two codes and rewrites trim0..trim3 whenever `lowband` changes.
 1. Power the part at vdd = 1.80 V with vcm = 1.0 V, test low and `lowband` set for the range. The
    trim supply must be 1.80 V, because f0 at a fixed code moves with the supply (below).
 2. For each code from 0 to 15, measure the differential gain at the low and the high tone with the
-   same input amplitude. At 200 mV pp differential THD is -50.6 dBc or better at 400 kHz and
-   -42.2 dBc or better at 100 kHz at every corner, so that level or less keeps the measurement
+   same input amplitude. At 200 mV pp differential THD is -50.7 dBc or better at 400 kHz and
+   -42.1 dBc or better at 100 kHz at every corner, so that level or less keeps the measurement
    linear.
 3. Take the code whose gain at the high tone lies nearest 3 dB below its own gain at the low tone,
    the lower code on a tie, and store it as that range's code.
 4. Repeat for the other range.
 
 The trim bench runs this procedure on the 16 simulated responses at each corner. In run R1 it picks
-the best code at every corner of both ranges, and the picked codes give 3.930 to 4.074 MHz and
-0.976 to 0.997 MHz (rows `trim_procedure` and `trim_procedure_1m`). The trimmed f3db therefore
+the best code at every corner of both ranges, and the picked codes give 3.932 to 4.075 MHz and
+0.977 to 0.998 MHz (rows `trim_procedure` and `trim_procedure_1m`). The trimmed f3db therefore
 lands within about 3% of the range's corner before supply and temperature move it. The 1 MHz code
 lies within one code of the 4 MHz code at every corner (R1: 10 and 9 at tt, 14 and 13 at ss_cold,
 3 and 4 at ff_hot, 14 and 13 at ss_hot, 3 and 4 at ff_cold), but one code is 3 to 6% of f3db, so
@@ -388,19 +384,19 @@ its own temperature here.
 
 | Range | Corner | Code | 1.62 V | 1.98 V | Span over 1.62 to 1.98 V |
 |---|---|---|---|---|---|
-| 4 MHz | tt | 10 | -0.22% | +0.21% | 0.42% |
-| 4 MHz | ss_cold | 14 | -0.30% | +0.27% | 0.57% |
-| 4 MHz | ff_hot | 3 | -0.17% | +0.18% | 0.35% |
-| 4 MHz | ss_hot | 14 | -0.17% | +0.18% | 0.35% |
-| 4 MHz | ff_cold | 4 | -0.28% | +0.26% | 0.53% |
-| 1 MHz | tt | 9 | -0.31% | +0.30% | 0.61% |
-| 1 MHz | ss_cold | 13 | -0.38% | +0.35% | 0.73% |
-| 1 MHz | ff_hot | 4 | -0.27% | +0.27% | 0.54% |
-| 1 MHz | ss_hot | 13 | -0.27% | +0.26% | 0.53% |
-| 1 MHz | ff_cold | 4 | -0.39% | +0.36% | 0.75% |
+| 4 MHz | tt | 10 | -0.23% | +0.22% | 0.45% |
+| 4 MHz | ss_cold | 14 | -0.32% | +0.28% | 0.60% |
+| 4 MHz | ff_hot | 3 | -0.18% | +0.19% | 0.37% |
+| 4 MHz | ss_hot | 14 | -0.19% | +0.19% | 0.38% |
+| 4 MHz | ff_cold | 4 | -0.28% | +0.27% | 0.55% |
+| 1 MHz | tt | 9 | -0.38% | +0.39% | 0.77% |
+| 1 MHz | ss_cold | 13 | -0.41% | +0.43% | 0.84% |
+| 1 MHz | ff_hot | 4 | -0.34% | +0.35% | 0.70% |
+| 1 MHz | ss_hot | 13 | -0.36% | +0.38% | 0.74% |
+| 1 MHz | ff_cold | 4 | -0.43% | +0.43% | 0.86% |
 
 The reference's output stage M2 is cascoded and its PMOS mirror legs are l=4, so the reference
-itself moves less than 1.6% per volt, and f0 rises with the supply by at most 0.75% over the range.
+itself moves less than 1.6% per volt, and f0 rises with the supply by at most 0.86% over the range.
 doc/supply.md has the 1.71 and 1.89 V points and f3db at each supply.
 
 ## After one trim
@@ -419,14 +415,14 @@ the four ends of supply and temperature with the same mismatch draw. Nominal rea
 
 | Range | Process, R and C | Code | At test (MHz) | 1.62 V, -40 C | 1.98 V, -40 C | 1.62 V, 85 C | 1.98 V, 85 C | Limit (own) |
 |---|---|---|---|---|---|---|---|---|
-| 4 MHz | tt, typical | 10 | 4.074 | 4.042 | 4.069 | 4.037 | 4.060 | 3.8 to 4.2 MHz |
-| 4 MHz | ss, high | 14 | 4.022 | 4.005 | 4.032 | 3.977 | 4.001 | 3.8 to 4.2 MHz |
-| 4 MHz | ff, low | 3 | 3.956 | 3.903 | 3.930 | 3.930 | 3.953 | 3.8 to 4.2 MHz |
-| 1 MHz | tt, typical | 9 | 0.988 | 0.972 | 0.981 | 0.973 | 0.979 | 0.95 to 1.05 MHz |
-| 1 MHz | ss, high | 13 | 0.991 | 0.977 | 0.985 | 0.976 | 0.982 | 0.95 to 1.05 MHz |
-| 1 MHz | ff, low | 4 | 1.004 | 0.988 | 0.997 | 0.989 | 0.996 | 0.95 to 1.05 MHz |
+| 4 MHz | tt, typical | 10 | 4.075 | 4.043 | 4.071 | 4.038 | 4.062 | 3.8 to 4.2 MHz |
+| 4 MHz | ss, high | 14 | 4.023 | 4.005 | 4.034 | 3.978 | 4.003 | 3.8 to 4.2 MHz |
+| 4 MHz | ff, low | 3 | 3.958 | 3.904 | 3.932 | 3.932 | 3.956 | 3.8 to 4.2 MHz |
+| 1 MHz | tt, typical | 9 | 0.989 | 0.973 | 0.982 | 0.974 | 0.981 | 0.95 to 1.05 MHz |
+| 1 MHz | ss, high | 13 | 0.992 | 0.977 | 0.986 | 0.977 | 0.984 | 0.95 to 1.05 MHz |
+| 1 MHz | ff, low | 4 | 1.005 | 0.989 | 0.998 | 0.990 | 0.997 | 0.95 to 1.05 MHz |
 
-Over 30 fixed-seed samples at each of ss and ff (E, R6), every reading lies inside the window:
+Over 30 fixed-seed samples at each of ss and ff (E, R5), every reading lies inside the window:
 
 | Range | Process, R and C | Codes picked | Least f3db (MHz) | Where | Greatest f3db (MHz) | Where |
 |---|---|---|---|---|---|---|
@@ -444,12 +440,12 @@ temperature, f3db moves from 1.80 V to the supply's ends by (E, R1, rows `f3db_s
 
 | Range | Process, R and C | -40 C, 1.62 / 1.98 V | 27 C, 1.62 / 1.98 V | 85 C, 1.62 / 1.98 V | Limit (own) |
 |---|---|---|---|---|---|
-| 4 MHz | tt, typical | -0.36 / +0.30% | -0.33 / +0.27% | -0.31 / +0.26% | -0.5 to +0.5% |
-| 4 MHz | ss, high | -0.38 / +0.31% | -0.34 / +0.28% | -0.34 / +0.27% | -0.5 to +0.5% |
-| 4 MHz | ff, low | -0.37 / +0.32% | -0.33 / +0.28% | -0.32 / +0.27% | -0.5 to +0.5% |
-| 1 MHz | tt, typical | -0.44 / +0.39% | -0.39 / +0.35% | -0.36 / +0.32% | -0.5 to +0.5% |
-| 1 MHz | ss, high | -0.44 / +0.39% | -0.40 / +0.35% | -0.36 / +0.32% | -0.5 to +0.5% |
-| 1 MHz | ff, low | -0.47 / +0.40% | -0.37 / +0.33% | -0.37 / +0.33% | -0.5 to +0.5% |
+| 4 MHz | tt, typical | -0.37 / +0.31% | -0.34 / +0.28% | -0.32 / +0.27% | -0.5 to +0.5% |
+| 4 MHz | ss, high | -0.40 / +0.32% | -0.36 / +0.29% | -0.35 / +0.28% | -0.5 to +0.5% |
+| 4 MHz | ff, low | -0.38 / +0.32% | -0.34 / +0.29% | -0.33 / +0.28% | -0.5 to +0.5% |
+| 1 MHz | tt, typical | -0.47 / +0.42% | -0.43 / +0.38% | -0.39 / +0.35% | -0.5 to +0.5% |
+| 1 MHz | ss, high | -0.48 / +0.43% | -0.44 / +0.39% | -0.40 / +0.36% | -0.5 to +0.5% |
+| 1 MHz | ff, low | -0.49 / +0.41% | -0.39 / +0.36% | -0.40 / +0.34% | -0.5 to +0.5% |
 
 ## Power-down
 
@@ -470,20 +466,19 @@ start from either rail. The bias is back within 2% of its live current before th
 
 | Range | Parameter | Conditions | tt | ss_cold | ff_hot | ss_hot | ff_cold | Limit | Unit |
 |---|---|---|---|---|---|---|---|---|---|
-| 4 MHz | Supply current | pd high, code 8 | 1.46 | 0.259 | 254 | 4.34 | 0.625 | at most 100 (own) | nA |
-| 4 MHz | tmout, highest level | pd and test high | 0.000 | 0.000 | 0.056 | 0.001 | 0.000 | at most 100 (own) | mV |
-| 4 MHz | Bias settling to 2% | after pd falls | 0.893 | 1.295 | 0.673 | 1.055 | 0.776 | at most 5 (own) | us |
-| 4 MHz | Wake time | outputs from 0 V / from vdd | 0.959 / 1.038 | 1.368 / 1.462 | 0.790 / 0.852 | 1.183 / 1.233 | 0.850 / 0.946 | at most 2 (own) | us |
-| 1 MHz | Supply current | pd high, code 8 | 2.10 | 0.259 | 358 | 6.06 | 0.754 | at most 100 (own) | nA |
-| 1 MHz | tmout, highest level | pd and test high | 0.000 | 0.000 | 0.056 | 0.001 | 0.000 | at most 100 (own) | mV |
-| 1 MHz | Bias settling to 2% | after pd falls | 2.494 | 3.834 | 1.750 | 2.576 | 2.440 | at most 5 (own) | us |
-| 1 MHz | Wake time | outputs from 0 V / from vdd | 2.349 / 2.684 | 3.717 / 4.152 | 1.774 / 2.109 | 2.734 / 2.899 | 2.233 / 2.750 | at most 5 (own) | us |
+| 4 MHz | Supply current | pd high, code 8 | 0.37 | 0.26 | 2.79 | 1.60 | 0.37 | at most 100 (own) | nA |
+| 4 MHz | tmout, highest level | pd and test high | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | at most 100 (own) | mV |
+| 4 MHz | Bias settling to 2% | after pd falls | 0.933 | 1.348 | 0.702 | 1.097 | 0.815 | at most 5 (own) | us |
+| 4 MHz | Wake time | outputs from 0 V / from vdd | 0.996 / 1.078 | 1.419 / 1.516 | 0.816 / 0.882 | 1.221 / 1.276 | 0.882 / 0.980 | at most 2 (own) | us |
+| 1 MHz | Supply current | pd high, code 8 | 0.37 | 0.26 | 2.77 | 1.60 | 0.37 | at most 100 (own) | nA |
+| 1 MHz | tmout, highest level | pd and test high | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | at most 100 (own) | mV |
+| 1 MHz | Bias settling to 2% | after pd falls | 2.687 | 4.091 | 1.904 | 2.793 | 2.635 | at most 5 (own) | us |
+| 1 MHz | Wake time | outputs from 0 V / from vdd | 2.489 / 2.854 | 3.930 / 4.393 | 1.883 / 2.236 | 2.876 / 3.083 | 2.388 / 2.926 | at most 5 (own) | us |
 
-Every figure in this table is from run R7 (S). The wake times stated in step 2 hold the worst
-corner, ss_cold, with 27% and 17% to spare. At ff_hot the powered-down current is over its
-budget. It is the off-state leakage of three kinds of short PMOS whose gates sit at vdd in
-power-down (the comparator's output stage and each CMFB's pd inverter, and in the 1 MHz range
-each CMFB's lowband inverter as well), and at every other corner the current is at most 6.1 nA.
+Every figure in this table is from run R1 (E). The wake times stated in step 2 hold the worst
+corner, ss_cold, with 24% and 12% to spare. The powered-down current is the leakage of the IP's
+devices at Vgs = 0. Every short PMOS whose gate sits at vdd in power-down is l=0.25, because at
+l=0.15 a w=1 device alone leaks about 57 nA at ff_hot.
 
 ## Test mode
 
@@ -492,14 +487,15 @@ so the ADC's samples are not valid, and `tmout` stays low whenever test is low o
 the same in both ranges, with a longer wait in the 1 MHz range.
 
 1. Assert `test` and apply a 20 mV differential step to the inputs. `tmout` starts toggling
-   20 to 32 ns after the step in the 4 MHz range and 83 to 134 ns after it in the 1 MHz range
+   20 to 33 ns after the step in the 4 MHz range and 83 to 135 ns after it in the 1 MHz range
    (`testmode.start_us`).
 2. Wait 1 us (4 us in the 1 MHz range), then raise `start`. The oscillation grows for its first
-   few periods, and in the 4 MHz range the first 16 periods after the step read 0.39 to 0.59% fast
-   against the settled frequency. Every 16-period window that begins at the fourth edge
-   (0.73 to 0.76 us after the step) or later is within 0.09% of it. These figures are from run
-   R1's testmode transients, printed by doc/plots.py. In the 1 MHz range the wait also covers the
-   settling of vpt, whose current falls with I_u.
+   few periods, and the first 16 periods after the step read 0.39 to 0.59% fast against the
+   settled frequency in the 4 MHz range (0.23 to 0.54% in the 1 MHz range). Every 16-period window
+   that begins at the fourth edge (0.73 to 0.76 us after the step, 2.96 to 3.07 us in the 1 MHz
+   range) or later is within 0.09% of it (0.02%). These figures are from run R1's testmode
+   transients, printed by doc/plots.py. In the 1 MHz range the wait also covers the settling of
+   vpt, whose current falls with I_u.
 3. The counter arms 20 to 30 ns after `start` rises. It counts `clk` from the first rising edge of
    `osc` after that to the seventeenth, which is 16 whole periods, and raises `done` 20 to 30 ns
    after the seventeenth edge.
@@ -513,11 +509,11 @@ the count saturates at 65535 and `done` and `timeout` rise together.
 
 | Step | 4 MHz range | 1 MHz range | Source |
 |---|---|---|---|
-| test and step to toggling | 20 to 32 ns (inside the wait) | 83 to 134 ns (inside the wait) | E, R1 |
+| test and step to toggling | 20 to 33 ns (inside the wait) | 83 to 135 ns (inside the wait) | E, R1 |
 | settling wait before `start` | 1.00 us | 4.00 us | recommended |
 | `start` synchroniser | 20 to 30 ns | 20 to 30 ns | counter RTL |
 | first `osc` edge after arming | up to one period, 0.25 us | up to one period, 1.00 us | 1/f_osc, E, R1 |
-| 16 periods | 3.85 to 3.99 us | 15.58 to 16.03 us | 16/f_osc, E, R1 |
+| 16 periods | 3.84 to 3.99 us | 15.55 to 16.03 us | 16/f_osc, E, R1 |
 | `osc` synchroniser to `done` | 20 to 30 ns | 20 to 30 ns | counter RTL |
 | readout at 25 MHz, first sclk edge 40 ns after done | 0.63 us | 0.63 us | 15 edges of 40 ns, last bit valid 30 ns after its edge |
 | **Total, test to last bit** | **at most 5.93 us** | **at most 21.72 us** | |
@@ -528,10 +524,10 @@ synchroniser latencies are read from the counter's RTL.
 In the testmode bench the counter runs inside the circuit's transient through d_cosim, on a
 100 MHz clock from a d_source event list. `start` rises 1 us after the step in the 4 MHz range and
 4 us after it in the 1 MHz range, and the count is read out at 20 MHz. It reads 385 to 399 and
-1557 to 1604 over the five corners, within 0.91 counts of 16 periods of the simulated `tmout` over
+1555 to 1604 over the five corners, within 0.89 counts of 16 periods of the simulated `tmout` over
 the same window (run R1).
 
-![Test mode at tt](testmode.png)
+![Test mode at tt in both ranges](testmode.png)
 
 The shaded band is the counter's window in that run, from the first to the seventeenth rising
 edge of `tmout` after it is armed.
