@@ -150,7 +150,7 @@ Source gives the netlist and the run behind each figure:
   commit 59c7f1d, the circuit of R1.
 - R4: the mismatch record in doc/records/mismatch.md, made by `make mismatch` on commit 59c7f1d,
   the circuit of R1.
-- R5: the single-trim record in doc/records/once.md, made by `make once-record` on ONCE_COMMIT,
+- R5: the single-trim record in doc/records/once.md, made by `make once-record` on commit b491df5,
   the circuit of R1.
 
 Min and Max are over the five corners, and over the samples where a row has them. Typ is tt.
@@ -163,7 +163,7 @@ Limits are the specification's unless marked own.
 | -3 dB frequency | best code | 3.932 | 4.075 | 4.075 | 3.8 to 4.2 | MHz | E, R1 |
 | -3 dB frequency | 30 samples (1) | 3.894 |  | 4.099 | 3.8 to 4.2 | MHz | E, R1 |
 | -3 dB frequency | trimmed once, ends of supply and temperature (4) | 3.904 |  | 4.071 | 3.8 to 4.2 (own) | MHz | E, R1 |
-| -3 dB frequency | trimmed once, 30 samples (4) | ONCE_MIN_4 |  | ONCE_MAX_4 | 3.8 to 4.2 (own) | MHz | E, R5 |
+| -3 dB frequency | trimmed once, 30 samples (4) | 3.849 | | 4.130 | 3.8 to 4.2 (own) | MHz | E, R5 |
 | f3db at 1.62 and 1.98 V against 1.80 V | fixed code and temperature (4) | -0.40 | -0.37 | +0.32 | -0.5 to +0.5 (own) | % | E, R1 |
 | f0 (phase -90 degrees) | best code | 4.062 | 4.210 | 4.210 |  | MHz | E, R1 |
 | Q | best code | 0.684 | 0.686 | 0.687 |  |  | E, R1 |
@@ -197,7 +197,7 @@ Limits are the specification's unless marked own.
 | -3 dB frequency | best code | 0.977 | 0.989 | 0.998 | 0.95 to 1.05 | MHz | E, R1 |
 | -3 dB frequency | 30 samples (7) | 0.973 |  | 1.029 | 0.95 to 1.05 | MHz | E, R1 |
 | -3 dB frequency | trimmed once, ends of supply and temperature (4) | 0.973 |  | 0.998 | 0.95 to 1.05 (own) | MHz | E, R1 |
-| -3 dB frequency | trimmed once, 30 samples (4) | ONCE_MIN_1 |  | ONCE_MAX_1 | 0.95 to 1.05 (own) | MHz | E, R5 |
+| -3 dB frequency | trimmed once, 30 samples (4) | 0.957 | | 1.023 | 0.95 to 1.05 (own) | MHz | E, R5 |
 | f3db at 1.62 and 1.98 V against 1.80 V | fixed code and temperature (4) | -0.49 | -0.47 | +0.43 | -0.5 to +0.5 (own) | % | E, R1 |
 | f0 (phase -90 degrees) | best code | 1.010 | 1.024 | 1.036 |  | MHz | E, R1 |
 | Q | best code | 0.682 | 0.684 | 0.685 |  |  | E, R1 |
@@ -426,10 +426,10 @@ Over 30 fixed-seed samples at each of ss and ff (E, R5), every reading lies insi
 
 | Range | Process, R and C | Codes picked | Least f3db (MHz) | Where | Greatest f3db (MHz) | Where |
 |---|---|---|---|---|---|---|
-| 4 MHz | ss, high | 13 to 14 | 3.840 | 1.62 V, 85 C | 4.134 | 1.98 V, -40 C |
-| 4 MHz | ff, low | 2 to 4 | 3.874 | 1.62 V, -40 C | 4.060 | 1.98 V, -40 C |
-| 1 MHz | ss, high | 12 to 14 | 0.954 | 1.62 V, -40 C | 1.028 | 1.98 V, -40 C |
-| 1 MHz | ff, low | 2 to 5 | 0.963 | 1.62 V, -40 C | 1.013 | 1.98 V, 85 C |
+| 4 MHz | ss, high | 13 to 14 | 3.849 | 1.62 V, 85 C | 4.130 | 1.98 V, -40 C |
+| 4 MHz | ff, low | 2 to 4 | 3.877 | 1.62 V, -40 C | 4.065 | 1.98 V, 85 C |
+| 1 MHz | ss, high | 12 to 14 | 0.957 | 1.62 V, 85 C | 1.023 | 1.98 V, -40 C |
+| 1 MHz | ff, low | 2 to 5 | 0.966 | 1.62 V, 85 C | 1.014 | 1.98 V, -40 C |
 
 The procedure leaves a part within half a code step of the corner (1.5 to 3.2%), and supply and
 temperature then move the nominal parts by -1.6 to +0.3%. In the 1 MHz range the cells' gm falls toward
