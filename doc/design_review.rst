@@ -326,7 +326,9 @@ and benches, by hand calculation.
      - Benches that need only the best code bisect: f3db rises with the code, so one ngspice
        session driven from Python sweeps four or five codes and returns the code of the full
        sweep, and a code that does not rise stops the bench. The trim, once and supply benches
-       keep all sixteen codes. No row left CI for time.
+       keep all sixteen codes. No row left CI for time. CI took 15.8 minutes on 8 cores on a
+       clean clone of commit 005bc53, against 12.4 minutes for commit dcf8e73 on the same host.
+       The slower host was not run.
      - a timed ``bash .ci/run`` on a clean clone (README, minutes per bench)
    * - P4
      - The largest supply lever (halving each CMFB's turn output and load diode, 224 uA) costs

@@ -116,7 +116,8 @@ a corner, then 10,000 draws on the model).
 ## Results
 
 Every figure below is from the `signoff run` of both configurations inside `bash .ci/run` on a
-clean clone of commit 57cdca5, at the corners of the locked limits files. Rows marked extracted
+clean clone of commit 57cdca5, at the corners of the locked limits files, and the run of commit
+005bc53 gave the same value for every figure. Rows marked extracted
 simulate Magic's extraction of the drawn core (C only) with the bias, the negative-conductance
 cells and the comparator on the schematic. Rows marked schematic simulate schematics alone, and
 rows marked model come from the model fitted to the extracted core. Rows at typical only give
@@ -286,36 +287,39 @@ make main-tt        # builds the environment and the core, then the whole circui
 bash .ci/run        # installs what is needed, runs the unit tests, then signoff on every configuration
 ```
 
-On a clean clone with an empty HOME, `bash .ci/run` took 11.9 minutes on 8 cores for commit
-c533adf: about 40 s for the environment, the unit tests and the layout, 10.2 minutes for the spec
-rows of signoff/bioquad.toml, 1.0 minute for its planted faults and half a minute for
-signoff/core.toml. A second run, of commit 97eba40 (the once bench's three steps folded into one
-helper, comments and documents on top of c533adf), gave the same value for every row in 12.5
-minutes. The CI of earlier commits, with about 8 minutes of one core less work, took
-26.5 and 33.1 minutes on one 8-core host and 10.6 minutes on another, so the time depends on the
-host more than on the work. Each
-bench's share in the run of c533adf, summed over its runs from the run folders' file times (so a
+On a clean clone with an empty HOME, `bash .ci/run` took 15.8 minutes on 8 cores for commit
+005bc53: about 40 s for the environment, the unit tests and the layout, 13.9 minutes for the spec
+rows of signoff/bioquad.toml, 1.1 minutes for its planted faults and a quarter of a minute for
+signoff/core.toml. The run of commit 57cdca5, the same circuit and benches with the X loop's
+budget rows on runs of their own, took 16.6 minutes and gave the same value for every figure.
+Commit dcf8e73 took 12.4 minutes on this host, before the own searches, the typical mismatch
+samples in CI, the power-down bench and the stab deck at two codes, and the CI of
+older commits took 26.5 to 33.1 minutes on another 8-core host against 10.6 minutes here, so the
+time depends on the host more than on the work. The slower host was not run for this commit. Each
+bench's share in the run of 005bc53, summed over its runs from the run folders' file times (so a
 minute here is a minute of one core), was:
 
 | Bench | Runs | 4 MHz range (min) | 1 MHz range (min) | Both (min) |
 |---|---|---|---|---|
-| trim | 194 | 17.1 | 10.1 | 27.2 |
-| testmode | 10 | 3.7 | 6.9 | 10.6 |
-| once | 36 | 3.9 | 3.7 | 7.6 |
-| comp | 10 | 2.3 | 5.1 | 7.4 |
-| main | 10 | 3.4 | 3.5 | 6.9 |
-| thd | 10 | 2.6 | 2.9 | 5.5 |
-| headroom | 10 | 2.5 | 1.8 | 4.2 |
-| startup | 20 | 1.3 | 1.3 | 2.5 |
-| offset | 30 | 2.3 |  | 2.3 |
-| flow | 1 | 1.7 |  | 1.7 |
-| model | 10 | 0.7 | 0.7 | 1.4 |
-| bias | 10 | 0.7 | 0.6 | 1.3 |
-| stab | 20 | 0.6 | 0.6 | 1.1 |
-| bandstep | 5 | 0.9 |  | 0.9 |
-| negr | 10 | 0.1 | 0.1 | 0.2 |
-| power | 1 | 0.2 |  | 0.2 |
-| counter | 1 | 0.0 |  | 0.0 |
+| trim | 224 | 24.6 | 10.4 | 35.1 |
+| testmode_mismatch | 30 | 13.7 | 0.0 | 13.7 |
+| testmode | 10 | 4.3 | 7.1 | 11.3 |
+| main | 10 | 3.9 | 3.9 | 7.8 |
+| comp | 10 | 2.7 | 4.9 | 7.6 |
+| once | 36 | 3.7 | 3.5 | 7.2 |
+| thd | 10 | 3.3 | 3.8 | 7.1 |
+| headroom | 10 | 2.1 | 2.0 | 4.2 |
+| offset | 30 | 2.7 | 0.0 | 2.7 |
+| startup | 20 | 1.3 | 1.3 | 2.6 |
+| model | 10 | 1.0 | 1.0 | 2.1 |
+| stab | 20 | 0.9 | 0.9 | 1.8 |
+| pd | 10 | 0.9 | 0.8 | 1.7 |
+| flow | 1 | 1.6 | 0.0 | 1.6 |
+| bias | 10 | 0.7 | 0.7 | 1.4 |
+| bandstep | 5 | 0.9 | 0.0 | 0.9 |
+| negr | 10 | 0.3 | 0.3 | 0.7 |
+| power | 2 | 0.2 | 0.2 | 0.4 |
+| counter | 1 | 0.0 | 0.0 | 0.0 |
 
 `make bench BENCH=trim CORNER=ss_cold` runs any one bench at one corner, `make layout` writes
 build/gds/bq_core.gds, and `make layout-png` redraws doc/bq_core_layout.png from it. Longer runs
