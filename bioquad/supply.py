@@ -3,8 +3,8 @@
 import dataclasses
 import os
 
-from . import measure
-from .search import AC_INPUT, CODES, HIGH_HZ, LOW_HZ, POINTS, RESPONSE, SPAN, ac_sweep, trim_pins
+from . import measure, search
+from .search import AC_INPUT, CODES, POINTS, RESPONSE, SPAN, trim_pins
 from .simulate import Corner, SimulationError, command, fixture, report, run, table
 
 TRIM_VDD = 1.80
@@ -38,15 +38,10 @@ def pins(corner, supply, code):
 
 
 def sweep(corner, supply, codes, name):
-    """Coarse AC sweeps in one session; returns the supply in the operating point and the responses by code."""
-    setup = f"{supply_line(supply)}op\nlet {name}_supply = v(vdd)\nprint {name}_supply\n"
-    loop = "".join(f"{pins(corner, supply, code)}{ac_sweep(corner.band)}\n{RESPONSE}\nwrdata {name}{code}.txt gain phase\n" for code in codes)
-    log = run(corner, name, fixture(corner, AC_INPUT), setup + loop)
-    responses = {}
-    for code in codes:
-        data = table(corner, f"{name}{code}.txt", ["gain", "phase"])
-        responses[code] = (data["frequency"], data["gain"], data["phase"])
-    return solved_supply(log, name, corner.vdd if supply is None else supply), responses
+    """Coarse AC sweeps in one session; returns the supply in the operating point and the search over the codes."""
+    at = corner if supply is None else dataclasses.replace(corner, vdd=supply)
+    swept = search.sweep(at, codes, name, setup=f"{supply_line(supply)}op\nlet {name}_supply = v(vdd)\nprint {name}_supply\n")
+    return solved_supply(swept.log, name, at.vdd), swept
 
 
 def resonance(corner, supply, code, response, name):
@@ -69,18 +64,15 @@ def main():
 
     # TRIM AT THE TRIM SUPPLY
     _, trimmed = sweep(corner, trim_vdd, list(CODES), "trim")
-    band = corner.band
-    low = {code: measure.gain_at(*response[:2], band.hz(LOW_HZ)) for code, response in trimmed.items()}
-    high = {code: measure.gain_at(*response[:2], band.hz(HIGH_HZ)) for code, response in trimmed.items()}
-    code = measure.procedure_code(low, high)
-    reference = measure.ac_figures(*trimmed[code][:2])
-    reference_peak = resonance(corner, trim_vdd, code, trimmed[code], "trim_resonance")
+    code = trimmed.procedure
+    reference = trimmed.figures[code]
+    reference_peak = resonance(corner, trim_vdd, code, trimmed.responses[code], "trim_resonance")
 
     # THE SAME CODE AT THIS RUN'S SUPPLY
     # The header's supply is left as signoff wrote it, so a supply that did not reach the deck fails the run.
-    supply, responses = sweep(corner, None, [code], "held")
-    figures = measure.ac_figures(*responses[code][:2])
-    peak = resonance(corner, None, code, responses[code], "held_resonance")
+    supply, held = sweep(corner, None, [code], "held")
+    figures = held.figures[code]
+    peak = resonance(corner, None, code, held.responses[code], "held_resonance")
 
     report({"code": code, "trim_vdd_v": trim_vdd, "vdd_v": supply,
             "f3db_trim_mhz": reference.f3db_hz / 1e6, "f0_trim_mhz": reference_peak.f0_hz / 1e6,
