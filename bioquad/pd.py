@@ -1,61 +1,16 @@
-* Bioquad power-down current, tmout in power-down and wake from either rail, code 8
-.include ../cells/bq_ota.spice
-.include ../cells/bq_cmfb.spice
-.include ../cells/bq_bias.spice
-.include ../cells/bq_negr.spice
-.include ../cells/bq_comp.spice
-.include ../cells/bq_core.spice
-.include ../cells/bioquad_loops.spice
-.include ../cells/bioquad.spice
-.include adc.spice
-.include fixture.spice
-.include band.spice
+"""pd bench: power-down current, tmout in power-down and the wake from either rail, at the corner's best code."""
 
-* TIMING
-* The power-down stretch is the same in both ranges, and the wake window scales with the range.
-.param t_release=0.3u t_supply=0.4u t_force=0.8u t_edge=1u
-.param t_window={3u*4/band_mhz}
-.param t_step={4n*4/band_mhz}
-.csparam t_release={t_release}
-.csparam t_supply={t_supply}
-.csparam t_force={t_force}
-.csparam t_edge={t_edge}
-.csparam t_window={t_window}
-.csparam t_step={t_step}
-.csparam target_cm={vcm}
+from . import measure
+from .search import bisected
+from .simulate import ROOT, Corner, command, fixture, report, run
 
-* Gear integration, because the trapezoidal rule left the copy's charge current ringing from step
-* to step, 4% about its mean at ff_cold in the 1 MHz range.
-.option method=gear
+FIGURES = ["pd_current_na", "tmout_pd_mv", "bias_ua", "bias_settle_low_us", "bias_settle_high_us", "wake_low_us",
+           "wake_high_us", "bias_settle_us", "wake_us"]
+SOURCES = "vsp sp 0 dc {vicm}\nvsn sn 0 dc {vicm}"
+TEST = "pwl(0 {vdd} {t_release} {vdd} {t_release+1n} 0)"
+PD = "pwl(0 {vdd} {t_edge} {vdd} {t_edge+1n} 0)"
 
-.param vicm={vcm}
-vdd vdd 0 dc {vdd}
-vtest tests 0 pwl(0 {vdd} {t_release} {vdd} {t_release+1n} 0)
-vpd pds 0 pwl(0 {vdd} {t_edge} {vdd} {t_edge+1n} 0)
-vtrack track 0 dc {vdd}
-vsp sp 0 dc {vicm}
-vsn sn 0 dc {vicm}
-
-* START OF EACH WAKE
-* X and the outputs are held at one rail for the last 200 ns of power-down and let go at the pd
-* edge. railhigh picks the rail, 0 for vss and 1 for vdd.
-vrailhigh railhigh 0 dc 0
-brail rail 0 v=v(vdd)*v(railhigh)
-vforce force 0 pwl(0 0 {t_force} 0 {t_force+1n} 1 {t_edge} 1 {t_edge+1n} 0)
-.model hold_switch sw vt=0.5 vh=0.1 ron=100 roff=1e12
-sxp xdut.xloop.xp rail force 0 hold_switch
-sxn xdut.xloop.xn rail force 0 hold_switch
-soutp outp rail force 0 hold_switch
-soutn outn rail force 0 hold_switch
-
-* UNIT COPY
-* one U_t on vbn with its drain at 0.6 V, for the bias current
-vcopy copy vss 0.6
-xcopy copy xdut.xloop.vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-
-.control
-set num_threads=1
-save i(vdd) i(vcopy) v(tmout) v(outp) v(outn)
+CONTROL = """save i(vdd) i(vcopy) v(tmout) v(outp) v(outn)
 let stop = t_edge + t_window
 let settled_from = stop - t_window/6
 let settled_mid = stop - t_window/12
@@ -121,6 +76,16 @@ let wake_high_us = $wake1
 let bias_settle_us = (bias_settle_low_us + bias_settle_high_us + abs(bias_settle_low_us - bias_settle_high_us))/2
 let wake_us = (wake_low_us + wake_high_us + abs(wake_low_us - wake_high_us))/2
 print bias_settle_low_us bias_settle_high_us wake_low_us wake_high_us bias_settle_us wake_us
-.endc
+"""
 
-.end
+
+def main():
+    corner = Corner.from_environment()
+    code, _ = bisected(corner)
+    body = fixture(corner, SOURCES, test=TEST, pd=PD) + f'.param code={code}\n.include "{ROOT / "benches" / "pd.spice"}"\n'
+    log = run(corner, "pd", body, CONTROL)
+    report({"code": code, **measure.read_printed(log, FIGURES)})
+
+
+if __name__ == "__main__":
+    command("pd", main)

@@ -117,7 +117,10 @@ a corner, then 10,000 draws on the model).
 
 Every figure below is from the `signoff run` of both configurations inside `bash .ci/run` on a
 clean clone of commit 57cdca5, at the corners of the locked limits files, and the run of commit
-005bc53 gave the same value for every figure. Rows marked extracted
+005bc53 gave the same value for every figure. Those runs took the power-down figures at code 8;
+the two power-down rows below are from the pd bench at each corner's best code (`signoff sim
+signoff/bioquad.toml pd --corner tt,ss_cold,ff_hot,ss_hot,ff_cold --samples 0 --at
+band_mhz=4,1` on the same circuit), which CI runs now. Rows marked extracted
 simulate Magic's extraction of the drawn core (C only) with the bias, the negative-conductance
 cells and the comparator on the schematic. Rows marked schematic simulate schematics alone, and
 rows marked model come from the model fitted to the extracted core. Rows at typical only give
@@ -148,7 +151,7 @@ capacitor corner read at 1.62 and 1.98 V and at -40 and 85 C.
 | X CM loop phase margin, worse of codes 0 and 15, test low / high (deg) | extracted | at least 45 (60, own rows) | 69.1 / 70.1 | 73.4 / 74.5 | 66.3 / 67.3 | 72.8 / 73.9 | 65.9 / 66.8 |
 | Y CM loop phase margin, worse of codes 0 and 15, test low / high (deg) | extracted | at least 45 | 86.0 / 87.3 | 94.1 / 95.6 | 80.2 / 81.2 | 90.9 / 92.3 | 81.9 / 83.1 |
 | Supply current with pd high (nA) | extracted | at most 100 (own row) | 0.37 | 0.26 | 2.79 | 1.60 | 0.37 |
-| Bias settling after pd falls / wake time of the outputs to 0.1% (us) | extracted | at most 5 / at most 2 (own rows) | 0.93 / 1.08 | 1.35 / 1.52 | 0.70 / 0.88 | 1.10 / 1.28 | 0.82 / 0.98 |
+| Bias settling after pd falls / wake time of the outputs to 0.1% (us) | extracted | at most 5 / at most 2 (own rows) | 0.88 / 1.02 | 1.10 / 1.26 | 0.79 / 0.99 | 0.94 / 1.11 | 0.95 / 1.14 |
 | Least tail headroom in the oscillation / at turn-on (mV) | schematic | at least 50 (own rows) | 205 / 109 | 159 / 69 | 241 / 141 | 165 / 65 | 228 / 144 |
 | Bias settling after a 1 us ramp (us) | schematic | at most 5 | 0.47 | 0.76 | 0.30 | 0.66 | 0.33 |
 | Unit current at code 8 (uA) | schematic | 1.5 to 5 (own row) | 2.94 | 2.13 | 3.98 | 2.97 | 2.88 |
@@ -181,7 +184,7 @@ capacitor corner read at 1.62 and 1.98 V and at -40 and 85 C.
 | X CM loop phase margin, worse of codes 0 and 15, test low / high (deg) | extracted | at least 45 (60, own rows) | 70.5 / 71.2 | 75.5 / 76.4 | 66.7 / 67.3 | 74.6 / 75.4 | 66.3 / 66.9 |
 | Y CM loop phase margin, worse of codes 0 and 15, test low / high (deg) | extracted | at least 45 | 89.8 / 90.6 | 97.5 / 98.5 | 84.5 / 85.4 | 93.6 / 94.5 | 86.4 / 87.0 |
 | Supply current with pd high (nA) | extracted | at most 100 (own row) | 0.37 | 0.26 | 2.77 | 1.60 | 0.37 |
-| Bias settling after pd falls / wake time of the outputs to 0.1% (us) | extracted | at most 5 / at most 5 (own rows) | 2.69 / 2.85 | 4.09 / 4.39 | 1.90 / 2.24 | 2.79 / 3.08 | 2.64 / 2.93 |
+| Bias settling after pd falls / wake time of the outputs to 0.1% (us) | extracted | at most 5 / at most 5 (own rows) | 2.59 / 2.76 | 3.31 / 3.60 | 2.13 / 2.49 | 2.36 / 2.63 | 3.03 / 3.34 |
 | Least tail headroom in the oscillation / at turn-on (mV) | schematic | at least 50 (own rows) | 308 / 238 | 248 / 187 | 357 / 284 | 299 / 226 | 304 / 247 |
 | Bias settling after a 1 us ramp (us) | schematic | at most 5 | 1.43 | 2.08 | 1.13 | 1.70 | 1.24 |
 | Unit current at code 8 (uA) | schematic | 0.3 to 1.25 (own row) | 0.597 | 0.447 | 0.767 | 0.611 | 0.570 |
@@ -257,8 +260,9 @@ and flow benches run once (no corner bears on them), and the model bench is desc
 
 The stab deck opens each common-mode loop at its load line (double injection) at codes 0 and 15,
 the ends that bound every code, and prints the worse margin of each loop with its loop gain at
-1 kHz. The pd deck runs the whole IP with the ADC load from pd high (with test high, for tmout),
-then lowers pd with X and the outputs held at 0 V and then at vdd until the edge. It prints the
+1 kHz. The pd bench finds the best code by bisection, runs the whole IP there with the ADC load
+from pd high (with test high, for tmout), then lowers pd with X and the outputs held at 0 V and
+then at vdd until the edge. It prints the
 powered-down supply current averaged over a transient, tmout's highest level, the bias's settling
 to 2% and the wake time of each output to 0.1%.
 

@@ -152,6 +152,9 @@ Source gives the netlist and the run behind each figure:
   the circuit of R1.
 - R5: the single-trim record in doc/records/once.md, made by `make once-record` on commit b491df5,
   the circuit of R1.
+- R6: `signoff sim signoff/bioquad.toml pd --corner tt,ss_cold,ff_hot,ss_hot,ff_cold --samples 0
+  --at band_mhz=4,1`, the pd bench at each corner's best code on the circuit of R1. The CI runs of
+  R1's circuit ran the same bench at code 8.
 
 Min and Max are over the five corners, and over the samples where a row has them. Typ is tt.
 Limits are the specification's unless marked own.
@@ -175,8 +178,8 @@ Limits are the specification's unless marked own.
 | Output offset, sigma | 30 samples at tt, code 8 |  | 2.33 |  | at most 8 | mV | E, R1 |
 | Supply power | tt, code 8 |  | 0.411 |  | at most 0.6 | mW | E, R1 |
 | Supply current | tt, code 8 |  | 228.4 |  | at most 230 (own) | uA | E, R1 |
-| Supply current, powered down | pd high, code 8 | 0.26 | 0.37 | 2.79 | at most 100 (own) | nA | E, R1 |
-| Wake time | pd falling to each output within 0.1% (9) | 0.882 | 1.078 | 1.516 | at most 2 (own) | us | E, R1 |
+| Supply current, powered down | pd high, best code | 0.26 | 0.37 | 2.79 | at most 100 (own) | nA | E, R6 |
+| Wake time | pd falling to each output within 0.1% (9) | 0.994 | 1.022 | 1.257 | at most 2 (own) | us | E, R6 |
 | f0 against supply, fixed code | 1.62 to 1.98 V (5) | -0.32 | | +0.28 |  | % | E, R2 |
 | Model f0 against transistors | same corner and code | +0.039 | +0.039 | +0.041 | -3 to +3 | % | M, E, R1 |
 | Model f3db against transistors | same corner and code | +0.074 | +0.155 | +0.155 |  | % | M, E, R1 |
@@ -208,8 +211,8 @@ Limits are the specification's unless marked own.
 | Rejection of 4 MHz against 125 kHz | (8) | 23.01 | 23.21 | 23.47 | at least 20 | dB | E, R1 |
 | Supply power | tt, code 8 |  | 0.0838 |  |  | mW | E, R1 |
 | Supply current | tt, code 8 |  | 46.56 |  | at most 60 (own) | uA | E, R1 |
-| Supply current, powered down | pd high, code 8 | 0.26 | 0.37 | 2.77 | at most 100 (own) | nA | E, R1 |
-| Wake time | pd falling to each output within 0.1% (9) | 2.236 | 2.854 | 4.393 | at most 5 (own) | us | E, R1 |
+| Supply current, powered down | pd high, best code | 0.26 | 0.37 | 2.77 | at most 100 (own) | nA | E, R6 |
+| Wake time | pd falling to each output within 0.1% (9) | 2.494 | 2.761 | 3.595 | at most 5 (own) | us | E, R6 |
 | f0 against supply, fixed code | 1.62 to 1.98 V (5) | -0.43 | | +0.43 |  | % | E, R2 |
 | Model f0 against transistors | same corner and code | +0.008 | +0.010 | +0.011 | -3 to +3 | % | M, E, R1 |
 | Model f3db against transistors | same corner and code | +0.055 | +0.072 | +0.109 |  | % | M, E, R1 |
@@ -466,17 +469,17 @@ start from either rail. The bias is back within 2% of its live current before th
 
 | Range | Parameter | Conditions | tt | ss_cold | ff_hot | ss_hot | ff_cold | Limit | Unit |
 |---|---|---|---|---|---|---|---|---|---|
-| 4 MHz | Supply current | pd high, code 8 | 0.37 | 0.26 | 2.79 | 1.60 | 0.37 | at most 100 (own) | nA |
+| 4 MHz | Supply current | pd high, best code | 0.37 | 0.26 | 2.79 | 1.60 | 0.37 | at most 100 (own) | nA |
 | 4 MHz | tmout, highest level | pd and test high | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | at most 100 (own) | mV |
-| 4 MHz | Bias settling to 2% | after pd falls | 0.933 | 1.348 | 0.702 | 1.097 | 0.815 | at most 5 (own) | us |
-| 4 MHz | Wake time | outputs from 0 V / from vdd | 0.996 / 1.078 | 1.419 / 1.516 | 0.816 / 0.882 | 1.221 / 1.276 | 0.882 / 0.980 | at most 2 (own) | us |
-| 1 MHz | Supply current | pd high, code 8 | 0.37 | 0.26 | 2.77 | 1.60 | 0.37 | at most 100 (own) | nA |
+| 4 MHz | Bias settling to 2% | after pd falls | 0.879 | 1.100 | 0.794 | 0.939 | 0.953 | at most 5 (own) | us |
+| 4 MHz | Wake time | outputs from 0 V / from vdd | 0.949 / 1.022 | 1.192 / 1.257 | 0.908 / 0.994 | 1.069 / 1.106 | 1.012 / 1.144 | at most 2 (own) | us |
+| 1 MHz | Supply current | pd high, best code | 0.37 | 0.26 | 2.77 | 1.60 | 0.37 | at most 100 (own) | nA |
 | 1 MHz | tmout, highest level | pd and test high | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | at most 100 (own) | mV |
-| 1 MHz | Bias settling to 2% | after pd falls | 2.687 | 4.091 | 1.904 | 2.793 | 2.635 | at most 5 (own) | us |
-| 1 MHz | Wake time | outputs from 0 V / from vdd | 2.489 / 2.854 | 3.930 / 4.393 | 1.883 / 2.236 | 2.876 / 3.083 | 2.388 / 2.926 | at most 5 (own) | us |
+| 1 MHz | Bias settling to 2% | after pd falls | 2.594 | 3.309 | 2.129 | 2.357 | 3.031 | at most 5 (own) | us |
+| 1 MHz | Wake time | outputs from 0 V / from vdd | 2.412 / 2.761 | 3.240 / 3.595 | 2.070 / 2.494 | 2.459 / 2.631 | 2.697 / 3.344 | at most 5 (own) | us |
 
-Every figure in this table is from run R1 (E). The wake times stated in step 2 hold the worst
-corner, ss_cold, with 24% and 12% to spare. The powered-down current is the leakage of the IP's
+Every figure in this table is from run R6 (E), at each corner's best code. The wake times stated
+in step 2 hold the worst corner, ss_cold, with 37% and 28% to spare. The powered-down current is the leakage of the IP's
 devices at Vgs = 0. Every short PMOS whose gate sits at vdd in power-down is l=0.25, because at
 l=0.15 a w=1 device alone leaks about 57 nA at ff_hot.
 
