@@ -2,7 +2,7 @@
 
 Each block's shortest bench was run once at five crossings of the specification's ranges, outside
 CI, by `make crossings` (`signoff run benches/crossings.toml --only spec`). The table below is
-that run's, on commit 57cdca5, in both ranges, and doc/crossings.md is rewritten by
+that run's, on commit fd9b331 (the circuit of 57cdca5, with the pd bench at the best code), in both ranges, and doc/crossings.md is rewritten by
 `benches/crossings_table.py` from its values. The rows hold the limits of signoff/bioquad.toml, and
 those ending in _1m run in the 1 MHz range.
 
@@ -42,7 +42,7 @@ was missed, so no case was added to CI.
 | testmode_headroom | at least 50 | mV | 159.2 | 181.5 | 223.6 | 219.7 | 178.2 |
 | testmode_turnon_headroom | at least 50 | mV | 68.72 | 91.07 | 122 | 120 | 92.34 |
 | pd_current | at most 100 | nA | 0.2582 | 0.3591 | 2.376 | 2.791 | 0.2582 |
-| pd_wake | at most 2 | us | 1.516 | 1.292 | 0.9501 | 1.032 | 1.217 |
+| pd_wake | at most 2 | us | 1.257 | 1.045 | 1.047 | 0.8711 | 1.345 |
 | bias_current_1m | at least 0.3, at most 1.25 | uA | 0.4474 | 0.4499 | 0.764 | 0.5985 | 0.5793 |
 | startup_1m | at most 5 | us | 2.081 / 0 | 1.54 / 0 | 1.355 / 0 | 1.351 / 0 | 1.738 / 0 |
 | trim_switches_1m | at most 1 | % | 0.2922 | 0.2443 | 0.4218 | 0.2961 | 0.3721 |
@@ -63,6 +63,6 @@ was missed, so no case was added to CI.
 | testmode_headroom_1m | at least 50 | mV | 248.4 | 267.5 | 342 | 348.6 | 258.6 |
 | testmode_turnon_headroom_1m | at least 50 | mV | 186.7 | 208.7 | 266.7 | 281.3 | 200.1 |
 | pd_current_1m | at most 100 | nA | 0.2582 | 0.3591 | 2.361 | 2.77 | 0.2581 |
-| pd_wake_1m | at most 5 | us | 4.393 | 3.815 | 2.45 | 2.612 | 3.358 |
+| pd_wake_1m | at most 5 | us | 3.595 | 3.134 | 2.736 | 2.22 | 3.83 |
 
 0 values missed their row, and 0 row and corner pairs gave no value.
