@@ -296,6 +296,8 @@ On a clean clone with an empty HOME, `bash .ci/run` took 15.8 minutes on 8 cores
 rows of signoff/bioquad.toml, 1.1 minutes for its planted faults and a quarter of a minute for
 signoff/core.toml. The run of commit 57cdca5, the same circuit and benches with the X loop's
 budget rows on runs of their own, took 16.6 minutes and gave the same value for every figure.
+Commit c471dcb, whose pd bench bisects to the best code where 005bc53 ran it at code 8, took 17.6
+minutes, and only the pd figures changed.
 Commit dcf8e73 took 12.4 minutes on this host, before the own searches, the typical mismatch
 samples in CI, the power-down bench and the stab deck at two codes, and the CI of
 older commits took 26.5 to 33.1 minutes on another 8-core host against 10.6 minutes here, so the
