@@ -359,3 +359,9 @@ Minor cases from the same review:
 - Within a range the X loop's margin rises with the code at every step, so codes 0 and 15 bound
   it. The Y loop's margin moves by 0.7 degrees over the codes and its least lies 0.03 degrees
   under code 15's (``make stab-codes``).
+
+Found after the last pass
+-------------------------
+
+- The datasheet's trim let the gains be read from the ADC's samples, which read the high tone high
+  near Nyquist and can pick a code one step low. It now reads them on outp and outn, ADC in track.

@@ -356,8 +356,10 @@ the 400 kHz tone. They are not harmonics and THD does not count them.
 ## Trim
 
 The production trim is a gain-ratio search over the 16 codes. It needs two sine tones and an
-amplitude measurement, either through the ADC or at the tester. Each range has its own code, so a
-part keeps two codes and rewrites trim0..trim3 whenever `lowband` changes.
+amplitude measurement at the tester on outp and outn, with the ADC held in track as in the AC
+figures. The ADC's own samples read the high tone's gain high, so a search on them can pick a code
+below the best one. Each range has its own code, so a part keeps two codes and rewrites
+trim0..trim3 whenever `lowband` changes.
 
 | Range | lowband | Low tone | High tone | Code steps at tt (run R1) |
 |---|---|---|---|---|
